@@ -1,10 +1,10 @@
 # labile-sampler
 #   make        the whole circuit samples the full-scale tone in fast mode at typical: prints SFDR and
-#               power and writes docs/plots/spectrum_fast.png
+#               power and writes doc/plots/spectrum_fast.png
 #   make test   everything CI runs: the measurement code's tests, then signoff run on every
 #               configuration in signoff/, then the pending list
 #   make blocks the block benches of the design review at typical (signoff sim, no row)
-#   make crossings  the one-time crossing runs (outside CI; results recorded in docs/crossings.md)
+#   make crossings  the one-time crossing runs (outside CI; results recorded in doc/crossings.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -17,7 +17,7 @@ all: spectrum
 
 spectrum:
 	$(SIGNOFF) sim signoff/sampler.toml sfdr_fast --corner tt --samples 0
-	$(PYTHON) -m measure.plot_spectrum $(FAST_RUN)/held.txt docs/plots/spectrum_fast.png \
+	$(PYTHON) -m measure.plot_spectrum $(FAST_RUN)/held.txt doc/plots/spectrum_fast.png \
 	  --title "sfdr_fast, tt, schematic (make): 1.875 MHz, 16 MS/s, 128 samples"
 
 test: pytest signoff pending

@@ -72,12 +72,12 @@ signoff/pending).
 
 The spectrum of the fast-mode tone at typical (`make`, schematic):
 
-![spectrum](docs/plots/spectrum_fast.png)
+![spectrum](doc/plots/spectrum_fast.png)
 
 Block budgets of the architecture that are not met yet (sop settling and gain, bias-line ripple,
 follower settling, clock-path current and hold-edge delay) are listed with their figures and runs in
-signoff/pending; docs/review.md has the design review's findings with their runs, docs/failures.md the
-design failures met so far, and docs/datasheet.md the datasheet.
+signoff/pending; doc/review.md has the design review's findings with their runs, doc/failures.md the
+design failures met so far, and doc/datasheet.md the datasheet.
 
 ## Sign-off
 
@@ -90,7 +90,7 @@ signoff/pending, which CI prints.
 
 - `make`: the whole circuit samples the full-scale 1.875 MHz tone in fast mode at typical
   (`signoff sim signoff/sampler.toml sfdr_fast --corner tt`), prints SFDR and power, and writes
-  docs/plots/spectrum_fast.png.
+  doc/plots/spectrum_fast.png.
 - `make test`: what CI runs (the README's test command): the measurement code's tests
   (`python3 -m pytest tests`), `signoff run` on every configuration in signoff/, then signoff/pending.
 - `make blocks`: the block benches of the design review at typical (by no row).
@@ -106,4 +106,4 @@ matplotlib and pytest.
 circuits/ (blocks), benches/ (ngspice decks; harness.inc and supplies_ramp.inc are the common bench
 around the sampler), measure/ (Python posts: SFDR, function fit, pedestal, wake, loop gain, device
 stress), tests/ (pytest, with tests/cases/), signoff/ (configuration, locked limits, pending),
-crossings/ (the crossing configuration), docs/ (review table, design failures, plots).
+crossings/ (the crossing configuration), doc/ (review table, design failures, plots).

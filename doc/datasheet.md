@@ -72,5 +72,5 @@ the rail during an edge; it stays open in signoff/pending (`lvlsh-stress`).
 
 ## Plots
 
-- docs/plots/spectrum_fast.png: spectrum of the 128 held samples, fast mode, tt (schematic, CI's run
+- doc/plots/spectrum_fast.png: spectrum of the 128 held samples, fast mode, tt (schematic, CI's run
   of 5650f4d).
