@@ -99,10 +99,12 @@ proc rect {layer net x1 y1 x2 y2} {
     if {$net ne ""} { lappend shapes [list $layer $net $x1 $y1 $x2 $y2] }
 }
 
-# via from metal k to metal k+1 with square pads on both
-proc via {k net x y} {
+# via from metal k to metal k+1 with square pads on both; tall stretches the lower pad to
+# Metal2's minimum area where nothing else lands on it
+proc via {k net x y {tall 0}} {
     set h [expr {$::pad / 2.0}]
-    rect m$k $net [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set v [expr {$tall ? 0.3 : $h}]
+    rect m$k $net [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
     rect m[expr {$k + 1}] $net [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     rect via$k "" [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -297,13 +299,26 @@ proc draw_half {plan side prefix line_y extra} {
             }
         }
 
+        # fingers contacted one by one: every gate pad, top and bottom, gets Metal2 enough for M2.d
+        if {[llength $gates] > 1 || $nf == 1} {
+            set k 0
+            foreach g $gates {
+                set x [sx $side [expr {$xc + ($k + 0.5 - $nf / 2.0) * $pitch}]]
+                foreach sign {1 -1} {
+                    set y [expr {$yc + $sign * $ygate}]
+                    rect m2 [dict get $netname $g] [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+                }
+                incr k
+            }
+        }
+
         foreach s $straps {
             lassign $s net y xs low
             set drawn [dict get $netname $net]
             set tx [dict get $plan trunk_x $channel $net]
             foreach x $xs {
-                if {$low == 1} { via 1 $drawn [sx $side $x] $y }
-                via 2 $drawn [sx $side $x] $y
+                if {$low == 1} { via 1 $drawn [sx $side $x] $y 0 }
+                via 2 $drawn [sx $side $x] $y [expr {$low == 1}]
             }
             set far [expr {$dir eq "right" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
             rect m3 $drawn [sx $side $far] [expr {$y - 0.15}] [sx $side $tx] [expr {$y + 0.15}]
@@ -332,7 +347,7 @@ proc draw_half {plan side prefix line_y extra} {
                 if {$metal == 3} { via 3 $drawn [sx $side $tx] $ey } else { via 4 $drawn [sx $side $tx] $ey }
             }
             set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+            set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.6)}]
             rect m4 $drawn [expr {[sx $side $tx] - 0.15}] $y1 [expr {[sx $side $tx] + 0.15}] $y2
             dict lappend ::trunk_xs $drawn [sx $side $tx]
         }
