@@ -5,13 +5,14 @@
 #               configuration in signoff/, then the pending list
 #   make blocks the block benches of the design review at typical (signoff sim, no row)
 #   make crossings  the one-time crossing runs (outside CI; results recorded in docs/crossings.md)
+#   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings clean
+.PHONY: all spectrum test pytest signoff pending blocks crossings layout clean
 
 all: spectrum
 
@@ -44,6 +45,13 @@ CROSS_RUNS := lvlsh_tr:sf_cross lvlsh_order:sf_cross clkgen_tr:sf_cross \
 crossings:
 	@mkdir -p build/crossings; for r in $(CROSS_RUNS); do b=$${r%%:*}; c=$${r##*:}; \
 	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c | tee build/crossings/$$b.$$c.log; done
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/gds/sh_core.gds
+
+build/gds/sh_core.gds: layout/sh_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl
 
 clean:
 	rm -rf build
