@@ -63,11 +63,12 @@ set stacks {
     {col2r right ch2  {Mgpc Mgps Mswp Mm1 Mm2 Mpc1 Mpc2}}
 }
 
-# Channel trunks (Metal4), left to right. out keeps off the phase trunks.
+# Channel trunks (Metal4), left to right; "-" leaves a track empty. out keeps off the phase trunks
+# and, by one empty track, off x1: side by side they coupled 14 fF from the output into the mirror.
 set channels {
     {ch1a {inp fb cs ts vbp vdda f1 f2 ns vbn vss phbb}}
-    {ch1b {phb phc phcb gcn vbcn ns f1 f2 vss x1 out}}
-    {ch2  {ms p1 p2 x1 out vdda vbcp gcp phcb phc phbb}}
+    {ch1b {phb phc phcb gcn vbcn ns f1 f2 x1 vss - out}}
+    {ch2  {ms p1 p2 x1 - out - vdda vbcp gcp phcb phc phbb}}
 }
 
 # Metal5 lines across the block, top to bottom: the ports' lines (top cell) and the half's own
@@ -186,7 +187,7 @@ proc plan_half {top_y} {
                 set nets [dict get $plan trunks $item]
                 set x [expr {$x - 0.8}]
                 foreach net [lreverse $nets] {
-                    dict set plan trunk_x $item $net $x
+                    if {$net ne "-"} { dict set plan trunk_x $item $net $x }
                     set x [expr {$x - $trunk_pitch}]
                 }
                 set x [expr {$x - 0.8 + $trunk_pitch}]
@@ -367,7 +368,9 @@ set cap_y 7.055
 set plane_y1 0.0
 set plane_y2 14.11
 set stub_via_y 16.2
-set bus_y {A 18.2 B 18.9}
+# hp and hn buses in Metal3 with a vss line between them (11 fF from bus to bus without it)
+set bus_y {A 18.2 B 19.6}
+set shield_y 18.9
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w 12.91 l 12.91]
 load sh_core
 set ncap [llength $cap_order]
@@ -396,7 +399,7 @@ for {set i 0} {$i < $ncap} {incr i} {
     }
     set net [expr {$kind eq "A" ? "hp" : "hn"}]
     # plate strap north, TopVia1 onto a Metal5 island, Via4 down to a Metal4 stub
-    set sx [expr {$x + ($x < 0 ? 2.0 : -2.0)}]
+    set sx [expr {$x + ($x < 0 ? 3.0 : -3.0)}]
     rect m6 $net [expr {$sx - 1.0}] [expr {$cap_y + 5.0}] [expr {$sx + 1.0}] [expr {$stub_via_y + 0.8}]
     rect m5 $net [expr {$sx - 0.65}] [expr {$stub_via_y - 0.65}] [expr {$sx + 0.65}] [expr {$stub_via_y + 0.65}]
     rect via5 "" [expr {$sx - 0.31}] [expr {$stub_via_y - 0.31}] [expr {$sx + 0.31}] [expr {$stub_via_y + 0.31}]
@@ -422,13 +425,19 @@ set trunk_xs {}
 draw_half $plan -1 p $line_y [dict create "ch2 out" [list [dict get $bus_y A] 3] "ch1a vss" [list 13.6 4]]
 draw_half $plan 1 n $line_y [dict create "ch2 out" [list [dict get $bus_y B] 3] "ch1a vss" [list 13.6 4]]
 
-# hold buses: each from its outermost unit to its half's out trunk
+# hold buses: each from its outermost unit to its half's out trunk; the shield between them
+# spans both and lands on the vss trunks that run down to the plane
+set all_xs {}
 foreach kind {A B} net {hp hn} {
     set xs [concat [dict get $bus_ends $kind] [dict get $trunk_xs $net]]
     set by [dict get $bus_y $kind]
     rect m3 $net [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$by - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$by + 0.15}]
+    lappend all_xs {*}$xs
 }
+rect m3 vss [expr {[tcl::mathfunc::min {*}$all_xs] - 0.15}] [expr {$shield_y - 0.15}] \
+    [expr {[tcl::mathfunc::max {*}$all_xs] + 0.15}] [expr {$shield_y + 0.15}]
+foreach side {-1 1} { via 3 vss [sx $side [dict get $plan trunk_x ch1a vss]] $shield_y }
 
 # ---- port lines (Metal5) and labels, in the schematic's port order ----
 set edge [expr {[dict get $plan outer] - 0.5}]
@@ -474,9 +483,12 @@ for {set i 0} {$i < $n} {incr i} {
     lassign [lindex $shapes $i] la na ax1 ay1 ax2 ay2
     for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
         lassign [lindex $shapes $j] lb nb bx1 by1 bx2 by2
-        if {$la ne $lb || $na eq $nb} continue
-        set space [expr {$la eq "m6" ? 1.64 : ($la eq "m5" ? 0.21 : 0.21)}]
-        if {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space} {
+        if {$la ne $lb} continue
+        set space [expr {$la eq "m6" ? 1.639 : 0.209}]
+        set near [expr {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space}]
+        if {!$near} continue
+        set touch [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+        if {$na ne $nb || !$touch} {
             puts "CONFLICT $la $na ($ax1 $ay1 $ax2 $ay2) $nb ($bx1 $by1 $bx2 $by2)"
             incr errors
         }
