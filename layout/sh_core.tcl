@@ -75,13 +75,13 @@ set channels {
 # (x1 and the folding nodes, whose trunks sit in two channels)
 set lines {phc phcb phb phbb vbcp vbcn vbp vbn vdda inp fb x1 f1 f2 ns vss out}
 set half_ports {inp fb out}
+set shared {vdda vss vbn vbp vbcn vbcp phc phcb phb phbb}
 set port_names {
     p {inp inp fb fbp out hp}
     n {inp inn fb fbn out hn}
 }
 
 # ---- geometry ----
-set grid 0.005
 set pad 0.3
 set trunk_pitch 0.6
 set line_pitch 1.2
@@ -133,13 +133,12 @@ proc device_cell {kind w l nf gates} {
 }
 
 # ---- half ----
-# side = -1 draws half p left of the axis; +1 draws its mirror image (half n). x_inner is the
-# channel ch2's inner edge distance from the axis. Returns nothing; records trunk spans.
 proc device_info {name} {
     foreach d $::devices { if {[lindex $d 0] eq $name} { return $d } }
     error "no device $name"
 }
 
+# S/D strap heights within a finger, spread over the contacts' via span
 proc tracks {n w} {
     set ymax [expr {0.4 * $w - 0.2}]
     if {$n == 1} { return {0.0} }
@@ -150,8 +149,7 @@ proc tracks {n w} {
     return $ys
 }
 
-# Plan the half in local coordinates: x grows away from the axis-side... simpler: x in um for half
-# p (left of axis, axis at x = 0), devices placed by stacks; mirrored later by the side factor.
+# placement of half p (axis at x = 0); half n is drawn from it mirrored
 proc plan_half {top_y} {
     global devices stacks channels stack_gap well_gap trunk_pitch
     set plan [dict create]
@@ -229,9 +227,16 @@ proc plan_half {top_y} {
 # map a half-p x to the drawn x on one side
 proc sx {side x} { return [expr {$side < 0 ? $x : -$x}] }
 
-proc draw_half {plan side prefix line_y extra} {
-    global devices half_ports
+proc drawn_net {prefix net} {
     set ports [dict get $::port_names $prefix]
+    if {[dict exists $ports $net]} { return [dict get $ports $net] }
+    if {$net in $::shared} { return $net }
+    return $prefix.$net
+}
+
+# side -1 draws half p left of the axis, side 1 its mirror image (half n); extra lists trunk ends
+# below the devices as {channel net} -> {y metal below the via}
+proc draw_half {plan side prefix line_y extra} {
     set spans [dict create]
 
     foreach n [dict keys [dict get $plan place]] {
@@ -239,27 +244,14 @@ proc draw_half {plan side prefix line_y extra} {
         lassign [device_info $n] - kind w l nf contacts gates body
         lassign [device_cell $kind $w $l $nf $gates] cell half
         lassign $half hw hh
-        set orient [expr {$side < 0 ? "" : "h"}]
         set xd [sx $side $xc]
-        if {$orient eq ""} {
+        if {$side < 0} {
             getcell $cell child 0 0 parent [f $xd]um [f $yc]um
         } else {
             getcell $cell h child 0 0 parent [f $xd]um [f $yc]um
         }
 
-        # local net name -> drawn net name
-        set netname {}
-        foreach net [concat $contacts $gates $body] {
-            if {[dict exists $ports $net]} {
-                dict set netname $net [dict get $ports $net]
-            } elseif {$net in {vdda vss vbn vbp vbcn vbcp phc phcb phb phbb}} {
-                dict set netname $net $net
-            } else {
-                dict set netname $net $prefix.$net
-            }
-        }
-
-        # strap list: net y {via x list (half-p coordinates)} lowest metal
+        # straps: net, y, via x list (half p), lowest metal
         set pitch [expr {$l + 0.38}]
         set straps {}
         set sd_nets {}
@@ -282,7 +274,6 @@ proc draw_half {plan side prefix line_y extra} {
             if {$net eq $body} { lappend straps [list $net [expr {$yc + $y}] [list [expr {$xc + $ring_side}]] 1] }
         }
         set ygate [expr {$w / 2.0 + 0.22}]
-        set gate_nets [lsort -unique $gates]
         if {[llength $gates] == 1} {
             set xs {}
             for {set k 0} {$k < $nf} {incr k} { lappend xs [expr {$xc + ($k + 0.5 - $nf / 2.0) * $pitch}] }
@@ -307,7 +298,7 @@ proc draw_half {plan side prefix line_y extra} {
                 set x [sx $side [expr {$xc + ($k + 0.5 - $nf / 2.0) * $pitch}]]
                 foreach sign {1 -1} {
                     set y [expr {$yc + $sign * $ygate}]
-                    rect m2 [dict get $netname $g] [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+                    rect m2 [drawn_net $prefix $g] [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
                 }
                 incr k
             }
@@ -315,7 +306,7 @@ proc draw_half {plan side prefix line_y extra} {
 
         foreach s $straps {
             lassign $s net y xs low
-            set drawn [dict get $netname $net]
+            set drawn [drawn_net $prefix $net]
             set tx [dict get $plan trunk_x $channel $net]
             foreach x $xs {
                 if {$low == 1} { via 1 $drawn [sx $side $x] $y 0 }
@@ -335,8 +326,7 @@ proc draw_half {plan side prefix line_y extra} {
             if {![dict exists $spans $key]} { error "trunk $net in $c has no strap" }
             set ys [dict get $spans $key]
             set tx [dict get $plan trunk_x $c $net]
-            set drawn [expr {[dict exists $ports $net] ? [dict get $ports $net] : \
-                ($net in {vdda vss vbn vbp vbcn vbcp phc phcb phb phbb} ? $net : "$prefix.$net")}]
+            set drawn [drawn_net $prefix $net]
             if {[dict exists $line_y $net]} {
                 set ly [dict get $line_y $net]
                 lappend ys $ly
@@ -375,7 +365,6 @@ set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w 12.91 l 12.91]
 load sh_core
 set ncap [llength $cap_order]
 set cap_x0 [expr {-($ncap - 1) / 2.0 * $cap_pitch}]
-set ends {}
 for {set i 0} {$i < $ncap} {incr i} {
     set x [expr {$cap_x0 + $i * $cap_pitch}]
     getcell $cap_cell child 0 0 parent [f $x]um [f $cap_y]um
@@ -390,24 +379,24 @@ for {set i 0} {$i < $ncap} {incr i} {
     set x [expr {$cap_x0 + $i * $cap_pitch}]
     set kind [lindex $cap_order $i]
     if {$kind eq "D"} {
-        set out [expr {$x < 0 ? -1 : 1}]
-        set vx [expr {$x + $out * 8.6}]
+        set outward [expr {$x < 0 ? -1 : 1}]
+        set vx [expr {$x + $outward * 8.6}]
         rect m6 vss [expr {$x - 6.0}] [expr {$cap_y - 3.0}] [expr {$x + 6.0}] [expr {$cap_y + 3.0}]
-        rect m6 vss $x [expr {$cap_y - 1.0}] [expr {$vx + $out * 0.8}] [expr {$cap_y + 1.0}]
+        rect m6 vss $x [expr {$cap_y - 1.0}] [expr {$vx + $outward * 0.8}] [expr {$cap_y + 1.0}]
         rect via5 "" [expr {$vx - 0.31}] [expr {$cap_y - 0.31}] [expr {$vx + 0.31}] [expr {$cap_y + 0.31}]
         continue
     }
     set net [expr {$kind eq "A" ? "hp" : "hn"}]
     # plate strap north, TopVia1 onto a Metal5 island, Via4 down to a Metal4 stub
-    set sx [expr {$x + ($x < 0 ? 3.0 : -3.0)}]
-    rect m6 $net [expr {$sx - 1.0}] [expr {$cap_y + 5.0}] [expr {$sx + 1.0}] [expr {$stub_via_y + 0.8}]
-    rect m5 $net [expr {$sx - 0.65}] [expr {$stub_via_y - 0.65}] [expr {$sx + 0.65}] [expr {$stub_via_y + 0.65}]
-    rect via5 "" [expr {$sx - 0.31}] [expr {$stub_via_y - 0.31}] [expr {$sx + 0.31}] [expr {$stub_via_y + 0.31}]
-    via 4 $net $sx $stub_via_y
+    set stub_x [expr {$x + ($x < 0 ? 3.0 : -3.0)}]
+    rect m6 $net [expr {$stub_x - 1.0}] [expr {$cap_y + 5.0}] [expr {$stub_x + 1.0}] [expr {$stub_via_y + 0.8}]
+    rect m5 $net [expr {$stub_x - 0.65}] [expr {$stub_via_y - 0.65}] [expr {$stub_x + 0.65}] [expr {$stub_via_y + 0.65}]
+    rect via5 "" [expr {$stub_x - 0.31}] [expr {$stub_via_y - 0.31}] [expr {$stub_x + 0.31}] [expr {$stub_via_y + 0.31}]
+    via 4 $net $stub_x $stub_via_y
     set by [dict get $bus_y $kind]
-    rect m4 $net [expr {$sx - 0.15}] [expr {$stub_via_y - 0.15}] [expr {$sx + 0.15}] [expr {$by + 0.15}]
-    via 3 $net $sx $by
-    dict lappend bus_ends $kind $sx
+    rect m4 $net [expr {$stub_x - 0.15}] [expr {$stub_via_y - 0.15}] [expr {$stub_x + 0.15}] [expr {$by + 0.15}]
+    via 3 $net $stub_x $by
+    dict lappend bus_ends $kind $stub_x
 }
 
 # ---- the two halves ----
@@ -476,7 +465,7 @@ foreach net $port_order {
     incr index
 }
 
-# ---- checks on the drawn wiring: different nets on one metal closer than 0.21 um ----
+# ---- check of the drawn wiring: two nets, or two pieces of one, closer than the metal's spacing ----
 set errors 0
 set n [llength $shapes]
 for {set i 0} {$i < $n} {incr i} {
