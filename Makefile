@@ -5,13 +5,15 @@
 #               configuration in signoff/, then the pending list
 #   make blocks the block benches of the design review at typical (signoff sim, no row)
 #   make crossings  the one-time crossing runs (outside CI; results recorded in doc/crossings.md)
+#   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
+#   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings clean
+.PHONY: all spectrum test pytest signoff pending blocks crossings layout pex clean
 
 all: spectrum
 
@@ -20,7 +22,7 @@ spectrum:
 	$(PYTHON) -m measure.plot_spectrum $(FAST_RUN)/held.txt doc/plots/spectrum_fast.png \
 	  --title "sfdr_fast, tt, schematic (make): 1.875 MHz, 16 MS/s, 128 samples"
 
-test: pytest signoff pending
+test: pytest pex signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +46,22 @@ CROSS_RUNS := lvlsh_tr:sf_cross lvlsh_order:sf_cross clkgen_tr:sf_cross \
 crossings:
 	@mkdir -p build/crossings; for r in $(CROSS_RUNS); do b=$${r%%:*}; c=$${r##*:}; \
 	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c | tee build/crossings/$$b.$$c.log; done
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/gds/sh_core.gds
+
+build/gds/sh_core.gds: layout/sh_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl
+
+# Magic writes one MOS per finger, which simulates about 2.2 times slower than the schematic; the
+# sampler's benches run the same extraction with each device's fingers merged back (doc/failures.md)
+pex: build/pex/sh_core.spice
+
+build/pex/sh_core.spice: build/gds/sh_core.gds layout/merge_fingers.py circuits/sh_core.spice circuits/sop.spice
+	$(SIGNOFF) extract signoff/core.toml sh_core
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
 
 clean:
 	rm -rf build
