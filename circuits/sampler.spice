@@ -1,11 +1,8 @@
-* labile-sampler: the level above the blocks (not a listed cell).
-* Three level shifters, the phase generator, the bias, the two-half switched-op-amp core and two output
-* followers, with the kit's cparasitic as the estimated wire load on every net between blocks.
-* Wire-load estimates (cparasitic, about 0.1 fF/um of Metal2 over the core's 160 x 120 um):
-*   phase wires run to both halves, about 300 um each: 30 fF;
-*   bias lines run from the bias block to the core, about 200 um: 20 fF; vbsf to both followers: 20 fF;
-*   level-shifter outputs, about 100 um: 10 fF; hold nodes hp/hn to their follower, about 50 um: 5 fF
-*   (equal on both halves, so it adds to the 1 pF hold capacitors symmetrically).
+* labile-sampler: the level above the blocks (not a listed cell)
+* Wire loads (kit cparasitic, about 0.1 fF/um of Metal2) on the nets between blocks. The core is drawn,
+* so its extraction holds the phase and bias lines' runs across both halves and the hold nodes' wiring;
+* what stays here is the run from each block to the core's edge, about 100 um (10 fF), and 50 um (5 fF)
+* from hp and hn to their follower.
 
 * sampler_ol: the whole circuit with the core's inverting inputs fbp/fbn brought out, so that the
 * phase-margin bench can break each loop; sampler below closes them.
@@ -27,14 +24,14 @@ Xw_fast_h  fast_h  vss cparasitic c=10f
 Xw_fastb_h fastb_h vss cparasitic c=10f
 Xw_clk_h   clk_h   vss cparasitic c=10f
 Xw_clkb_h  clkb_h  vss cparasitic c=2f
-Xw_phc     phc     vss cparasitic c=30f
-Xw_phcb    phcb    vss cparasitic c=30f
-Xw_phb     phb     vss cparasitic c=30f
-Xw_phbb    phbb    vss cparasitic c=30f
-Xw_vbn     vbn     vss cparasitic c=20f
-Xw_vbp     vbp     vss cparasitic c=20f
-Xw_vbcn    vbcn    vss cparasitic c=20f
-Xw_vbcp    vbcp    vss cparasitic c=20f
+Xw_phc     phc     vss cparasitic c=10f
+Xw_phcb    phcb    vss cparasitic c=10f
+Xw_phb     phb     vss cparasitic c=10f
+Xw_phbb    phbb    vss cparasitic c=10f
+Xw_vbn     vbn     vss cparasitic c=10f
+Xw_vbp     vbp     vss cparasitic c=10f
+Xw_vbcn    vbcn    vss cparasitic c=10f
+Xw_vbcp    vbcp    vss cparasitic c=10f
 Xw_vbsf    vbsf    vss cparasitic c=20f
 Xw_hp      hp      vss cparasitic c=5f
 Xw_hn      hn      vss cparasitic c=5f

@@ -129,12 +129,28 @@ def wide_spaces(layout, top):
     return found
 
 
+def check_netlist(path, cell):
+    """The measured GDS must be the layout whose extraction is simulated: its top cell is a subcircuit
+    of the netlist."""
+    try:
+        with open(path) as f:
+            names = [line.split()[1].lower() for line in f
+                     if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    except OSError as err:
+        raise LayoutError(f"cannot read {path}: {err}")
+    if cell.lower() not in names:
+        raise LayoutError(f"{path} has no subcircuit {cell}, the GDS's top cell")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
+    parser.add_argument("--netlist", help="the simulated netlist, which must hold the GDS's top cell")
     args = parser.parse_args(argv)
     try:
         layout, top = load(args.gds)
+        if args.netlist:
+            check_netlist(args.netlist, top.name)
     except LayoutError as err:
         print(f"rules: {err}", file=sys.stderr)
         return 2

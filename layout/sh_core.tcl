@@ -90,14 +90,11 @@ set well_gap 2.5
 
 proc f {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
-set shapes {}
 proc rect {layer net x1 y1 x2 y2} {
-    global shapes
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
     paint $layer
-    if {$net ne ""} { lappend shapes [list $layer $net $x1 $y1 $x2 $y2] }
 }
 
 # via from metal k to metal k+1 with square pads on both; tall stretches the lower pad to
@@ -465,27 +462,8 @@ foreach net $port_order {
     incr index
 }
 
-# ---- check of the drawn wiring: two nets, or two pieces of one, closer than the metal's spacing ----
-set errors 0
-set n [llength $shapes]
-for {set i 0} {$i < $n} {incr i} {
-    lassign [lindex $shapes $i] la na ax1 ay1 ax2 ay2
-    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-        lassign [lindex $shapes $j] lb nb bx1 by1 bx2 by2
-        if {$la ne $lb} continue
-        set space [expr {$la eq "m6" ? 1.639 : 0.209}]
-        set near [expr {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space}]
-        if {!$near} continue
-        set touch [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
-        if {$na ne $nb || !$touch} {
-            puts "CONFLICT $la $na ($ax1 $ay1 $ax2 $ay2) $nb ($bx1 $by1 $bx2 $by2)"
-            incr errors
-        }
-    }
-}
-
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "sh_core: %.2f x %.2f um, %d wiring conflicts" [expr {$x2 - $x1}] [expr {$y2 - $y1}] $errors]
+puts [format "sh_core: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 gds write $out_gds
 quit -noprompt

@@ -104,3 +104,14 @@ def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"this is not a stream file\n" * 20)
     assert rules.main([str(path)]) != 0
+
+
+def test_netlist_must_hold_the_top_cell(tmp_path, capsys):
+    path = write(tmp_path, nplus(0, 0) + tie(5.0, 0))
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt top a b\n.ends\n")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt sh_core a b\n.ends\n")
+    assert rules.main([path, "--netlist", str(good)]) == 0
+    assert rules.main([path, "--netlist", str(other)]) != 0
+    assert rules.main([path, "--netlist", str(tmp_path / "absent.spice")]) != 0
