@@ -40,12 +40,13 @@ blocks:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/sampler.toml $$b --corner tt || exit 1; done
 
 # each block's shortest bench at the crossings the specification's ranges allow (crossings/crossings.toml)
-CROSS_RUNS := lvlsh_tr:sf_cross lvlsh_order:sf_cross clkgen_tr:sf_cross \
-  sop_step:ff_hot_low clkgen_tr:ff_hot_low bias_dc:ff_hot_low bufsf_step:ff_hot_low \
-  sop_step:ss_cap_bcs clkgen_tr:ss_cap_bcs sop_step:ff_cap_wcs clkgen_tr:ff_cap_wcs
-crossings:
-	@mkdir -p build/crossings; for r in $(CROSS_RUNS); do b=$${r%%:*}; c=$${r##*:}; \
-	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c | tee build/crossings/$$b.$$c.log; done
+CROSS_CORNERS := sf_cross ff_hot_low ss_cap_bcs ff_cap_wcs
+CROSS_BENCHES := lvlsh_tr clkgen_tr bias_dc sop_step bufsf_step func
+# one corner at a time: a bench's runs share one folder, which each signoff sim empties first
+crossings: pex
+	@mkdir -p build/crossings; for c in $(CROSS_CORNERS); do \
+	  for b in $(CROSS_BENCHES); do $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 & done; \
+	  wait; for b in $(CROSS_BENCHES); do tail -n 3 build/crossings/$$b.$$c.log; done; done
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
