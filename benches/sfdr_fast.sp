@@ -11,8 +11,11 @@ Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
 Vfast fast_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
 Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
-.option method=gear reltol=1e-4 interp
-.tran 0.25n 9.01u
+* Max step 1 ns: at tt it moved sfdr_db by 0.11 dB and power_mw by 0.4 % against 0.25 ns, 9 % faster.
+* No interp here, which corrupts the supply-current average once the step exceeds the print step; the
+* post interpolates the held samples itself.
+.option method=gear reltol=1e-4
+.tran 0.25n 9.01u 0 1n
 .control
 set wr_singlescale
 set wr_vecnames
