@@ -14,7 +14,7 @@ sop_dc: static transfer of sh_core in unity gain, track held on, nine DC levels 
 .param iu={fast*10u + (1-fast)*10u/6}
 Vdd vdda 0 {vdd}
 
-* ---- bench bias (ideal Iu into diode-connected unit devices, as in BIASCONTRACT.md) ----
+* ---- bench bias: ideal Iu into unit diodes, as in the bias-line table in the README ----
 Ibn vdda vbn {iu}
 XDn vbn vbn 0 0 sg13_hv_nmos w=2u l=1u
 Ibp vbp 0 {iu}

@@ -9,47 +9,39 @@ sop_step: switched op-amp step response, sh_core in unity gain, phases at 16 MHz
 *   hold_ft_mv: change of the held value during the hold phase, from 3 ns after phc falls (1 ns after
 *              phb falls) to just before phb rises: the 0.9 V input step in the middle of the hold
 *              phase couples through the input pair, plus the slow tail of the phb step
-* Also prints qcn_fc and qcp_fc, the charge drawn from vbcn and vbcp per period and per sop (the bench's
-* cascode lines are ideal buffers, so their current is the switched charge), and isop_ua, the average
-* vdda current per sop over two periods (bench bias removed).
-* lowz = 0 (default): vbn and vbp are the diode-connected units of the contract (high impedance);
-* lowz = 1: the same voltages through ideal buffers, to show the op-amp apart from its bias lines.
+* Also prints qcn_fc and qcp_fc, the charge drawn from vbcn and vbcp per period and per sop, and
+* isop_ua, the average vdda current per sop over two periods (the bias block's own current removed).
+* The lines come from the bias block itself (fast range, ideal 10 uA into iref, en_h held high) with
+* the wire loads of the level above, so the kicks of the switched devices and their recovery are real.
 .include circuits/sop.spice
 .include circuits/sh_core.spice
+.include circuits/bias.spice
 .param fast=1
-.param iu={fast*10u + (1-fast)*10u/6}
 .param td=2n
 .param tper={fast*62.5n + (1-fast)*500n}
 .param thalf={tper/2}
 .param t0=20n
-* lowz = 1 buffers vbn and vbp too (ideal VCVS), to show the op-amp alone; 0 = lines as in the contract
-.param lowz=0
 Vdd vdda 0 {vdd}
 
-* ---- bench bias (ideal Iu into diode-connected unit devices, as in BIASCONTRACT.md) ----
-Ibn vdda vbn0 {iu}
-XDn vbn0 vbn0 0 0 sg13_hv_nmos w=2u l=1u
-Ibp vbp0 0 {iu}
-XDp vbp0 vbp0 vdda vdda sg13_hv_pmos w=6u l=1u
-Rbn vbn0 vbn {lowz > 0.5 ? 1e9 : 1m}
-Rbp vbp0 vbp {lowz > 0.5 ? 1e9 : 1m}
-Ebn vbn1 0 vbn0 0 1
-Ebp vbp1 0 vbp0 0 1
-Rbn1 vbn1 vbn {lowz > 0.5 ? 1m : 1e9}
-Rbp1 vbp1 vbp {lowz > 0.5 ? 1m : 1e9}
-* cascode lines as the bias block makes them: a unit diode at Iu plus a resistor drop (0.15 V for vbcn,
-* 0.3 V for vbcp), buffered by an ideal unity-gain VCVS
-* (low-impedance line, bench only)
-Ibcn vdda ncn {iu}
-Rcn ncn ncn2 {0.15/iu}
-XDcn ncn2 ncn2 0 0 sg13_hv_nmos w=2u l=1u
-Ecn vbcn_s 0 ncn 0 1
-Vqcn vbcn_s vbcn 0
-Ibcp pcp 0 {iu}
-Rcp pcp2 pcp {0.3/iu}
-XDcp pcp2 pcp2 vdda vdda sg13_hv_pmos w=6u l=1u
-Ecp vbcp_s 0 pcp 0 1
-Vqcp vbcp_s vbcp 0
+* bias block on its own supply, so its current can be taken out of isop_ua
+Vddb vddb 0 {vdd}
+Iref vddb iref 10u
+Ven en_h 0 {vdd}
+Venb enb_h 0 0
+Vfh fast_h 0 {fast*vdd}
+Vfbh fastb_h 0 {(1-fast)*vdd}
+Xb iref en_h enb_h fast_h fastb_h vbn vbp vbcn_b vbcp_b vbsf vddb 0 bias
+Vqcn vbcn_b vbcn 0
+Vqcp vbcp_b vbcp 0
+Xw_vbn  vbn  0 cparasitic c=20f
+Xw_vbp  vbp  0 cparasitic c=20f
+Xw_vbcn vbcn 0 cparasitic c=20f
+Xw_vbcp vbcp 0 cparasitic c=20f
+* the two followers' current sources on vbsf
+XMbs1 bs1 vbsf vddb vddb sg13_hv_pmos w=72u l=1u ng=12
+XMbs2 bs2 vbsf vddb vddb sg13_hv_pmos w=72u l=1u ng=12
+Vbs1 bs1 0 2.0
+Vbs2 bs2 0 2.0
 
 * ---- phases: clk falls at t0 (hold), rises t0 + thalf (track); phc leads at the fall, phb at the rise ----
 Vphc phc_s 0 PULSE({vdd} 0 {t0} 100p 100p {thalf+td-100p} {tper})
@@ -76,9 +68,8 @@ XCwn hn 0 cparasitic c=30f
 
 .csparam tper_c={tper}
 .csparam t0_c={t0}
-.csparam iu_c={iu}
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
-.save v(hp) v(hn) v(inp) v(inn) v(phb) v(phc) i(Vqcn) i(Vqcp) i(Vdd)
+.save v(hp) v(hn) v(inp) v(inn) v(phb) v(phc) v(vbn) v(vbp) v(vbcn) v(vbcp) i(Vqcn) i(Vqcp) i(Vdd)
 .control
 let tp = tper_c
 let th = tper_c/2
@@ -153,7 +144,7 @@ meas tran qcp integ i(Vqcp) from=$&tq0 to=$&tq1
 meas tran qdd integ i(Vdd) from=$&tq0 to=$&tq1
 let qcn_fc = abs(qcn)/4*1e15
 let qcp_fc = abs(qcp)/4*1e15
-let isop_ua = (abs(qdd)/(2*tp) - 4*iu_c)/2*1e6
+let isop_ua = abs(qdd)/(2*tp)/2*1e6
 echo "qcn_fc = $&qcn_fc"
 echo "qcp_fc = $&qcp_fc"
 echo "isop_ua = $&isop_ua"

@@ -1,23 +1,4 @@
-* bias: bias generator of labile-sampler (IHP SG13G2, sg13_hv MOS on vdda)
-* Mirrors the 10 uA sunk at pin iref into the lines of BIASCONTRACT.md, in two ranges:
-* fast (fast_h = 1): Iu = 10 uA; slow (fast_h = 0): Iu = 10/6 uA.
-*   vbn  gate of a diode NMOS unit (w=2u l=1u) carrying Iu
-*   vbp  gate of a diode PMOS unit (w=6u l=1u) carrying Iu
-*   vbcn NMOS cascode gate, VGS(unit at Iu, source at 0.15 V) + 0.15 V, from a source follower
-*   vbcp PMOS cascode gate, vdda - (VSG(unit at Iu, source at vdda - 0.3 V) + 0.3 V), from a follower
-*   vbsf gate of a diode PMOS at unit density (half unit at Iu/2): a PMOS unit on it carries Iu;
-*        for the bufsf current sources only
-* vbn and vbp share one branch: diode PMOS unit, PMOS cascode Mcp, diode NMOS unit in series, with
-* the cascode gate vcasp from a half-scale replica stack, so one Iu serves both lines, and at wake Mcp
-* (overdriven while vbp is still high) moves the charge of both 2 pF line loads at far more than Iu.
-* Internal masters: vgn (NMOS, copy of the iref gate through a power-down pass switch, range
-* switched per output) and vbpi (PMOS diode at Iu/2, top of the vcasp replica; all PMOS mirrors hang
-* on it and follow the range).
-* Power-down (en_h = 0, enb_h = vdda): vgn is cut from iref and grounded, vbpi goes to vdda, every
-* line, vbpi, vcasp and the followers' gates are clamped to their off rails; the iref diode stays
-* connected. No large capacitor anywhere, so the lines wake within about 300 ns.
-* hv NMOS with rail-to-rail gates (switches) l = 0.6u, hv PMOS switches l = 0.5u (DR6).
-* Unit densities: NMOS 5 uA/um at w/l=2 (fast); PMOS 1.667 uA/um at w/l=6 (fast).
+* bias: mirrors pin iref into the sop and bufsf bias lines, fast and slow ranges, with power-down
 .subckt bias iref en_h enb_h fast_h fastb_h vbn vbp vbcn vbcp vbsf vdda vss
 
 * ---- reference: iref diode (always connected, DR8) and the mirror gate bus vgn ----
@@ -41,10 +22,13 @@ XMns1 xns1 vgn vss vss sg13_hv_nmos w=5u l=1u ng=5        ; + 4.17 uA in fast: I
 XSns1 xsf2 fast_h xns1 vss sg13_hv_nmos w=2u l=0.6u       ; range switch
 XKns vbsf vcg xsf2 vss sg13_hv_nmos w=4u l=1u             ; cascode: pull's VDS = the iref diode's
 
-* ---- vbn / vbp: one branch, PMOS unit diode - PMOS cascode Mcp - NMOS unit diode ----
-XMlp vbp vbp vdda vdda sg13_hv_pmos w=6u l=1u             ; PMOS unit at Iu: line vbp
-XMcp vbn vcasp vbp vbp sg13_hv_pmos w=6u l=2u             ; sets the branch current to Iu (replica below)
-XMln vbn vbn vss vss sg13_hv_nmos w=2u l=1u               ; NMOS unit at Iu: line vbn
+* ---- vbn / vbp: one branch at 12 Iu, PMOS diode - PMOS cascode Mcp - NMOS diode ----
+* The tail's and sinks' source legs float in hold, so each phb edge kicks vbp and vbn by 0.2 to 0.3 V.
+* At 12 Iu the diodes bring both lines back within a few ns (at Iu they took 20 ns of the track phase,
+* at 8 Iu they were 0.09% off at the clk rise).
+XMlp vbp vbp vdda vdda sg13_hv_pmos w=72u l=1u ng=12      ; 12 PMOS units at 12 Iu: line vbp
+XMcp vbn vcasp vbp vbp sg13_hv_pmos w=72u l=2u ng=12      ; sets the branch current to 12 Iu (replica below)
+XMln vbn vbn vss vss sg13_hv_nmos w=24u l=1u ng=12        ; 12 NMOS units at 12 Iu: line vbn
 XMlpu vbp en_h vdda vdda sg13_hv_pmos w=1u l=0.5u         ; vbp to vdda in power-down
 XMlnd vbn enb_h vss vss sg13_hv_nmos w=1u l=0.6u          ; vbn to vss in power-down
 * replica at Iu/2 on the PMOS side (no width effect at 3u): vcasp = vdda - VSG(unit) - VSG(Mcp);
@@ -59,25 +43,33 @@ XSrs1 xrs fast_h xrs1 vss sg13_hv_nmos w=2u l=0.6u        ; range switch
 XKrs vcasp vcg xrs vss sg13_hv_nmos w=4u l=1u             ; cascode: pull's VDS = the iref diode's
 XMrcu vcasp en_h vdda vdda sg13_hv_pmos w=1u l=0.5u       ; vcasp to vdda in power-down (Mcp off)
 
-* ---- vbcn: chain vinn = Iu/2 x R + VGS(unit, source at 0.15 V) + VGS(M1n); follower M1n ----
+* ---- vbcn: chain vinn = 2 Iu x R + VGS(unit, source at 0.15 V) + VGS(M1n); follower M1n ----
 * The unit diode sits on top of the 0.15 V resistor drop, as a unit-density cascode sits on its sink:
 * body effect included, such a cascode on vbcn leaves its sink VDS = 0.15 V; the sop's output cascode,
 * at a quarter of unit density, leaves its sink more. 0.3 V and then 0.2 V here starved the sop's
 * output cascode at the lowest output (0.55 V): pedestal 2.84 and 1.06 mV (docs/failures.md).
-XMcnp vinn vbpi vdda vdda sg13_hv_pmos w=3u l=1u          ; Iu/2 into the chain
-XM1rn vinn vinn acn vss sg13_hv_nmos w=4u l=0.6u          ; replica of M1n at the same current
-XMcnn acn acn ccn vss sg13_hv_nmos w=1u l=1u              ; NMOS unit density at Iu/2 (1u finger)
-XR1n ccn dcn vss rppd w=0.5u l=6u b=9                      ; 30 kohm: 0.15 V at Iu/2 (fast)
-XR2n dcn vss vss rppd w=0.5u l=15u b=19                    ; + 150 kohm in slow: 0.15 V at Iu/12
-XSr2n dcn fast_h vss vss sg13_hv_nmos w=2u l=0.6u         ; shorts R2n in fast
+XMcnp vinn vbpi vdda vdda sg13_hv_pmos w=12u l=1u ng=4    ; 2 Iu into the chain
+XM1rn vinn vinn acn vss sg13_hv_nmos w=16u l=0.6u ng=4    ; half of M1n at half its current
+XMcnn acn acn ccn vss sg13_hv_nmos w=4u l=1u ng=4         ; NMOS unit density at 2 Iu
+XR1n1 ccn dcn vss rppd w=0.5u l=6u b=9                     ; four 30 kohm in parallel: 0.15 V at 2 Iu (fast)
+XR1n2 ccn dcn vss rppd w=0.5u l=6u b=9
+XR1n3 ccn dcn vss rppd w=0.5u l=6u b=9
+XR1n4 ccn dcn vss rppd w=0.5u l=6u b=9
+XR2n1 dcn vss vss rppd w=0.5u l=15u b=19                   ; + four 150 kohm in parallel in slow: 0.15 V at 2 Iu
+XR2n2 dcn vss vss rppd w=0.5u l=15u b=19
+XR2n3 dcn vss vss rppd w=0.5u l=15u b=19
+XR2n4 dcn vss vss rppd w=0.5u l=15u b=19
+XSr2n dcn fast_h vss vss sg13_hv_nmos w=8u l=0.6u         ; shorts R2n in fast
 XMcnd vinn enb_h vss vss sg13_hv_nmos w=1u l=0.6u         ; chain to vss in power-down
-* source follower M1n: sources the switched gate charge with a current that grows exponentially with
-* the dip, so it recovers within a few C nUt/Iq (about 3 ns with 0.4 pF at 5 uA); between draws it
-* carries its static Iu/2 again, so the line returns to the replica's value.
-XM1n vdda vinn vbcn vss sg13_hv_nmos w=4u l=0.6u          ; follower = M1rn, same current: vbcn = acn
-XMkn0 vbcn vgn vss vss sg13_hv_nmos w=1u l=1u             ; sink Iu(slow)/2
-XMkn1 xkn1 vgn vss vss sg13_hv_nmos w=5u l=1u ng=5        ; + 5 x 0.83 uA in fast: Iu/2 = 5 uA
-XSkn1 vbcn fast_h xkn1 vss sg13_hv_nmos w=2u l=0.6u       ; range switch
+* follower M1n at 4 Iu: it sources gcn's charge at each phc rise and its sink takes the charge that
+* the diode-side cascodes return when f1 floats up in hold, each within a few C nUt/Iq. The cap on
+* vinn holds the follower's gate against its own Cgs when the line is kicked; without it the gate
+* took most of the hold phase to recover (0.15% at the clk rise).
+XCvinn vinn vss cap_cmim w=14u l=14u                       ; 0.3 pF, 2 Iu charges it in 30 ns at wake
+XM1n vdda vinn vbcn vss sg13_hv_nmos w=32u l=0.6u ng=8    ; 2 x M1rn at 2 x its current: vbcn = acn
+XMkn0 vbcn vgn vss vss sg13_hv_nmos w=8u l=1u ng=8        ; sink 4 Iu(slow)
+XMkn1 xkn1 vgn vss vss sg13_hv_nmos w=40u l=1u ng=40      ; + the rest in fast: 4 Iu = 40 uA
+XSkn1 vbcn fast_h xkn1 vss sg13_hv_nmos w=8u l=0.6u       ; range switch
 XMbcnd vbcn enb_h vss vss sg13_hv_nmos w=1u l=0.6u        ; vbcn to vss in power-down
 
 * ---- vbcp: chain at Iu (low impedance at vinp): vinp = vdda - Iu x R - VSG(unit, source at
