@@ -26,6 +26,9 @@ Ii_n 0 jn 0 ac 0
 * shifters' latches and the switched op-amps' inner nodes (it failed at ss_cold without it); its
 * current and noise are negligible here
 .option rshunt=1e12
+* start values for the bias lines: with the vbn/vbp branch at 12 Iu the operating point at ff_cold in
+* fast mode failed gmin and source stepping from ngspice's own start
+.nodeset v(xdut.vbn)=0.85 v(xdut.vbp)={vdd-0.95} v(xdut.vbcn)=1.05 v(xdut.vbcp)={vdd-1.45}
 .control
 set wr_singlescale
 set wr_vecnames

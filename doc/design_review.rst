@@ -1,0 +1,180 @@
+Design review record
+====================
+
+Every finding of the reviews of labile-sampler, with its failing case, its severity, the fix (or the
+reason for none) and the test or run that covers it. Severity: *high* breaks a binding row of the
+specification, *medium* eats a budget or a margin that a binding row needs, *low* concerns records or
+method. Figures are schematic unless marked *extracted*; each names the run that made it.
+
+Review of the plan (DR)
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - DR1
+     - Power-down with the clock running: the clk level shifter's vdda nodes toggle, 1 to 3 uA
+       (estimate) against the 0.5 uA row.
+     - high
+     - clk is gated with en on the vddd side (NAND input stage of lvlsh).
+     - pd bench, row pd_current, every corner at 85 C: 0.0069 uA at worst (CI run of 5650f4d). The
+       planted fault fault-circuit-2 removes the gating and pd reads 8.06 uA at tt, 85 C
+       (`signoff sim`, patched copy).
+   * - DR2
+     - Clamping the tail and sink gates every period draws charge from the bias lines.
+     - medium
+     - The tail, sinks and mirror are cut in their source legs and their gates never switch. The
+       floating sources still return channel charge through vbn and vbp (see R2).
+     - bias_ripple and sop_step: see R2.
+   * - DR3
+     - Odd-order terms add in amplitude on the third harmonic; the pedestal must include the static
+       transfer of OTA and follower.
+     - high
+     - Budgets summed in amplitude; the pedestal bench holds vop - von against the input.
+     - sop_dc, bufsf_dc (static odd-order spread 0.020 and 0.010 mV at tt); pedestal and sfdr_fast
+       at every corner (CI run of 5650f4d: pedestal 0.336 mV, sfdr_fast 67.7 dBc at ss_hot).
+       The sop's DC gain (56.4 dB at tt) misses the 80 dB budget and stays listed (`sop-gain`).
+   * - DR4
+     - Track settling at ss_hot with the longest td exceeds the track phase.
+     - high
+     - sop sized for 280 uA when on; settling budget 22 ns after phb.
+     - sop_step at ss_hot and sfdr_fast at ss_hot: see R2 for the settling time.
+   * - DR5
+     - The tail's opening couples through the inverting input's gate into the hold node.
+     - medium
+     - The plan tied the pair's well to its common source; that made the held value follow the
+       input in hold (about 12 %) and failed the function row, so the well is on vdda.
+     - pedestal prints step_phb_mv over the nine levels at every corner (0.9 to 3.3 mV per side,
+       pedestal met, CI run of 5650f4d).
+   * - DR6
+     - Rail-to-rail gates see 3.6 V against the kit's rated 3.3 V.
+     - medium
+     - hv NMOS at L >= 0.6 um and hv PMOS at L >= 0.5 um wherever a gate swings rail to rail; the
+       datasheet carries the stress table.
+     - func prints vgs_max_v and vgs_over_rail_v at every corner (see R1).
+   * - DR7
+     - Level shifters at vddd 1.08 V against vdda 3.6 V, -40 C, sf; vdda up before vddd.
+     - high
+     - lvlsh works at that crossing; out stays low while vddd is absent.
+     - lvlsh_tr at sf_cross, lvlsh_order, supply_order (doc/crossings.md).
+   * - DR8
+     - An opened iref diode leaves the pin with no DC path in power-down.
+     - high
+     - The iref diode stays connected; only the mirrors stop.
+     - wake and func start from power-down with iref stepping up with en (every corner in CI);
+       bias_dc with iref on in power-down (tt): iref 0.695 V, 0.47 nA.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - 1
+     - ready stays high for two or three samples after a change of the fast pin, since the bias takes
+       fast from the pin while the logic sees it through a synchroniser.
+     - high
+     - ready low combinationally while the fast pin differs from the mode the count finished for.
+     - Not built yet: the logic is later work (`logic` in signoff/pending).
+   * - 2
+     - A model with one slew rate and one time constant cannot carry the dynamic distortion, so it
+       cannot agree with the transistors within 3 dB.
+     - high
+     - Settling per mode as a nonlinear function of the held and present input, follower included.
+     - Not built yet: the model is later work (`sampler:spec:model_agreement`).
+   * - 3
+     - Slow-mode wake and mode-change settling were measured nowhere.
+     - medium
+     - Benches wake_slow, mode_up and mode_down on the whole circuit.
+     - Project stretch rows at every corner (CI run of 5650f4d): slow wake 1009 ns, to slow 509 ns,
+       to fast 72 ns.
+
+Review of the first landing (R) and of the plan for the core, model and logic (M)
+---------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R1
+     - func at ff_cold: the clk level shifter's latch swings about 0.45 V beyond a rail, 4.05 V across
+       a gate.
+     - medium
+     - RESULT_R1_FIX
+     - RESULT_R1_RUN
+   * - R2
+     - vbcn dips 0.5 V at every phc rise and vbn jumps 0.33 V at every phb rise; sop_step settles in
+       28.1 ns (tt) and 29.7 ns (ss_hot) against 22 ns.
+     - medium
+     - RESULT_R2_FIX
+     - RESULT_R2_RUN
+   * - R3
+     - Phase margin 58.96 deg at ff_cold (fast) on the schematic leaves little for the layout.
+     - high
+     - pm runs on the extracted core.
+     - RESULT_R3_RUN
+   * - R4
+     - Pedestal 0.336 mV at ss_hot; unequal wiring between the halves would turn the 20 mV phc step
+       into a differential error.
+     - high
+     - The halves of layout/sh_core.tcl are mirror images with equal wiring on hp, hn and the phase
+       lines; the hold units are interleaved.
+     - RESULT_R4_RUN
+   * - R5
+     - The review table had no severity or fix; bias.spice and two benches cited a missing contract
+       document; file headers summarized ports and steps.
+     - low
+     - This table; docs/ moved to doc/; the bias lines' contract is a table in the README; headers
+       trimmed.
+     - Read again at the next review.
+   * - R6
+     - CI took 30.6 min before extraction, model and flow.
+     - medium
+     - RESULT_R6_FIX
+     - RESULT_R6_RUN
+   * - M1
+     - A model fitted on staircases that change only at the start of track misses the slope in hold.
+     - high
+     - Fit on inputs that move in both phases; check on a tone at another frequency.
+     - Not built yet (model, later work).
+   * - M2
+     - A circuit fault that moves a figure of the model is followed by the model, so model_agreement
+       cannot catch it.
+     - medium
+     - A project row on the model's own SFDR, at which fault-circuit-1 aims.
+     - Not built yet (model, later work).
+   * - M3
+     - Nothing ties the clock to the fast pin, so the count in clk periods can be wrong after a mode
+       change.
+     - high
+     - A datasheet rule (fast rises before the clock speeds up, falls after it slows) and a model that
+       flags a clock too fast for its mode.
+     - Not built yet (logic, later work).
+   * - M4
+     - en low is the logic's only reset; with en high while vddd ramps, ready may be high early.
+     - medium
+     - A power-on reset or a datasheet rule with the en-high start as a listed case.
+     - Not built yet (logic, later work).
+   * - M5
+     - Magic extracts every finger as a device: 306 MOS in the extracted core against 40 in its
+       schematic.
+     - medium
+     - RESULT_M5_FIX
+     - RESULT_M5_RUN

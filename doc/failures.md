@@ -111,3 +111,39 @@ predrivers: skew <= 35 ps at every corner.
 **clkgen power-down current read 47 nA at ss_cold.** After en fell, the starving-bias node rose through
 its 770 kohm resistor for about 100 ns, and the measurement caught that tail. Fix: a PMOS on en_h pulls
 the node to vdda at once; 0.6 to 0.9 nA.
+
+## sh_core layout
+
+**NMOS bodies on an untied substrate (LVS, first cut).** 18 NMOS came out with their bulk on a floating
+substrate piece. The kit's NMOS cell draws its p-well marker 0.31 um outside the guard ring, and the
+script's taps landed beside the ring instead of on it. Fix: the tap sits on the ring's contact row.
+
+**Metal2 near the gate strap (DRC M2.b).** With the gates tied by the generator, source and drain vias
+over the whole finger bring Metal2 within 0.15 um of the gate strap. Fix: those vias cover 80% of the
+finger.
+
+**Minimum area (DRC M2.d, M4.d).** Lone gate and via pads and a few short trunk ends were below the
+minimum area. Fix: pads and trunk ends enlarged.
+
+**Hold-node coupling.** The out trunk beside the mirror node x1 coupled 13.7 fF from the output into
+the mirror, and the hp and hn buses coupled 11.5 fF to each other. Fix: an empty track beside each out
+trunk and a vss line between the buses: 2.6 and 4.1 fF. Phase margin at tt moved from 61.71 to 61.5 deg
+(extracted, `signoff sim` pm at tt).
+
+**Extraction simulated 2.2 times slower than the schematic.** Magic writes one MOS per finger (306
+against the schematic's 40). On a 2 us cut of sfdr_fast at tt (`signoff sim`, 1 ns max step) the raw
+extraction took 389 s of CPU, the schematic 174 s, and the extraction with each device's fingers merged
+back (layout/merge_fingers.py: summed width, ng, junction areas and perimeters on each net, every
+capacitor kept) 152 s. The merged and the raw extraction held the same samples within 81 uV. Fix: the
+sampler's benches run the merged extraction (`extracted` in signoff/sampler.toml, make pex).
+
+## Benches
+
+**A max step above the print step broke the supply-current average.** With `.option interp` and a max
+step of 1 ns, sfdr_fast's power_mw read -8.7 mW at tt (2.28 mW expected), and with 2 ns the slow-mode
+tone vanished from the held record (the post refused it). Cause: interp's output grid mishandles
+branch currents and long steps. Fix: no interp where a max step is set; the posts interpolate the held
+samples from the raw points (sfdr_fast at tt: 73.49 against 73.61 dBc, 2.276 against 2.267 mW).
+
+**reltol 1e-3 stopped the transient.** A 2 us cut of sfdr_fast with reltol = 1e-3 ended at 1.79 us
+without an error message, and 3e-4 moved the held samples by up to 5.7 mV. reltol stays at 1e-4.
