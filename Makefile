@@ -6,6 +6,7 @@
 #   make blocks the block benches of the design review at typical (signoff sim, no row)
 #   make crossings  the one-time crossing runs (outside CI; results recorded in doc/crossings.md)
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
+#   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -13,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings layout pex clean
+.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean
 
 all: spectrum
 
@@ -54,6 +55,9 @@ layout: build/gds/sh_core.gds
 
 build/gds/sh_core.gds: layout/sh_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl
+
+layout-plot: build/gds/sh_core.gds
+	$(PYTHON) layout/plot_layout.py $< doc/plots/sh_core_layout.png
 
 # Magic writes one MOS per finger, which simulates about 2.2 times slower than the schematic; the
 # sampler's benches run the same extraction with each device's fingers merged back (doc/failures.md)
