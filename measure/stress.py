@@ -1,5 +1,5 @@
 """Device stress for the datasheet (design review DR6): the largest |VGS| and |VGD| of every hv MOS
-over a transient.
+over a transient, and its excess over the vdda rail (review R1: no hv gate may see more than vdda).
 
 Reads the run's netlist (run.sp and cells.spice in SIGNOFF_DIR), flattens its X instances down to the
 kit's sg13_hv_nmos and sg13_hv_pmos, and takes the node voltages from the binary raw file that the deck
@@ -121,6 +121,8 @@ def read_raw(path):
     if arr.size != nvar * npts:
         raise ValueError(f"{path}: truncated data")
     arr = arr.reshape(npts, nvar)
+    if not np.all(np.isfinite(arr)):
+        raise ValueError(f"{path}: nan or inf in data")
     return {n: arr[:, k] for k, n in enumerate(names)}
 
 
@@ -146,16 +148,34 @@ def vgs_max(raw, devices):
     return best, where
 
 
+def over_rail(raw, devices, rail="vdda"):
+    """(excess, device): the largest |VGS| or |VGD| of any device over the run, minus the rail.
+
+    The rail is vdda's own maximum over the run, not its value at the same instant: the transient benches
+    ramp vdda up from 0 in their first 20 ns while the inputs already sit near 1 V, and a gate at 1 V
+    with vdda still at 0.5 V is no overstress. With vdda steady after the ramp the two agree. The excess
+    is negative when every device stays within the rail; main() prints it clipped at zero.
+    """
+    v, where = vgs_max(raw, devices)
+    return v - float(np.max(voltage(raw, rail))), where
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--raw", default=wrdata.run_file("stress.raw"))
     ap.add_argument("--netlist", default=wrdata.run_file("run.sp"))
+    ap.add_argument("--rail", default="vdda", help="the supply node the excess is taken against")
     a = ap.parse_args(argv)
     subs, top = parse(read_lines(a.netlist))
     devices = list(flatten(subs, top))
-    v, where = vgs_max(read_raw(a.raw), devices)
+    raw = read_raw(a.raw)
+    v, where = vgs_max(raw, devices)
+    excess, _ = over_rail(raw, devices, a.rail)
     print(f"vgs_max_v = {v:.3f}")
-    print(f"note: largest at {where}, over {len(devices)} hv MOS")
+    # Clipped at zero from below: an excess of -0.2 V and one of 0 V both mean "within the rail", and
+    # signoff fails a figure that meets its lone max only by being negative. The signed value is in the note.
+    print(f"vgs_over_rail_v = {max(0.0, excess):.3f}")
+    print(f"note: largest at {where}, over {len(devices)} hv MOS; {excess:+.3f} V against {a.rail}'s maximum")
     return 0
 
 
