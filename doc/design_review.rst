@@ -117,26 +117,26 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
      - func at ff_cold: the clk level shifter's latch swings about 0.45 V beyond a rail, 4.05 V across
        a gate.
      - medium
-     - RESULT_R1_FIX
-     - RESULT_R1_RUN
+     - The clk level shifter's latch gets edge neutralizers, slower turn-off edges and keepers, so no latch node passes a rail. A project row gate_over_rail (func.vgs_over_rail_v, at most 0.1 V, every corner) now judges every hv device.
+     - lvlsh_tr at tt, ss_hot and the four crossing corners: delays 0.30 to 0.92 ns, rise and fall within 0.24 ns. func (merged extraction of the core) still prints 0.198 V over the rail at tt, now at the clkgen's en_hb inverter (XMPE), so gate_over_rail stands in signoff/pending.
    * - R2
      - vbcn dips 0.5 V at every phc rise and vbn jumps 0.33 V at every phb rise; sop_step settles in
        28.1 ns (tt) and 29.7 ns (ss_hot) against 22 ns.
      - medium
-     - RESULT_R2_FIX
-     - RESULT_R2_RUN
+     - The kicks are set by the switched charge, so the line sources were made strong enough to recover within the track phase: the vbn/vbp branch at 12 Iu, the vbcn follower at 4 Iu from a 2 Iu chain with 0.3 pF (cap_cmim) on its gate. Steering into a dump path would cost about 1.6 mW, a gate precharge has no phase to run on, and a dummy cannot return the charge gcn takes. Two recorded attempts (the first left vbcn at 0.28 %).
+     - sop_step with the bias block's own lines: 19.45 ns at ss_hot, 18.64 ns at tt, 19.3 to 20.4 ns at the crossing corners; bias_ripple 0.060 % worst at tt, 0.063 % at ss_hot (schematic, `signoff sim`). Wake 197 ns (tt) and 259 ns (ss_hot). Power at tt rose from 2.28 to 2.97 mW.
    * - R3
      - Phase margin 58.96 deg at ff_cold (fast) on the schematic leaves little for the layout.
      - high
      - pm runs on the extracted core.
-     - RESULT_R3_RUN
+     - pm with the merged extraction of the core: 57.84 deg at ff_cold in fast mode, 62.7 deg in slow mode (`signoff sim` pm, ff_cold); 61.5 deg at tt. Met at 55 deg, short of the 60 deg aim; CI's run has every corner.
    * - R4
      - Pedestal 0.336 mV at ss_hot; unequal wiring between the halves would turn the 20 mV phc step
        into a differential error.
      - high
      - The halves of layout/sh_core.tcl are mirror images with equal wiring on hp, hn and the phase
        lines; the hold units are interleaved.
-     - RESULT_R4_RUN
+     - pedestal on the extracted core: 0.102 mV at tt and 0.271 mV at ss_hot (`signoff sim`, against 0.120 and 0.336 mV on the schematic); wiring 75.2 fF on hp and 74.4 fF on hn, every inner net of the halves equal. The layout fault aims at the wide-metal rule instead of the pedestal: a wire beside a phase line injects a constant charge, which the pedestal's best-fit line removes, and simulation sees no gradient for non-interleaved units.
    * - R5
      - The review table had no severity or fix; bias.spice and two benches cited a missing contract
        document; file headers summarized ports and steps.
@@ -147,8 +147,8 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
    * - R6
      - CI took 30.6 min before extraction, model and flow.
      - medium
-     - RESULT_R6_FIX
-     - RESULT_R6_RUN
+     - sfdr_fast takes a 1 ns max step without interp (9 % faster, 0.11 dB). The other benches keep the print step: steps are set by the circuit's activity (16,000 accepted points in 2 us at 0.25 ns and at 1 ns), and interp with a longer step corrupted the supply-current average and the slow tone. The core is simulated from its merged extraction (M5), about as fast as the schematic.
+     - CI's time and each bench's share are in the README.
    * - M1
      - A model fitted on staircases that change only at the start of track misses the slope in hold.
      - high
@@ -176,5 +176,5 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
      - Magic extracts every finger as a device: 306 MOS in the extracted core against 40 in its
        schematic.
      - medium
-     - RESULT_M5_FIX
-     - RESULT_M5_RUN
+     - The sampler signs off on the project's own extraction: layout/merge_fingers.py merges each device's fingers back (summed width and junctions, ng, every capacitor kept); `extracted` in signoff/sampler.toml.
+     - 2 us cut of sfdr_fast at tt: raw extraction 389 s of CPU, schematic 174 s, merged extraction 152 s; merged and raw held the same samples within 81 uV. Tests in tests/test_merge_fingers.py.
