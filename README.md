@@ -25,9 +25,43 @@ A PMOS source follower drives each output into the ADC's 1 pF.
 
 Circuits (circuits/, hand-written SPICE, one block a file): sop.spice (switched op-amp), sh_core.spice
 (the two halves with their hold capacitors), bufsf.spice, bias.spice, clkgen.spice, lvlsh.spice, and
-sampler.spice, the level above with estimated wire loads (the kit's cparasitic) on every net between
-blocks. The logic (rtl/seq.sv, ready), the real-number model, and the drawn core are later work; they
-stand in signoff/pending.
+sampler.spice, the level above with estimated wire loads (the kit's cparasitic) on the nets between
+blocks. The core (sh_core) is drawn in layout/sh_core.tcl with the kit's Magic generators, and every
+sampler bench simulates its extraction. The logic (rtl/seq.sv, ready) and the real-number model are
+later work; they stand in signoff/pending.
+
+## Bias lines
+
+The bias block mirrors the 10 uA at pin iref into five lines. Iu is 10 uA in fast mode and 10/6 uA in
+slow mode. The sources of vbn, vbp and vbcn are several units strong so that each line recovers from
+the sop's switching within the track phase (review R2). Values at tt are from bias_dc before that change;
+the devices were scaled at equal current density.
+
+| line | set by | value at tt, fast |
+|---|---|---|
+| vbn | XMln, 12 NMOS units (2u/1u) as a diode at 12 Iu | 0.909 V |
+| vbp | XMlp, 12 PMOS units (6u/1u) as a diode at 12 Iu, in series with vbn | 2.334 V |
+| vbcn | follower XM1n at 4 Iu, from a 2 Iu chain (unit diode on 0.15 V across R1n) | 1.121 V |
+| vbcp | follower XM1p at 1.5 Iu, from an Iu chain (unit diode under 0.3 V across R1p) | 1.818 V |
+| vbsf | XMsf, half a PMOS unit as a diode at Iu/2 | 2.334 V |
+
+A unit device on vbn or vbp carries Iu; the sop's sinks are 16 NMOS units and its tail 17 PMOS units.
+
+## The drawn core
+
+![layout](doc/plots/sh_core_layout.png)
+
+sh_core measures 156.1 x 97.0 um (15,142 um2, `signoff run signoff/core.toml`). The two halves are
+mirror images about the vertical axis, each input pair is drawn as two rows of two-finger groups in
+common-centroid order, and the ten cap_cmim units below them run D A B B A B A A B D (A on hp, B on
+hn, D dummies on vss). Phase and bias lines run straight across both halves, so each half sees the same
+wiring: the extraction has 75.2 fF on hp and 74.4 fF on hn. signoff/core.toml holds DRC, LVS, the
+core's own track-error row and two of the kit's rules measured on the GDS by layout/rules.py (LU.b tie
+distance 5.9 um against 20 um; no wide-line space below its rule).
+
+Magic extracts one MOS per gate finger (306 against the schematic's 40), which simulated 2.2 times
+slower than the schematic. `make pex` merges each device's fingers back into one instance
+(layout/merge_fingers.py), and signoff/sampler.toml signs off on that netlist (doc/failures.md).
 
 ## Results
 

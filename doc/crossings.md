@@ -29,10 +29,12 @@ level-shifter change (review R1), with `signoff sim crossings/crossings.toml BEN
 | sop_step | settled to 0.1 mV after phb (ns) | 22 | 19.3 | 20.0 | 20.4 | 19.8 |
 | sop_step | slew (V/us) | 100 | 97 | 103 | 100 | 92 |
 | bufsf_step | one follower / the pair's difference settled (ns) | 20 | 28.2 / 12.7 | 34.0 / 13.3 | 33.5 / 13.6 | 28.9 / 13.8 |
-| func | error_mv (limit 1.76) | | FUNC_SF | FUNC_FHL | FUNC_SCB | FUNC_FCW |
-| func | vgs_over_rail_v (limit 0.1) | | OVR_SF | OVR_FHL | OVR_SCB | OVR_FCW |
+| func | error_mv (limit 1.76) | | 0.025 | 0.084 | 0.087 | 0.030 |
+| func | vgs_over_rail_v (limit 0.1) | | 0.278 (bias XM1p) | 0.169 (clkgen XMPE) | 0.189 (clkgen XMP3) | 0.278 (bias XM1p) |
 
-Every block works at every crossing corner. The follower's single-ended settling misses its 20 ns
+Every block works at every crossing corner. The one row missed is the project's gate_over_rail: after
+the level-shifter change the largest excess over the rail sits in the bias's vbcp follower and in the
+clkgen (listed in signoff/pending, as at the locked corners). The follower's single-ended settling misses its 20 ns
 budget here as at the locked corners (`bufsf-settling` in signoff/pending); the difference that the ADC
 sees settles in 14 ns. The slew rate sits at the 100 V/us budget, which the settling time still meets.
 Before the level-shifter change, func printed a largest |VGS| or |VGD| of 4.05 V at ff_cap_wcs (vdda
