@@ -65,53 +65,55 @@ slower than the schematic. `make pex` merges each device's fingers back into one
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` (make test, then `signoff run
-signoff/sampler.toml`) in a clean clone of commit 5650f4d, on 2026-12-24, with every corner of the
-locked set (tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C). All are
-**schematic** figures: the core is not drawn yet, so the rows that the specification wants on the
-extracted core are shown on the schematic and stay open under `core-layout` in signoff/pending. Nothing
-here comes from the model, which is not built yet. That run ended SIGNOFF OPEN: every failed item stands
-in signoff/pending. CI's run of the later commit 9678a08 (shorter mode-change benches, tests and docs)
-gave the same figures in every row, ended SIGNOFF OPEN as well, and took 30.6 min on 8 cores (make test
-1833 s; `signoff run` 30.5 min of it).
+The figures below come from `bash .ci/run` in a clean clone of commit 5d9fbdf with an empty HOME,
+on 2026-12-24 (make test: `signoff run` on signoff/core.toml and signoff/sampler.toml), at every
+corner of the locked set (tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V,
+-40 C). sh_core is simulated from its extraction with the fingers merged (**extracted** below); the
+other blocks are schematic. That run ended SIGNOFF FAIL on one item: the phase-margin bench's operating
+point failed at tt in slow mode. With start values per mode (commit ce82382) every phase-margin run
+converges; its figures are from `signoff sim signoff/sampler.toml pm --corner C` at each corner.
+Nothing here comes from the model, which is not built yet.
 
 | row | limit | worst figure | where | netlist | state |
 |---|---|---|---|---|---|
-| sfdr_fast | >= 60 dBc | 67.7 dBc (tt 73.4, ss_cold 82.1, ff_cold 77.5) | ss_hot | schematic | met on the schematic; extracted core pending |
-| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 72.4 dBc (10 samples 72.4 to 76.9) | tt, sample 1 | schematic | met on the schematic; extracted core pending |
-| sfdr_slow | >= 62 dBc | 100.1 dBc (up to 102.2) | ss_hot | schematic | met |
-| pedestal | <= 0.5 mV | 0.336 mV (tt 0.120, ss_cold 0.017, ff_cold 0.019) | ss_hot | schematic | met on the schematic; extracted core pending |
-| phase_margin | >= 55 deg, both modes | 58.96 deg (fast); slow mode 64.5 to 70.8 | ff_cold, fast | schematic | met on the schematic; extracted core pending |
-| wake | <= 1000 ns | 197 ns (ff_cold 134) | tt, ss_hot, ss_cold | schematic | met |
-| pd_current | <= 0.5 uA at 85 C | 0.0069 uA | ff_cold | schematic | met |
-| power_fast | <= 4 mW | 2.28 mW | tt | schematic | met |
-| power_slow | <= 0.8 mW | 0.397 mW | tt | schematic | met |
-| function_tt | <= 1.76 mV | 0.243 mV | tt | schematic | met |
-| function | <= 1.76 mV | 0.457 mV (tt 0.243, ss_cold 0.134, ff_cold 0.139) | ss_hot | schematic | met |
+| sfdr_fast | >= 60 dBc | 78.9 dBc (tt 88.5, ss_cold 89.9, ff_cold 97.5) | ss_hot | extracted core | met |
+| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 82.2 dBc (10 samples 82.2 to 91.0) | tt, sample 7 | extracted core | met |
+| sfdr_slow | >= 62 dBc | 94.7 dBc (up to 101.8) | ff_cold | extracted core | met |
+| pedestal | <= 0.5 mV | 0.294 mV (tt 0.098, ss_cold 0.012, ff_cold 0.016) | ss_hot | extracted core | met |
+| phase_margin | >= 55 deg, both modes | 57.84 deg fast (slow 62.7 to 69.0) | ff_cold, fast | extracted core | met (signoff sim) |
+| wake | <= 1000 ns | 259 ns (197 at the other corners) | ss_hot | extracted core | met |
+| pd_current | <= 0.5 uA at 85 C | 0.0074 uA | ff_cold | extracted core | met |
+| power_fast | <= 4 mW | 2.97 mW | tt | extracted core | met |
+| power_slow | <= 0.8 mW | 0.494 mW | tt | extracted core | met |
+| function_tt | <= 1.76 mV | 0.048 mV | tt | extracted core | met |
+| function | <= 1.76 mV | 0.145 mV (ss_cold 0.043, ff_cold 0.021) | ss_hot | extracted core | met |
+| gate_over_rail (project) | <= 0.1 V | 0.279 V (tt 0.198, ss_cold 0.203, ss_hot 0.154) | ff_cold | extracted core | missed, listed in signoff/pending |
 | model_agreement | <= 3 dB | not measured | | | pending: the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | | pending: the logic is not built |
 | logic_setup_slack, logic_hold_slack, logic_route | >= 0 ns, >= 0 ns, 0 | not measured | | | pending: the logic and its flow are not built |
-| offset_sigma (stretch) | <= 4 mV sigma | 4.62 mV, 20 samples | tt | schematic | missed (stretch, gates nothing) |
-| noise (stretch) | <= 250 uVrms | 198.7 uVrms, an estimate from .noise (tt 190.0) | ss_hot | schematic | met (stretch) |
-| wake_slow (project, stretch) | <= 2500 ns | 1009 ns | every corner | schematic | met (stretch) |
-| mode_to_fast (project, stretch) | <= 1000 ns | 72 ns | every corner | schematic | met (stretch) |
-| mode_to_slow (project, stretch) | <= 2500 ns | 509 ns | every corner | schematic | met (stretch) |
+| offset_sigma (stretch) | <= 4 mV sigma | 4.16 mV, 20 samples | tt | extracted core | missed (stretch, gates nothing) |
+| noise (stretch) | <= 250 uVrms | 199.4 uVrms, an estimate from .noise | worst corner | extracted core | met (stretch) |
+| wake_slow (project, stretch) | <= 2500 ns | 1009 ns | every corner | extracted core | met (stretch) |
+| mode_to_fast (project, stretch) | <= 1000 ns | 72 ns | every corner | extracted core | met (stretch) |
+| mode_to_slow (project, stretch) | <= 2500 ns | 509 ns | every corner | extracted core | met (stretch) |
 
-Also printed by the same run (schematic): the loop's low-frequency gain 65.1 to 65.7 dB and unity-gain
-frequency 81 to 123 MHz in fast mode (25 to 41 MHz slow); the hold steps at phc (18.7 to 22.1 mV per
-side) and at phb (0.9 to 3.3 mV per side), which the halves cancel in the difference; and the largest
-|VGS| or |VGD| of any hv MOS over the func run, 4.05 V at ff_cold (vdda 3.6 V, the clk level shifter's
-latch during an edge), 3.73 V at tt, against the kit's rated 3.3 V (open: `lvlsh-stress` in
-signoff/pending).
+The core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: DRC clean, LVS
+matched, track error within 2 mV at tt, ss_hot and ff_cold, LU.b tie distance 5.9 um, no wide-line
+space below its rule, and its planted fault caught.
 
-The spectrum of the fast-mode tone at typical (`make`, schematic):
+The same run printed the hold steps at phb, 5.5 to 10.0 mV per side on the extracted core (0.9 to 3.3
+mV on the schematic), which the halves cancel in the difference, and the largest |VGS| or |VGD| of any
+hv MOS over the func run: 3.879 V at ff_cold (vdda 3.6 V), now in the bias's vbcp follower, against
+the kit's rated 3.3 V. The level shifters stay within 0.06 V of their rails since review R1.
+
+The spectrum of the fast-mode tone at typical (`make`, from an earlier schematic run):
 
 ![spectrum](doc/plots/spectrum_fast.png)
 
-Block budgets of the architecture that are not met yet (sop settling and gain, bias-line ripple,
-follower settling, clock-path current and hold-edge delay) are listed with their figures and runs in
-signoff/pending; doc/review.md has the design review's findings with their runs, doc/failures.md the
-design failures met so far, and doc/datasheet.md the datasheet.
+Block budgets of the architecture that are not met yet (sop DC gain, follower settling, clock-path
+current and hold-edge delay) are listed with their figures and runs in signoff/pending.
+doc/design_review.rst has the review findings with their runs, doc/failures.md the design failures met
+so far, doc/crossings.md the crossing runs, and doc/datasheet.md the datasheet.
 
 ## Sign-off
 
@@ -125,19 +127,23 @@ signoff/pending, which CI prints.
 - `make`: the whole circuit samples the full-scale 1.875 MHz tone in fast mode at typical
   (`signoff sim signoff/sampler.toml sfdr_fast --corner tt`), prints SFDR and power, and writes
   doc/plots/spectrum_fast.png.
-- `make test`: what CI runs (the README's test command): the measurement code's tests
-  (`python3 -m pytest tests`), `signoff run` on every configuration in signoff/, then signoff/pending.
+- `make test`: what CI runs (the README's test command): the Python tests (`python3 -m pytest tests`),
+  the drawn core and its merged extraction (`make pex`), `signoff run` on every configuration in
+  signoff/, then signoff/pending.
+- `make layout`, `make pex`, `make layout-plot`: the core's GDS (build/gds/sh_core.gds), its extraction
+  with merged fingers (build/pex/sh_core.spice) and doc/plots/sh_core_layout.png.
 - `make blocks`: the block benches of the design review at typical (by no row).
 - `make crossings`: the one-time crossing runs of crossings/crossings.toml (outside CI).
-- `.ci/run`: installs numpy, pytest and matplotlib, checks that ngspice, signoff and the IHP kit
-  are on the machine, and runs `make test`.
+- `.ci/run`: installs numpy, pytest, matplotlib and klayout, checks that ngspice, signoff, Magic and
+  the IHP kit are on the machine, and runs `make test`.
 
-Needs: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, signoff, Python 3 with numpy,
-matplotlib and pytest.
+Needs: ngspice 45 and Magic with the IHP SG13G2 kit under $PDK_ROOT, signoff, Python 3 with numpy,
+matplotlib, pytest and klayout.
 
 ## Layout of the repository
 
 circuits/ (blocks), benches/ (ngspice decks; harness.inc and supplies_ramp.inc are the common bench
 around the sampler), measure/ (Python posts: SFDR, function fit, pedestal, wake, loop gain, device
 stress), tests/ (pytest, with tests/cases/), signoff/ (configuration, locked limits, pending),
-crossings/ (the crossing configuration), doc/ (review table, design failures, plots).
+layout/ (the core's Magic script, the rule measurements, the finger merge, the layout plot), crossings/
+(the crossing configuration), doc/ (review table, design failures, crossings, datasheet, plots).
