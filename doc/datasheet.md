@@ -1,10 +1,10 @@
-# labile-sampler datasheet (first transistor cut)
+# labile-sampler datasheet
 
-Pseudodifferential switched-op-amp sample-and-hold, IHP SG13G2, sg13_hv MOS. Every figure is from the
-**schematic** (the core is not drawn yet; nothing here is from the model, which is not built yet). Row
-figures come from CI's run of commit 5650f4d (`signoff run signoff/sampler.toml` in a clean clone, every
-corner); the README's results table lists them with limits and corners. Block figures name their bench
-and corner (`signoff sim signoff/sampler.toml BENCH --corner C`).
+Pseudodifferential switched-op-amp sample-and-hold, IHP SG13G2, sg13_hv MOS. The core (sh_core) is
+drawn and every figure below is simulated with its extraction (fingers merged) and the other blocks as
+schematics, from CI's run of commit 5d9fbdf (`signoff run signoff/sampler.toml` in a clean clone, every
+corner), except the phase margin, which comes from `signoff sim ... pm --corner C` on commit ce82382.
+Nothing here is from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -35,21 +35,21 @@ and corner (`signoff sim signoff/sampler.toml BENCH --corner C`).
 
 | figure | value | corner |
 |---|---|---|
-| SFDR, fast, 1.875 MHz full scale | 67.7 dBc (73.4 at tt) | ss_hot |
-| SFDR, fast, 10 mismatch samples | 72.4 dBc | tt |
-| SFDR, slow, 234.375 kHz full scale | 100.1 dBc | ss_hot |
-| hold pedestal, spread over nine levels after a line | 0.336 mV (0.120 at tt) | ss_hot |
-| hold steps per side (common to both halves) | phc 18.7 to 22.1 mV, phb 0.9 to 3.3 mV | all |
-| largest held-sample error in the function test | 0.457 mV (0.243 at tt) | ss_hot |
-| OTA phase margin, fast / slow | 58.96 / 64.5 deg | ff_cold |
-| OTA unity-gain frequency, fast / slow | 81 to 123 / 25 to 41 MHz | all |
-| wake from en, fast, to within 1.76 mV | 197 ns | tt, ss_hot, ss_cold |
+| SFDR, fast, 1.875 MHz full scale | 78.9 dBc (88.5 at tt) | ss_hot |
+| SFDR, fast, 10 mismatch samples | 82.2 dBc | tt |
+| SFDR, slow, 234.375 kHz full scale | 94.7 dBc | ff_cold |
+| hold pedestal, spread over nine levels after a line | 0.294 mV (0.098 at tt) | ss_hot |
+| hold step at phb per side (common to both halves) | 5.5 to 10.0 mV | all |
+| largest held-sample error in the function test | 0.145 mV (0.048 at tt) | ss_hot |
+| OTA phase margin, fast / slow | 57.84 / 62.7 deg | ff_cold |
+| wake from en, fast, to within 1.76 mV | 259 ns (197 elsewhere) | ss_hot |
 | wake from en, slow | 1009 ns | all |
 | settling after a mode change, to fast / to slow | 72 / 509 ns | all |
-| power, fast / slow | 2.28 / 0.397 mW | tt |
-| vdda current in power-down, clock running, 85 C | 0.0069 uA | ff_cold |
-| differential offset, sigma of 20 samples | 4.62 mV (over the 4 mV stretch goal) | tt |
-| differential output noise, an estimate from .noise in track | 198.7 uVrms (190.0 at tt) | ss_hot |
+| power, fast / slow | 2.97 / 0.494 mW | tt |
+| vdda current in power-down, clock running, 85 C | 0.0074 uA | ff_cold |
+| differential offset, sigma of 20 samples | 4.16 mV (over the 4 mV stretch goal) | tt |
+| differential output noise, an estimate from .noise in track | 199.4 uVrms | worst corner |
+| core area | 156.1 x 97.0 um | |
 
 Noise: ngspice has no periodic noise analysis, and its devices are silent in transient; the figure is
 the track-mode output noise from .noise, integrated from 1 kHz to 1 GHz, standing for the held noise.
@@ -60,17 +60,20 @@ The kit rates hv MOS gates at 3.3 V (SG13G2 process specification, sections 2.4 
 specification's supply range reaches 3.6 V and stands. The func bench prints the largest |VGS| or |VGD|
 of any hv MOS over its run:
 
-| corner | vdda | largest \|VGS\| or \|VGD\| | device |
-|---|---|---|---|
-| tt | 3.3 V | 3.73 V | clk level shifter, output PMOS (XMPOB) |
-| ss_hot | 3.0 V | 3.35 V | clk level shifter, output PMOS (XMPOB) |
-| ss_cold | 3.0 V | 3.28 V | clk level shifter, latch PMOS (XMP2) |
-| ff_cold | 3.6 V | 4.05 V | clk level shifter, latch PMOS (XMP1) |
+| corner | vdda | largest \|VGS\| or \|VGD\| | excess over vdda | device |
+|---|---|---|---|---|
+| tt | 3.3 V | 3.498 V | 0.198 V | clkgen, en_hb inverter (XMPE) |
+| ss_hot | 3.0 V | 3.154 V | 0.154 V | |
+| ss_cold | 3.0 V | 3.203 V | 0.203 V | |
+| ff_cold | 3.6 V | 3.879 V | 0.279 V | bias, vbcp follower (XM1p) |
 
-Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). The level shifter's latch overshoots
-the rail during an edge; it stays open in signoff/pending (`lvlsh-stress`).
+Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). The level shifters stay within 0.06 V
+of their rails (4.05 V at ff_cold before review R1). The project row gate_over_rail (at most 0.1 V over
+vdda) is not met yet and stands in signoff/pending. The func run samples its waveforms every 0.25 ns,
+which can read an edge's peak low.
 
 ## Plots
 
 - doc/plots/spectrum_fast.png: spectrum of the 128 held samples, fast mode, tt (schematic, CI's run
-  of 5650f4d).
+  of 5650f4d, before the core was drawn).
+- doc/plots/sh_core_layout.png: the drawn core (make layout-plot).
