@@ -1,10 +1,4 @@
 bias_dc: bias lines at DC in both ranges, supply current, power-down current
-* The bias block takes vdda from Vddb alone (its current is idd); the loads, iref and logic take vdl.
-* Lines are loaded by sop-like gates at the contract densities plus wiring/gate estimates
-* (2 pF on vbn and vbp, 0.2 pF on vbcn and vbcp, two bufsf sources on vbsf).
-* Prints each line in both ranges, the current of a unit on vbn, vbp, vbsf, the sink VDS (source VSD)
-* left by a unit-density cascode on vbcn (vbcp), idd (bias block only, iref not counted) and the
-* power-down current from transients (iref off; then iref on).
 .include circuits/bias.spice
 
 Vddb vddb 0 {vdd}

@@ -1,11 +1,4 @@
 bias_ripple: bias lines while the phases switch at 16 MHz, against their static values (design review DR2)
-* Two copies of the whole circuit, fast mode, woken at 100 ns with 0.81 V differential DC input: Xdut with
-* the clock running at 16 MHz, Xref with clk held high (track, phases static). Over the period from
-* 1510 ns (clk rise) to 1572.5 ns, for each line L of vbn vbp vbcn vbcp vbsf:
-*   L_shift_mv  = average(Xdut) - average(Xref), the DC error that switching causes;
-*   L_ripple_mv = peak-to-peak of Xdut's line over the period;
-*   L_err_pct   = |Xdut - Xref| / |Xref - its off rail| x 100 at 1572 ns, 0.5 ns before the next clk
-*                 rise (so before phc rises), which the architecture holds to 0.1%.
 .include circuits/sampler.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * supplies ramp up over the first 20 ns (a power-up), so that the operating point at t = 0 is the
@@ -54,6 +47,7 @@ foreach line vbn vbcn vbp vbcp vbsf
     meas tran e_r find v(xref.xol.$line) at=1.572u
     let shift = (a_d - a_r) * 1e3
     let ripple = p_d * 1e3
+    * error 0.5 ns before the next clk rise, against the line's distance from its off rail
     let err = abs(e_d - e_r) / abs(e_r - off) * 100
     echo "{$line}_shift_mv = $&shift"
     echo "{$line}_ripple_mv = $&ripple"

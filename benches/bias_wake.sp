@@ -1,8 +1,4 @@
 bias_wake: bias lines waking with en_h while iref steps up with it
-* en_h rises (enb_h falls) at 0.5 us through 1 kohm with 200 ps edges, and the 10 uA iref steps up
-* at the same instant. wake_ns: time from 0.5 us until the last line stays within 0.1% of its final
-* value (0.1% of its distance from its power-down rail). Fast range, then slow range (wake_slow_ns).
-* Loads as in bias_dc.
 .include circuits/bias.spice
 
 Vddb vddb 0 {vdd}

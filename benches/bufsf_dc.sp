@@ -1,7 +1,4 @@
 bufsf_dc: static transfer of the output follower over nine DC levels (design review DR3)
-* Input 0.55 to 1.45 V in nine levels through 200 ohm, 1 pF cap_cmim load, fast range: vb from a
-* bench-level PMOS unit diode carrying an ideal 10 uA. static_err_mv: spread of out - in over the
-* nine levels after a best-fit straight line; shift_v: mean of out - in.
 .include circuits/bufsf.spice
 Vdd vdd 0 {vdd}
 * bias: PMOS unit diode (w=6u l=1u) carrying Iu = 10 uA, as bias's vbsf line

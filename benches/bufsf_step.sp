@@ -1,10 +1,4 @@
 bufsf_step: output follower settling after a 0.9 V input step, 1 pF load, fast range
-* The input steps 0.55 -> 1.45 V at 100 ns and back at 300 ns (200 ps edges) through 200 ohm (about
-* the sop's output impedance); vb from a bench-level PMOS unit diode at an ideal 10 uA.
-* settle_ns: time from the input edge until out stays within 0.1 mV of its final value (the value
-* 150 ns after the edge); the worse of the rising and falling step.
-* settle_diff_ns: the same for the difference of a pair of followers on one shared vb diode, stepping
-* in opposite directions (the sampler's two halves on vbsf), to 0.1 mV of the difference.
 .include circuits/bufsf.spice
 Vdd vdd 0 {vdd}
 XMd vb vb vdd vdd sg13_hv_pmos w=6u l=1u

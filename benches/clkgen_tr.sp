@@ -1,11 +1,4 @@
 clkgen_tr: clock path (clk lvlsh + clkgen) at 16 MHz: td, true/complement skew, hold-edge delay, current
-* Pins clk and en come from the kit's sg13g2_buf_2 on vddd, each driven by a PULSE source with 100 ps
-* edges, as at the top level: the clk level shifter takes en as its enable, a second level shifter
-* makes en_h (en input tied to vddd). Each phase output carries 0.25 pF (cparasitic), the estimate for
-* the switch gates of two sop halves. The clock path (clk lvlsh + clkgen) has its own vdda and vddd
-* sources; the en level shifter and the stimulus cells have theirs.
-* en is high from the start; clock edges rise at 20 ns + k 62.5 ns; measurements after 300 ns;
-* en falls at 650 ns with the clock still running; power-down current over 1000 to 1300 ns (vbn settled).
 .include circuits/lvlsh.spice
 .include circuits/clkgen.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

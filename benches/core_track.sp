@@ -1,8 +1,4 @@
 core_track: sh_core alone in unity gain, phases static in track, 1 V on both inputs
-* Both halves follow their input (fbp = hp, fbn = hn) with the hold capacitors inside sh_core. Bias
-* lines as in sop_step (fast mode): ideal 10 uA into diode-connected unit devices for vbn and vbp,
-* buffered unit diodes plus 0.15 V / 0.3 V for the cascode lines. Prints error_mv, the larger
-* |hold node - input| of the two halves at the end of a 2 us settle.
 .include circuits/sop.spice
 .include circuits/sh_core.spice
 .param iu=10u

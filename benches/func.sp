@@ -1,8 +1,4 @@
 func: whole circuit sampling a full-scale tone in fast mode after wake
-* en and the 10 uA iref rise together at 100 ns; clk runs at 16 MHz from 10 ns (high: track);
-* 1.875 MHz at 0.9 V differential amplitude (1.8 Vpp). 32 held samples, 0.5 ns before each clk rise,
-* from 1509.5 ns. Post: measure/funcfit.py (offset, aperture delay and gain 0.9 to 1.05 fitted) and
-* measure/stress.py (largest |VGS| and |VGD| of every hv device over the run, from the raw file).
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

@@ -1,7 +1,4 @@
 lvlsh_order: supply order, vdda up before vddd; out must stay low and vdda current at leakage (DR7)
-* vdda ramps 0 to {vdd} in 1 us; vddd stays at 0 until 5 us, then ramps to {vddd} in 1 us.
-* in and en come from the kit's sg13g2_buf_2 on vddd, whose inputs a PULSE source (100 ps edges)
-* holds high from 10 ns: they go high as vddd comes up. Loads: 30 fF (cparasitic) on out and outb.
 .include circuits/lvlsh.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4

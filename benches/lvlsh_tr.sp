@@ -1,8 +1,4 @@
 lvlsh_tr: level shifter delays at 16 MHz, static vdda current, no toggling with en low (DR1)
-* in and en come from the kit's sg13g2_buf_2 on vddd, each driven by a PULSE source with 100 ps edges.
-* The clock PULSE passes a kit and2 (run) so that it can stop; en falls at 400 ns, the clock restarts
-* at 420 ns and runs to the end. Loads: 30 fF wire-and-gate estimate (cparasitic) on out and outb.
-* The lvlsh has its own vdda and vddd sources; the stimulus cells sit on vddb.
 .include circuits/lvlsh.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4

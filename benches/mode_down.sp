@@ -1,8 +1,4 @@
 mode_down: settling after a change from fast to slow mode (second review, case 3)
-* Woken in fast mode (en and iref at 100 ns, clock at 16 MHz). At 1000 ns fast falls; the clock moves to
-* 2 MHz with its first rise at 1010 ns. DC input 0.81 V differential. 8 held samples, 0.5 ns before
-* each slow clk rise, from 1510 ns - 0.5 ns; the post gives the time from fast's fall to the first
-* sample within 1.76 mV of the settled value, later ones staying within (printed as wake_ns).
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

@@ -1,9 +1,4 @@
 mode_up: settling after a change from slow to fast mode (second review, case 3)
-* Woken in slow mode (en and iref at 100 ns, clock at 2 MHz; wake_slow settles by about 1.1 us). At
-* 2000 ns fast rises; the clock moves to 16 MHz with its first rise at 2010 ns. DC input 0.81 V
-* differential. 24 held samples, 0.5 ns before each fast clk rise, from 2072 ns; the post gives the
-* time from fast's rise to the first sample within 1.76 mV of the settled value, later ones staying
-* within (printed as wake_ns).
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

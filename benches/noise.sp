@@ -1,9 +1,5 @@
 noise: differential output noise, an estimate from .noise
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is the
-* output noise of the track-mode operating point (clk held high, en high, fast mode), integrated from
-* 1 kHz to 1 GHz: the OTA in unity gain into its 1 pF hold capacitor plus the follower into 1 pF. It
-* stands for the held noise, which folds the same power into the Nyquist band; an estimate, not a
-* sampled-noise simulation.
+* An estimate: ngspice has no periodic noise, so this is the track-mode output noise, 1 kHz to 1 GHz.
 .include circuits/sampler.spice
 .include benches/harness.inc
 Vdda vdda 0 {vdd}

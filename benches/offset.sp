@@ -1,7 +1,4 @@
 offset: differential offset before trim, one mismatch sample a run
-* Zero differential input (both sides 1.0 V), fast mode, en and iref up at 100 ns. offset_mv: the mean of
-* vop - von held at four sample instants (0.5 ns before clk rises) from 634.5 ns, signed (the wake row
-* settles within 200 ns of en).
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

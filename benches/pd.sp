@@ -1,6 +1,4 @@
 pd: analog supply current in power-down with the clock running
-* en low, clk at 16 MHz, iref off, full-scale 1.875 MHz input. idd_ua: average vdda current from 1 to
-* 2 us, from a transient (a failed operating point would silently become a transient one), as a magnitude.
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

@@ -1,9 +1,4 @@
 pedestal: signal-dependent hold pedestal over nine DC levels, fast mode
-* Nine differential levels -0.9 to +0.9 V (each side 1.0 V +- half of it), four clock periods each, the
-* first from the clk rise at 1010 ns; each later level is applied at the clk rise that starts its first
-* track phase, with a 1 ns ramp that ends before phb rises. Held samples 0.5 ns before each clk rise from
-* 1072 ns; the post takes the last of each level. Hold nodes and phases are saved for the hold steps
-* at phc and phb.
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

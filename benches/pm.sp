@@ -1,9 +1,5 @@
 pm: loop gain and phase margin of each sampling OTA in the sample configuration
-* Track held on (clk high), en high, mode from the row's {fast}. The whole circuit is sampler_ol, with
-* each OTA's loop broken between its hold node (hp, hn: the driving side) and its inverting input
-* (fbp, fbn: the loaded side) by a two-injection probe (Middlebrook): a series voltage source Vz and a
-* shunt current source Ii at the junction j, with 0 V sources measuring the current into each side.
-* Four AC runs: voltage, then current injection, on each half with the other half's loop closed.
+* Each loop is broken between hp (hn) and fbp (fbn) by a Middlebrook two-injection probe.
 .include circuits/sampler.spice
 .include benches/harness.inc
 Vdda vdda 0 {vdd}

@@ -1,6 +1,4 @@
 sfdr_fast: SFDR and power in fast mode
-* 1.875 MHz, 0.9 V differential amplitude, 16 MS/s: 15 cycles in 128 coherent samples, 0.5 ns before
-* each clk rise, from 1009.5 ns. en and iref rise at 100 ns. Power: vdda and vddd over the 128 periods.
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

@@ -1,6 +1,4 @@
 sfdr_slow: SFDR and power in slow mode
-* 234.375 kHz, 0.9 V differential amplitude, 2 MS/s: 15 cycles in 128 coherent samples, 0.5 ns before
-* each clk rise, from 4009.5 ns. en and iref rise at 100 ns; fast low. Power over the 128 periods.
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

@@ -1,13 +1,4 @@
 sop_dc: static transfer of sh_core in unity gain, track held on, nine DC levels (DR3)
-* Both halves in track (phc = phb = high). inp = 1.0 V + x, inn = 1.0 V - x, x over nine levels from
-* -0.45 V to +0.45 V, each through 200 ohm. fbp / fbn reach hp / hn through a 1 GH inductor (the loop
-* is closed at DC) and take an AC test signal through 1 F (the loop is open in AC), so one deck gives
-* the closed-loop DC transfer and the open-loop gain at every level.
-* Prints, for each half:
-*   static_err_mv: spread (max - min) of the odd-order part of the error (hold node - input), after a
-*                  best-fit line over the nine levels (offset and gain removed)
-*   dc_gain_db:    open-loop gain at 1 Hz, the lowest over the nine levels
-* and diff_err_mv, the same spread for the differential error (hp - hn) - (inp - inn).
 .include circuits/sop.spice
 .include circuits/sh_core.spice
 .param fast=1

@@ -1,18 +1,4 @@
 sop_step: switched op-amp step response, sh_core in unity gain, phases at 16 MHz, td = 2 ns (DR4)
-* Both halves of sh_core in unity gain (fbp = hp, fbn = hn), each loaded by its 1 pF hold capacitor
-* (inside sh_core), an estimate of the follower's input and a wire estimate. The input steps by 0.9 V
-* between held samples (0.55 V <-> 1.45 V, inn opposite), so hp and hn each take one rising and one
-* falling step. Prints, for the worst of both halves and both directions:
-*   settle_ns: from phb rising to the last time the hold node is outside 0.1 mV of its value at the
-*              end of the track phase (just before phc falls)
-*   slew_vus:  average slope between 20 % and 80 % of the 0.9 V step
-*   hold_ft_mv: change of the held value during the hold phase, from 3 ns after phc falls (1 ns after
-*              phb falls) to just before phb rises: the 0.9 V input step in the middle of the hold
-*              phase couples through the input pair, plus the slow tail of the phb step
-* Also prints qcn_fc and qcp_fc, the charge drawn from vbcn and vbcp per period and per sop, and
-* isop_ua, the average vdda current per sop over two periods (the bias block's own current removed).
-* The lines come from the bias block itself (fast range, ideal 10 uA into iref, en_h held high) with
-* the wire loads of the level above, so the kicks of the switched devices and their recovery are real.
 .include circuits/sop.spice
 .include circuits/sh_core.spice
 .include circuits/bias.spice

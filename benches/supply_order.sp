@@ -1,9 +1,4 @@
 supply_order: vdda up before vddd, whole circuit (design review DR7)
-* vdda ramps from 0 to {vdd} over 1 us; vddd (the IP's and the pin drivers') stays at 0 until 5 us, then
-* ramps to {vddd} over 1 us. The pin drivers ask for en high, fast high and the clock running, so that
-* each pin rises with vddd. Prints, while vddd is absent (2 to 5 us): enh_max_v, the highest en_h,
-* clkh_max_v, the highest clk_h, and idd_ua, the average vdda current as a magnitude (the power-down
-* budget is 0.15 uA); after vddd is up (7.5 to 8 us), idd_on_ua, to show the block then wakes.
 .include circuits/sampler.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 Vdda vdda 0 PWL(0 0 1u {vdd})

@@ -1,7 +1,4 @@
 wake: from the enable pin's rise to the first settled sample, fast mode
-* DC input at 90% of full scale (0.81 V differential); the clock runs from 10 ns; en and the 10 uA iref
-* rise together at 500 ns from power-down (design review DR8). 40 held samples, 0.5 ns before each clk
-* rise, from 509.5 ns; the post finds the first within 1.76 mV of the settled value, later ones staying.
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

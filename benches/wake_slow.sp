@@ -1,7 +1,4 @@
 wake_slow: from the enable pin's rise to the first settled sample, slow mode (second review, case 3)
-* As the wake bench, with fast low and the clock at 2 MHz: the bias lines charge at one sixth of the
-* current. DC input 0.81 V differential; en and iref rise together at 500 ns. 8 held samples, 0.5 ns
-* before each clk rise, from 509.5 ns; the post finds the first within 1.76 mV of the settled value.
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc

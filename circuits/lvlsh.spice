@@ -1,21 +1,4 @@
-* lvlsh: vddd (1.2 V) to vdda (3.0 to 3.6 V) level shifter, out = in AND en at vdda level, outb its complement.
-* Input stage on vddd: two lv NANDs of in and en (nba, nb) and an lv inverter (a = NOT nba), so with en low
-* no vdda node toggles while in runs (DR1). hv NMOS pull-downs driven 0 to vddd, cross-coupled hv PMOS, hv
-* output inverters on both latch nodes. Latch nodes: qb low means out high; q is qb's complement.
-* out rises when XMN1 pulls qb down against XMP1; out falls when XMN2 pulls q down and XMP1 then pulls
-* qb up. XMP1 sets both edges: wide enough for the falling edge, narrow enough for XMN1 to win at
-* sf, -40 C, vdda 3.6 V, vddd 1.08 V.
-* No hv gate sees more than vdda (review R1). The wide pull-downs' gate capacitance kicked the latch nodes
-* past the rails on every edge (0.5 V at ff_cold), four ways, each met at its cause:
-*  - a pull-down turning on kicks its high node above vdda before it conducts: a cap_cmim from the earlier
-*    complement (in for q, nba for qb) gives an equal, opposite kick just before (XCNQ, XCNQB);
-*  - XMN1 turning off drops its channel charge into the low qb: a falls slowly (XMNI small), so the charge
-*    leaves through XMN1's source, and XMK1 (gate q) holds qb until XMP1 is on;
-*  - XMN2 turning off before qb has fallen left q floating while qb's edge pulled it below vss: nb has its
-*    own NAND whose pull-down is weak, so XMN2 holds q low until qb is down; nba (fast) drives a.
-* Power-up default (vddd absent, both pull-downs off): a 6 fF cap_cmim from vdda to qb pulls qb up with
-* the vdda ramp, the qb pull-up is four times the q pull-up and XMK (gate qb) is the stronger keeper, so
-* the latch settles with qb high and out low (DR7; 1 us and 100 us ramps, every corner and sf_cross).
+* lvlsh: vddd to vdda level shifter, out = in AND en and outb its complement
 .subckt lvlsh in en out outb vddd vdda vss
 * --- vddd side: NAND(in, en) -> nba -> inverter -> a (rising edge); NAND(in, en) -> nb (falling edge)
 XMPA nba in vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1     ; nba: drives only the inverter and XCNQB

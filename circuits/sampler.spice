@@ -1,8 +1,4 @@
-* labile-sampler: the level above the blocks (not a listed cell)
-* Wire loads (kit cparasitic, about 0.1 fF/um of Metal2) on the nets between blocks. The core is drawn,
-* so its extraction holds the phase and bias lines' runs across both halves and the hold nodes' wiring;
-* what stays here is the run from each block to the core's edge, about 100 um (10 fF), and 50 um (5 fF)
-* from hp and hn to their follower.
+* labile-sampler top level
 
 * sampler_ol: the whole circuit with the core's inverting inputs fbp/fbn brought out, so that the
 * phase-margin bench can break each loop; sampler below closes them.
@@ -17,7 +13,9 @@ Xbias iref en_h enb_h fast_h fastb_h vbn vbp vbcn vbcp vbsf vdda vss bias
 Xcore vip vin fbp fbn hp hn phc phcb phb phbb vbn vbp vbcn vbcp vdda vss sh_core
 Xbuf_p hp vop vbsf vdda vss bufsf
 Xbuf_n hn von vbsf vdda vss bufsf
-* estimated wire loads
+* estimated wire loads (kit cparasitic, about 0.1 fF/um of Metal2): the run from each block to the
+* core's edge, about 100 um (10 fF), and 50 um (5 fF) from hp and hn to their follower; the core's own
+* runs are in its extraction
 Xw_en_h    en_h    vss cparasitic c=10f
 Xw_enb_h   enb_h   vss cparasitic c=10f
 Xw_fast_h  fast_h  vss cparasitic c=10f

@@ -1,6 +1,4 @@
-* sh_core: the drawn core of the sampler, two switched op-amps (one per half), each with its own 1 pF
-* hold capacitor to vss. fbp / fbn are the inverting inputs, tied to hp / hn one level up (a bench can
-* break the loop there). Both halves take the same phase wires.
+* sh_core: the drawn core, one switched op-amp and 1 pF hold capacitor per half
 .subckt sh_core inp inn fbp fbn hp hn phc phcb phb phbb vbn vbp vbcn vbcp vdda vss
 Xop inp fbp hp phc phcb phb phbb vbn vbp vbcn vbcp vdda vss sop
 * half p: non-inverting input inp, output (hold node) hp

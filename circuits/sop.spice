@@ -1,24 +1,10 @@
-* sop: switched op-amp, PMOS-input slew-enhanced folded cascode, single-ended output.
-* Used in unity-gain feedback one level up (inm tied to out). inp is the non-inverting input.
-* Switched-op-amp technique (Dai and Harjani, section III-B):
-*   phc (output cascode gates): low = hold. The output NMOS and PMOS cascodes (drains on out) have their
-*     gates clamped to vss / vdda and opened from vbcn / vbcp, so they turn off in saturation.
-*   phb (source legs): low = off, td after phc at the track-to-hold edge (before phc at the other
-*     edge). Series switches cut the source legs of the tail, the folding sinks and the PMOS mirror;
-*     the gates of those devices stay on vbp / vbn / the mirror node and never switch.
-* Currents in fast mode (Iu = 10 uA), simulated at tt in track: tail 17 units, 162 uA; each folding
-* sink 16 units, 144 uA (below 16 Iu because its VDS is about 0.4 V); each output branch 63 uA; 289 uA
-* from vdda. Slow mode: the same lines at Iu = 1.667 uA. The PMOS cascodes sit in wells of their own
-* (tied to their sources); the input pair's n-well is on vdda (see below and docs/failures.md).
-* Slew current: about a sink's current (144 uA), since the tail carries more than a sink.
+* sop: switched op-amp half, PMOS-input folded cascode with slew clamps (Dai and Harjani, section III-B)
 .subckt sop inp inm out phc phcb phb phbb vbn vbp vbcn vbcp vdda vss
 
-* ---- tail and input pair (pair n-well on vdda) ----
-* The plan tied the pair's n-well to cs (design review DR5). In hold cs floats, and the moving input then
-* couples through cs and the gate-to-well capacitance into the hold node (M2's gate): about 12% of the
-* input's change during hold reached the held value (func_dbg at tt, schematic), and its nonlinear part
-* broke the function row. With the well on vdda the hold-mode coupling fell to about 1%; DR5's concern,
-* a signal-dependent step when the tail opens, is measured by the pedestal bench (step_phb_mv).
+* ---- tail and input pair ----
+* The pair's n-well sits on vdda, not on cs. With the well on cs, which floats in hold, about 12% of the
+* input's change during hold reached the held value through the gate-to-well capacitance; on vdda about 1%.
+* Fast mode at tt in track: tail 162 uA, each sink 144 uA, each output branch 63 uA (Iu = 10 uA).
 XMswt ts phbb vdda vdda sg13_hv_pmos w=160u l=0.5u ng=16
 * tail source-leg switch: rail-to-rail gate, L = 0.5 um; wide so its drop stays near 6 mV at 162 uA
 XMt cs vbp ts vdda sg13_hv_pmos w=102u l=1u ng=17
@@ -66,6 +52,8 @@ XMpc2 out gcp p2 p2 sg13_hv_pmos w=36u l=0.5u ng=6
 * output PMOS cascode: same as XMpc1 (own well on p2); its gate gcp is switched by phc
 
 * ---- output cascode gate switches (phc) ----
+* In hold (phc low) gcn and gcp are clamped to the rails, so the output cascodes turn off in saturation;
+* phb cuts the source legs td after phc at the hold edge and td before it at the track edge.
 XMgns vbcn phc gcn vss sg13_hv_nmos w=4u l=0.6u
 * series switch vbcn -> gcn, closed in track; rail-to-rail gate, L = 0.6 um
 XMgnc gcn phcb vss vss sg13_hv_nmos w=2u l=0.6u
