@@ -9,10 +9,19 @@ XMgnd vgn enb_h vss vss sg13_hv_nmos w=1u l=0.6u          ; grounds vgn in power
 * volt of VDS): two diodes fed from vdda by a long PMOS with its gate on vss (about 2.5 uA) through a
 * small switch, so vcg needs no other line to start and enb_h's edge does not kick it below vss;
 * vcg - VGS(cascode) is about the iref diode's 0.7 V.
+* Wake starts (review R1): the core switches from en_h's rise, but alone vcg took 20 ns, the vbcp chain
+* 15 ns and vcasp (XMcp's 72u x 2u gate on an Iu/2 sink) 60 ns, and until then vbcp, vbn, vbp, vbpi
+* and the lines on vbpi floated: the phase edges kicked vbcp 0.37 V above vdda and vbn 0.14 V below
+* vss (0.28 V over the rail at ff_cold). Each slow node now shares its charge with a capacitor that
+* power-down has brought to the other rail, so it starts near its value; the capacitor stays on the
+* node in operation (a filter, no current) and the node's own circuit settles it.
 XMcgs xcgs enb_h vdda vdda sg13_hv_pmos w=1u l=0.5u       ; on/off switch, small: little kick
 XMcgp vcg vss xcgs vdda sg13_hv_pmos w=0.5u l=20u         ; starved source, about 2.5 uA at 3.3 V
 XMcga vcg vcg xcg vss sg13_hv_nmos w=2u l=1u              ; upper diode: the cascodes' VGS
 XMcgb xcg xcg vss vss sg13_hv_nmos w=1u l=1u              ; lower diode: about the iref diode's VGS
+XScg vcg enb_h ccg vdda sg13_hv_pmos w=1u l=0.5u          ; start: joins the full ccg to vcg at wake
+XCcg ccg vss cap_cmim w=5.77u l=5.77u                      ; 50 fF: vcg starts near 1.9 V, above the cascodes' Cgd kicks
+XMccu ccg en_h vdda vdda sg13_hv_pmos w=0.5u l=1u         ; fills ccg to vdda in power-down (small: light on en_h)
 
 * ---- vbsf: diode half PMOS unit at Iu/2 (unit density), its own branch (no other device on it) ----
 XMsf vbsf vbsf vdda vdda sg13_hv_pmos w=3u l=1u           ; half PMOS unit at Iu/2 (3u: no width effect)
@@ -42,6 +51,9 @@ XMrs1 xrs1 vgn vss vss sg13_hv_nmos w=5u l=1u ng=5        ; + the rest in fast: 
 XSrs1 xrs fast_h xrs1 vss sg13_hv_nmos w=2u l=0.6u        ; range switch
 XKrs vcasp vcg xrs vss sg13_hv_nmos w=4u l=1u             ; cascode: pull's VDS = the iref diode's
 XMrcu vcasp en_h vdda vdda sg13_hv_pmos w=1u l=0.5u       ; vcasp to vdda in power-down (Mcp off)
+XSsc vcasp en_h csc vss sg13_hv_nmos w=1u l=0.6u          ; start: joins the empty csc to vcasp at wake
+XCsc csc vss cap_cmim w=11.55u l=11.55u                    ; 0.2 pF, about vcasp's own: vcasp starts near vdda/2, Mcp on at once
+XMscd csc enb_h vss vss sg13_hv_nmos w=0.5u l=1u          ; empties csc in power-down (small: en_h and enb_h overlap)
 
 * ---- vbcn: chain vinn = 2 Iu x R + VGS(unit, source at 0.15 V) + VGS(M1n); follower M1n ----
 * The unit diode sits on top of the 0.15 V resistor drop, as a unit-density cascode sits on its sink:
@@ -84,6 +96,9 @@ XMcpn1 xcpn1 vgn vss vss sg13_hv_nmos w=10u l=1u ng=10    ; + the rest in fast: 
 XScpn1 xcp2 fast_h xcpn1 vss sg13_hv_nmos w=2u l=0.6u     ; range switch
 XKcpn vinp vcg xcp2 vss sg13_hv_nmos w=8u l=1u            ; cascode: chain current (sets the 0.3 V)
 XMcpu vinp en_h vdda vdda sg13_hv_pmos w=1u l=0.5u        ; chain to vdda in power-down
+XSsp vinp en_h csp vss sg13_hv_nmos w=0.5u l=0.6u         ; start: joins the empty csp to vinp at wake
+XCsp csp vss cap_cmim w=4.47u l=4.47u                      ; 30 fF: vinp starts near 1 V (settles at 1.4 V): M1p sinks at once
+XMspd csp enb_h vss vss sg13_hv_nmos w=0.5u l=1u          ; empties csp in power-down
 * source follower M1p: sinks the switched gate charge (clamped to vdda in hold), as M1n
 XM1p vss vinp vbcp vbcp sg13_hv_pmos w=8u l=0.5u           ; follower at 1.5 Iu, own well on its source
 XMkp vbcp vbpi vdda vdda sg13_hv_pmos w=9u l=1u           ; source 1.5 Iu into vbcp: PMOS follower is weaker
