@@ -9,12 +9,9 @@ XMgnd vgn enb_h vss vss sg13_hv_nmos w=1u l=0.6u          ; grounds vgn in power
 * volt of VDS): two diodes fed from vdda by a long PMOS with its gate on vss (about 2.5 uA) through a
 * small switch, so vcg needs no other line to start and enb_h's edge does not kick it below vss;
 * vcg - VGS(cascode) is about the iref diode's 0.7 V.
-* Wake starts (review R1): the core switches from en_h's rise, but alone vcg took 20 ns, the vbcp chain
-* 15 ns and vcasp (XMcp's 72u x 2u gate on an Iu/2 sink) 60 ns, and until then vbcp, vbn, vbp, vbpi
-* and the lines on vbpi floated: the phase edges kicked vbcp 0.37 V above vdda and vbn 0.14 V below
-* vss (0.28 V over the rail at ff_cold). Each slow node now shares its charge with a capacitor that
-* power-down has brought to the other rail, so it starts near its value; the capacitor stays on the
-* node in operation (a filter, no current) and the node's own circuit settles it.
+* Wake starts: the core switches from en_h's rise, while vcg, the vbcp chain and vcasp alone took 15 to
+* 60 ns to start, and the phase edges kicked the floating vbcp 0.37 V above vdda. Each slow node now
+* shares its charge at wake with a capacitor that power-down left at the other rail.
 XMcgs xcgs enb_h vdda vdda sg13_hv_pmos w=1u l=0.5u       ; on/off switch, small: little kick
 XMcgp vcg vss xcgs vdda sg13_hv_pmos w=0.5u l=20u         ; starved source, about 2.5 uA at 3.3 V
 XMcga vcg vcg xcg vss sg13_hv_nmos w=2u l=1u              ; upper diode: the cascodes' VGS
@@ -59,7 +56,7 @@ XMscd csc enb_h vss vss sg13_hv_nmos w=0.5u l=1u          ; empties csc in power
 * The unit diode sits on top of the 0.15 V resistor drop, as a unit-density cascode sits on its sink:
 * body effect included, such a cascode on vbcn leaves its sink VDS = 0.15 V; the sop's output cascode,
 * at a quarter of unit density, leaves its sink more. 0.3 V and then 0.2 V here starved the sop's
-* output cascode at the lowest output (0.55 V): pedestal 2.84 and 1.06 mV (docs/failures.md).
+* output cascode at the lowest output (0.55 V): pedestal 2.84 and 1.06 mV (doc/failures.md).
 XMcnp vinn vbpi vdda vdda sg13_hv_pmos w=12u l=1u ng=4    ; 2 Iu into the chain
 XM1rn vinn vinn acn vss sg13_hv_nmos w=16u l=0.6u ng=4    ; half of M1n at half its current
 XMcnn acn acn ccn vss sg13_hv_nmos w=4u l=1u ng=4         ; NMOS unit density at 2 Iu
