@@ -15,6 +15,7 @@ Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
 .option method=gear reltol=1e-4
 .tran 0.25n 9.01u 0 1n
 .control
+save v(vop) v(von) v(vdda) v(vddd) i(Vdda) i(Vddd)
 set wr_singlescale
 set wr_vecnames
 run
