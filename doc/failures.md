@@ -147,3 +147,18 @@ samples from the raw points (sfdr_fast at tt: 73.49 against 73.61 dBc, 2.276 aga
 
 **reltol 1e-3 stopped the transient.** A 2 us cut of sfdr_fast with reltol = 1e-3 ended at 1.79 us
 without an error message, and 3e-4 moved the held samples by up to 5.7 mV. reltol stays at 1e-4.
+
+**sfdr_slow timed out in CI.** In a clean-clone CI run of de9739a beside other jobs (load about 10 on 8
+cores), all four sfdr_slow runs were stopped at their 30 min limit, so the row failed with no figure.
+One run at tt takes 27.5 min at the 0.5 ns step under the same load, and most of its 122,000 points sit
+at the clock edges, so a longer step helps only part way: 1 ns gave 20.3 min and 100.16 dBc (0.13 dB
+from 100.29 at 0.5 ns), 2 ns 17.7 min and 100.00 dBc (0.29 dB, over the 0.2 dB bar). Fix: 1 ns without
+interp, only the post's vectors saved, and a 60 min run limit (`signoff sim` sfdr_slow at tt, four
+variants side by side).
+
+**Bias lines floated at wake.** The core's phases start at en_h's rise, but vcg, the vbcp chain and vcasp
+took 15 to 60 ns to start. Meanwhile the phase edges kicked the undriven vbcp 0.37 V above vdda and vbn
+0.14 V below vss, 0.28 V over the rail at ff_cold (func). Fix: at wake each of these nodes shares its
+charge with a capacitor that power-down left at the other rail (50 fF full on vcg, 0.2 pF and 30 fF
+empty on vcasp and vinp). The bias devices then stay within 0.04 V of the rail (func at tt and ff_cold,
+merged extraction of the core).
