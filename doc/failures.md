@@ -162,3 +162,15 @@ took 15 to 60 ns to start. Meanwhile the phase edges kicked the undriven vbcp 0.
 charge with a capacitor that power-down left at the other rail (50 fF full on vcg, 0.2 pF and 30 fF
 empty on vcasp and vinp). The bias devices then stay within 0.04 V of the rail (func at tt and ff_cold,
 merged extraction of the core).
+
+**Clock generator edges past the rails (three attempts, listed).** With the bias mended, the clkgen sets
+gate_over_rail: en_hb dips about 0.2 V below vss at each clk_h fall (the gated TG's 3 um PMOS couples
+the edge into en_hb, which a 0.5 um NMOS holds), the starved nodes s1 to s3 are kicked past the rails
+by the fast edges before them, and pcb overshoots vdda at the hold edge (a 5 ps step showed 0.18 V at
+tt and 0.22 V at ff_cold). The attempts, each with `signoff sim` func at tt and ff_cold:
+a stronger en_hb inverter with 37 fF, 6 fF on s0 to s2 with wider starving NMOS, and 37 fF on en_h
+(0.107 V at tt, the slower en_h moved the overshoot to pcb); the same without the en_h cap and with the
+predriver stacks reordered (0.238 V, dt and db then kicked past the rails); the same with the original
+stacks and a wider pcb pull-down (0.089 V at tt and 0.086 V at ff_cold, but the hold edge's
+true/complement skew rose from 14.7 to 50.4 ps at tt and 72.1 ps at ss_hot against 50 ps, and td_fall
+grew by 0.22 ns at ss_hot). None was merged; the row stays in signoff/pending.
