@@ -117,14 +117,14 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
      - func at ff_cold: the clk level shifter's latch swings about 0.45 V beyond a rail, 4.05 V across
        a gate.
      - medium
-     - The clk level shifter's latch gets edge neutralizers, slower turn-off edges and keepers, so no latch node passes a rail. A project row gate_over_rail (func.vgs_over_rail_v, at most 0.1 V, every corner) now judges every hv device.
-     - lvlsh_tr at tt, ss_hot and the four crossing corners: delays 0.30 to 0.92 ns, rise and fall within 0.24 ns. func (merged extraction of the core) still prints 0.198 V over the rail at tt, now at the clkgen's en_hb inverter (XMPE), so gate_over_rail stands in signoff/pending.
+     - The clk level shifter's latch gets edge neutralizers, slower turn-off edges and keepers, so no latch node passes a rail. A project row gate_over_rail (func.vgs_over_rail_v, at most 0.1 V, every corner) now judges every hv device. It then found the bias lines floating at wake (vbcp kicked 0.37 V above vdda at ff_cold): each slow bias node now starts from a capacitor that power-down left at the other rail. The clock generator's edges (en_hb, s1 to s3, pcb) are left: three recorded attempts either missed 0.1 V or broke the hold edge's 50 ps skew budget (doc/failures.md), so the row stays in signoff/pending.
+     - lvlsh_tr at tt, ss_hot and the four crossing corners: delays 0.30 to 0.92 ns, rise and fall within 0.24 ns. func with the bias mended (`signoff sim`, merged extraction of the core): bias devices within 0.041 V at tt and 0.032 V at ff_cold; the row reads 0.174 V at tt (clkgen XMP3) and 0.16 V at ff_cold (clkgen XMPE). CI's run of 9ac56ca: 0.174 V at tt, 0.156 V at ss_hot, 0.142 V at ss_cold and 0.160 V at ff_cold, every one in the clkgen.
    * - R2
      - vbcn dips 0.5 V at every phc rise and vbn jumps 0.33 V at every phb rise; sop_step settles in
        28.1 ns (tt) and 29.7 ns (ss_hot) against 22 ns.
      - medium
      - The kicks are set by the switched charge, so the line sources were made strong enough to recover within the track phase: the vbn/vbp branch at 12 Iu, the vbcn follower at 4 Iu from a 2 Iu chain with 0.3 pF (cap_cmim) on its gate. Steering into a dump path would cost about 1.6 mW, a gate precharge has no phase to run on, and a dummy cannot return the charge gcn takes. Two recorded attempts (the first left vbcn at 0.28 %).
-     - sop_step with the bias block's own lines: 19.45 ns at ss_hot, 18.64 ns at tt, 19.3 to 20.4 ns at the crossing corners; bias_ripple 0.060 % worst at tt, 0.063 % at ss_hot (schematic, `signoff sim`). Wake 197 ns (tt) and 259 ns (ss_hot). Power at tt rose from 2.28 to 2.97 mW.
+     - sop_step with the bias block's own lines: 19.45 ns at ss_hot, 18.64 ns at tt, 19.3 to 20.4 ns at the crossing corners; bias_ripple 0.060 % worst at tt, 0.063 % at ss_hot (schematic, `signoff sim`). Wake 197 ns (tt) and 259 ns (ss_hot). Power at tt rose from 2.28 to 2.97 mW. After the bias's wake starts (R1): sop_step 19.78 ns and bias_ripple 0.053 % at ss_hot (`signoff sim`), wake 197 ns at ss_hot (CI's run of 9ac56ca).
    * - R3
      - Phase margin 58.96 deg at ff_cold (fast) on the schematic leaves little for the layout.
      - high
@@ -141,14 +141,14 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
      - The review table had no severity or fix; bias.spice and two benches cited a missing contract
        document; file headers summarized ports and steps.
      - low
-     - This table; docs/ moved to doc/; the bias lines' contract is a table in the README; headers
-       trimmed.
+     - This table; docs/ moved to doc/; the bias lines' contract is a table in the README; the circuit
+       and bench files open with one title line (commit 509b0c1).
      - Read again at the next review.
    * - R6
      - CI took 30.6 min before extraction, model and flow.
      - medium
-     - sfdr_fast takes a 1 ns max step without interp (9 % faster, 0.11 dB). The other benches keep the print step: steps are set by the circuit's activity (16,000 accepted points in 2 us at 0.25 ns and at 1 ns), and interp with a longer step corrupted the supply-current average and the slow tone. The core is simulated from its merged extraction (M5), about as fast as the schematic.
-     - CI's time and each bench's share are in the README.
+     - sfdr_fast takes a 1 ns max step without interp (9 % faster, 0.11 dB), and sfdr_slow the same (26 % faster, 0.13 dB at tt) after its four runs timed out at 30 min in a CI run under load; sfdr_slow's run limit is now 60 min. Both save only the vectors their post reads. The other benches keep the print step: most of their points sit at the clock edges, and interp with a longer step corrupted the supply-current average and the slow tone. The core is simulated from its merged extraction (M5), about as fast as the schematic.
+     - CI's time and each bench's share are in the README (measure/ci_time.py on CI's run folder).
    * - M1
      - A model fitted on staircases that change only at the start of track misses the slope in hold.
      - high

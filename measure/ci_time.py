@@ -10,6 +10,8 @@ def bench_seconds(spec_dir):
     """{bench: (runs, seconds)}: each run from its deck's write to its post's log."""
     out = collections.OrderedDict()
     for bench in sorted(os.listdir(spec_dir)):
+        if not os.path.isdir(os.path.join(spec_dir, bench)):
+            continue
         runs, total = 0, 0.0
         for corner in sorted(os.listdir(os.path.join(spec_dir, bench))):
             run = os.path.join(spec_dir, bench, corner)

@@ -65,46 +65,66 @@ slower than the schematic. `make pex` merges each device's fingers back into one
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit 5d9fbdf with an empty HOME,
+The figures below come from `bash .ci/run` in a clean clone of commit 9ac56ca with an empty HOME,
 on 2026-12-24 (make test: `signoff run` on signoff/core.toml and signoff/sampler.toml), at every
 corner of the locked set (tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V,
 -40 C). sh_core is simulated from its extraction with the fingers merged (**extracted** below); the
-other blocks are schematic. That run ended SIGNOFF FAIL on one item: the phase-margin bench's operating
-point failed at tt in slow mode. With start values per mode (commit ce82382) every phase-margin run
-converges; its figures are from `signoff sim signoff/sampler.toml pm --corner C` at each corner.
-Nothing here comes from the model, which is not built yet.
+other blocks are schematic. The run ended SIGNOFF OPEN: everything that failed stands in
+signoff/pending. Nothing here comes from the model, which is not built yet.
 
 | row | limit | worst figure | where | netlist | state |
 |---|---|---|---|---|---|
-| sfdr_fast | >= 60 dBc | 78.9 dBc (tt 88.5, ss_cold 89.9, ff_cold 97.5) | ss_hot | extracted core | met |
-| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 82.2 dBc (10 samples 82.2 to 91.0) | tt, sample 7 | extracted core | met |
-| sfdr_slow | >= 62 dBc | 94.7 dBc (up to 101.8) | ff_cold | extracted core | met |
-| pedestal | <= 0.5 mV | 0.294 mV (tt 0.098, ss_cold 0.012, ff_cold 0.016) | ss_hot | extracted core | met |
-| phase_margin | >= 55 deg, both modes | 57.84 deg fast (slow 62.7 to 69.0) | ff_cold, fast | extracted core | met (signoff sim) |
-| wake | <= 1000 ns | 259 ns (197 at the other corners) | ss_hot | extracted core | met |
-| pd_current | <= 0.5 uA at 85 C | 0.0074 uA | ff_cold | extracted core | met |
+| sfdr_fast | >= 60 dBc | 79.0 dBc (tt 88.6, ss_cold 89.3, ff_cold 97.6) | ss_hot | extracted core | met |
+| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 81.8 dBc (10 samples 81.8 to 90.6) | tt, sample 4 | extracted core | met |
+| sfdr_slow | >= 62 dBc | 94.7 dBc (tt 100.2, up to 101.9) | ff_cold | extracted core | met |
+| pedestal | <= 0.5 mV | 0.293 mV (tt 0.097, ss_cold 0.012, ff_cold 0.016) | ss_hot | extracted core | met |
+| phase_margin | >= 55 deg, both modes | 57.89 deg fast (tt 61.4; slow 62.7 to 69.1) | ff_cold, fast | extracted core | met |
+| wake | <= 1000 ns | 197 ns (ff_cold 134) | tt, ss_hot, ss_cold | extracted core | met |
+| pd_current | <= 0.5 uA at 85 C | 0.0075 uA | ff_cold | extracted core | met |
 | power_fast | <= 4 mW | 2.97 mW | tt | extracted core | met |
 | power_slow | <= 0.8 mW | 0.494 mW | tt | extracted core | met |
 | function_tt | <= 1.76 mV | 0.048 mV | tt | extracted core | met |
-| function | <= 1.76 mV | 0.145 mV (ss_cold 0.043, ff_cold 0.021) | ss_hot | extracted core | met |
-| gate_over_rail (project) | <= 0.1 V | 0.279 V (tt 0.198, ss_cold 0.203, ss_hot 0.154) | ff_cold | extracted core | missed, listed in signoff/pending |
+| function | <= 1.76 mV | 0.144 mV (tt 0.048, ss_cold 0.040, ff_cold 0.021) | ss_hot | extracted core | met |
+| gate_over_rail (project) | <= 0.1 V | 0.174 V (ss_hot 0.156, ss_cold 0.142, ff_cold 0.160), clkgen | tt | extracted core | missed, listed in signoff/pending |
 | model_agreement | <= 3 dB | not measured | | | pending: the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | | pending: the logic is not built |
 | logic_setup_slack, logic_hold_slack, logic_route | >= 0 ns, >= 0 ns, 0 | not measured | | | pending: the logic and its flow are not built |
-| offset_sigma (stretch) | <= 4 mV sigma | 4.16 mV, 20 samples | tt | extracted core | missed (stretch, gates nothing) |
+| offset_sigma (stretch) | <= 4 mV sigma | 3.72 mV, 20 samples | tt | extracted core | met (stretch) |
 | noise (stretch) | <= 250 uVrms | 199.4 uVrms, an estimate from .noise | worst corner | extracted core | met (stretch) |
 | wake_slow (project, stretch) | <= 2500 ns | 1009 ns | every corner | extracted core | met (stretch) |
-| mode_to_fast (project, stretch) | <= 1000 ns | 72 ns | every corner | extracted core | met (stretch) |
+| mode_to_fast (project, stretch) | <= 1000 ns | 134 ns (72 at tt) | ss_hot | extracted core | met (stretch) |
 | mode_to_slow (project, stretch) | <= 2500 ns | 509 ns | every corner | extracted core | met (stretch) |
 
 The core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: DRC clean, LVS
 matched, track error within 2 mV at tt, ss_hot and ff_cold, LU.b tie distance 5.9 um, no wide-line
 space below its rule, and its planted fault caught.
 
-The same run printed the hold steps at phb, 5.5 to 10.0 mV per side on the extracted core (0.9 to 3.3
+The same run printed the hold steps at phb, 5.5 to 9.9 mV per side on the extracted core (0.9 to 3.3
 mV on the schematic), which the halves cancel in the difference, and the largest |VGS| or |VGD| of any
-hv MOS over the func run: 3.879 V at ff_cold (vdda 3.6 V), now in the bias's vbcp follower, against
-the kit's rated 3.3 V. The level shifters stay within 0.06 V of their rails since review R1.
+hv MOS over the func run: 3.760 V at ff_cold (vdda 3.6 V), in the clock generator, against the kit's
+rated 3.3 V. The level shifters stay within 0.06 V of their rails and the bias devices within 0.04 V
+since review R1. The offset sigma moved from 4.16 mV to 3.72 mV without a change to the input pair or
+mirror; the devices added to the bias move the fixed-seed mismatch draws, so the margin is small.
+
+## CI time
+
+CI's run of 9ac56ca took 61 min on 8 cores (make test 3669 s: signoff/core.toml about 50 s, the
+sampler's benches 3501 s and its planted fault 126 s). The ngspice wall time of each bench, from its
+run folders (`python3 -m measure.ci_time build/signoff/sampler`), 27,591 s in all:
+
+| bench | runs | share |
+|---|---|---|
+| sfdr_fast (with the 10 mismatch samples) | 14 | 46.7 % |
+| sfdr_slow | 4 | 18.5 % |
+| offset | 20 | 7.0 % |
+| func | 4 | 6.6 % |
+| pedestal | 4 | 5.7 % |
+| wake | 4 | 5.0 % |
+| mode_up, mode_down, wake_slow | 12 | 8.4 % |
+| pd, pm, noise | 16 | 2.1 % |
+
+One sfdr_slow run takes about 20 min beside the other benches, so its run limit is 60 min
+(doc/failures.md).
 
 The spectrum of the fast-mode tone at typical (`make`, from an earlier schematic run):
 

@@ -2,8 +2,8 @@
 
 Pseudodifferential switched-op-amp sample-and-hold, IHP SG13G2, sg13_hv MOS. The core (sh_core) is
 drawn and every figure below is simulated with its extraction (fingers merged) and the other blocks as
-schematics, from CI's run of commit 5d9fbdf (`signoff run signoff/sampler.toml` in a clean clone, every
-corner), except the phase margin, which comes from `signoff sim ... pm --corner C` on commit ce82382.
+schematics, from CI's run of commit 9ac56ca (`signoff run signoff/sampler.toml` in a clean clone, every
+corner).
 Nothing here is from the model, which is not built yet.
 
 ## Operating conditions
@@ -35,19 +35,19 @@ Nothing here is from the model, which is not built yet.
 
 | figure | value | corner |
 |---|---|---|
-| SFDR, fast, 1.875 MHz full scale | 78.9 dBc (88.5 at tt) | ss_hot |
-| SFDR, fast, 10 mismatch samples | 82.2 dBc | tt |
+| SFDR, fast, 1.875 MHz full scale | 79.0 dBc (88.6 at tt) | ss_hot |
+| SFDR, fast, 10 mismatch samples | 81.8 dBc | tt |
 | SFDR, slow, 234.375 kHz full scale | 94.7 dBc | ff_cold |
-| hold pedestal, spread over nine levels after a line | 0.294 mV (0.098 at tt) | ss_hot |
-| hold step at phb per side (common to both halves) | 5.5 to 10.0 mV | all |
-| largest held-sample error in the function test | 0.145 mV (0.048 at tt) | ss_hot |
-| OTA phase margin, fast / slow | 57.84 / 62.7 deg | ff_cold |
-| wake from en, fast, to within 1.76 mV | 259 ns (197 elsewhere) | ss_hot |
+| hold pedestal, spread over nine levels after a line | 0.293 mV (0.097 at tt) | ss_hot |
+| hold step at phb per side (common to both halves) | 5.5 to 9.9 mV | all |
+| largest held-sample error in the function test | 0.144 mV (0.048 at tt) | ss_hot |
+| OTA phase margin, fast / slow | 57.89 / 62.7 deg | ff_cold |
+| wake from en, fast, to within 1.76 mV | 197 ns (134 at ff_cold) | tt, ss_hot, ss_cold |
 | wake from en, slow | 1009 ns | all |
-| settling after a mode change, to fast / to slow | 72 / 509 ns | all |
+| settling after a mode change, to fast / to slow | 134 (72 at tt) / 509 ns | ss_hot / all |
 | power, fast / slow | 2.97 / 0.494 mW | tt |
-| vdda current in power-down, clock running, 85 C | 0.0074 uA | ff_cold |
-| differential offset, sigma of 20 samples | 4.16 mV (over the 4 mV stretch goal) | tt |
+| vdda current in power-down, clock running, 85 C | 0.0075 uA | ff_cold |
+| differential offset, sigma of 20 samples | 3.72 mV (4 mV stretch goal) | tt |
 | differential output noise, an estimate from .noise in track | 199.4 uVrms | worst corner |
 | core area | 156.1 x 97.0 um | |
 
@@ -62,13 +62,13 @@ of any hv MOS over its run:
 
 | corner | vdda | largest \|VGS\| or \|VGD\| | excess over vdda | device |
 |---|---|---|---|---|
-| tt | 3.3 V | 3.498 V | 0.198 V | clkgen, en_hb inverter (XMPE) |
-| ss_hot | 3.0 V | 3.154 V | 0.154 V | |
-| ss_cold | 3.0 V | 3.203 V | 0.203 V | |
-| ff_cold | 3.6 V | 3.879 V | 0.279 V | bias, vbcp follower (XM1p) |
+| tt | 3.3 V | 3.474 V | 0.174 V | clkgen, starved stage s3 (XMP3) |
+| ss_hot | 3.0 V | 3.156 V | 0.156 V | clkgen, en_hb inverter (XMPE) |
+| ss_cold | 3.0 V | 3.142 V | 0.142 V | clkgen (XMP2) |
+| ff_cold | 3.6 V | 3.760 V | 0.160 V | clkgen, en_hb inverter (XMPE) |
 
 Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). The level shifters stay within 0.06 V
-of their rails (4.05 V at ff_cold before review R1). The project row gate_over_rail (at most 0.1 V over
+of their rails (4.05 V at ff_cold before review R1) and the bias devices within 0.04 V (CI's run of 9ac56ca). The project row gate_over_rail (at most 0.1 V over
 vdda) is not met yet and stands in signoff/pending. The func run samples its waveforms every 0.25 ns,
 which can read an edge's peak low.
 
