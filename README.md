@@ -104,7 +104,8 @@ mV on the schematic), which the halves cancel in the difference, and the largest
 hv MOS over the func run: 3.760 V at ff_cold (vdda 3.6 V), in the clock generator, against the kit's
 rated 3.3 V. The level shifters stay within 0.06 V of their rails and the bias devices within 0.04 V
 since review R1. The offset sigma moved from 4.16 mV to 3.72 mV without a change to the input pair or
-mirror; the devices added to the bias move the fixed-seed mismatch draws, so the margin is small.
+mirror. The bias gained devices in between, which may have changed the fixed-seed mismatch draws; this
+was not checked, so the margin should be taken as small.
 
 ## CI time
 
