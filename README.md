@@ -125,7 +125,8 @@ run folders (`python3 -m measure.ci_time build/signoff/sampler`), 27,591 s in al
 | pd, pm, noise | 16 | 2.1 % |
 
 One sfdr_slow run takes about 20 min beside the other benches, so its run limit is 60 min
-(doc/failures.md).
+(doc/failures.md). The 61 min are over the 60 min that review R6 asks for and twice
+the specification's 30 min aim; sfdr_fast's 14 runs are the first place to look.
 
 The spectrum of the fast-mode tone at typical (`make`, from an earlier schematic run):
 
