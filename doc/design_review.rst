@@ -118,7 +118,7 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
        a gate.
      - medium
      - The clk level shifter's latch gets edge neutralizers, slower turn-off edges and keepers, so no latch node passes a rail. A project row gate_over_rail (func.vgs_over_rail_v, at most 0.1 V, every corner) now judges every hv device. It then found the bias lines floating at wake (vbcp kicked 0.37 V above vdda at ff_cold): each slow bias node now starts from a capacitor that power-down left at the other rail. The clock generator's edges (en_hb, s1 to s3, pcb) are left: three recorded attempts either missed 0.1 V or broke the hold edge's 50 ps skew budget (doc/failures.md), so the row stays in signoff/pending.
-     - lvlsh_tr at tt, ss_hot and the four crossing corners: delays 0.30 to 0.92 ns, rise and fall within 0.24 ns. func with the bias mended (`signoff sim`, merged extraction of the core): bias devices within 0.041 V at tt and 0.032 V at ff_cold; the row reads 0.174 V at tt (clkgen XMP3) and 0.16 V at ff_cold (clkgen XMPE). CI's run of 9ac56ca: 0.174 V at tt, 0.156 V at ss_hot, 0.142 V at ss_cold and 0.160 V at ff_cold, every one in the clkgen; at the crossing corners 0.140 to 0.197 V, with the core's gcp clamp at 0.120 V (ff_hot_low) from phcb's overshoot at the first edge after wake (doc/crossings.md).
+     - lvlsh_tr at tt, ss_hot and the four crossing corners: delays 0.30 to 0.92 ns, rise and fall within 0.24 ns. func with the bias mended (`signoff sim`, merged extraction of the core): bias devices within 0.041 V at tt and 0.032 V at ff_cold; the row reads 0.174 V at tt (clkgen XMP3) and 0.16 V at ff_cold (clkgen XMPE). CI's run of 9ac56ca: 0.174 V at tt, 0.156 V at ss_hot, 0.142 V at ss_cold and 0.160 V at ff_cold, every one in the clkgen, with the core's gcp clamp at 0.127 V (ss_hot) and the clk level shifter at 0.072 V; at the crossing corners 0.140 to 0.197 V, with the core's gcp clamp at 0.120 V (ff_hot_low) from phcb's overshoot at the first edge after wake (doc/crossings.md).
    * - R2
      - vbcn dips 0.5 V at every phc rise and vbn jumps 0.33 V at every phb rise; sop_step settles in
        28.1 ns (tt) and 29.7 ns (ss_hot) against 22 ns.

@@ -102,8 +102,9 @@ space below its rule, and its planted fault caught.
 The same run printed the hold steps at phb, 5.5 to 9.9 mV per side on the extracted core (0.9 to 3.3
 mV on the schematic), which the halves cancel in the difference, and the largest |VGS| or |VGD| of any
 hv MOS over the func run: 3.760 V at ff_cold (vdda 3.6 V), in the clock generator, against the kit's
-rated 3.3 V. The level shifters stay within 0.06 V of their rails and the bias devices within 0.04 V
-since review R1. The offset sigma moved from 4.16 mV to 3.72 mV without a change to the input pair or
+rated 3.3 V. Per block in the same runs (their stress.raw read with measure/stress.py's functions), the largest excess over vdda is 0.174 V in the clock generator,
+0.127 V in the core's gcp clamp (ss_hot, from phcb's overshoot at the first edge after wake), 0.072 V
+in the clk level shifter and 0.041 V in the bias. The offset sigma moved from 4.16 mV to 3.72 mV without a change to the input pair or
 mirror. The bias gained devices in between, which may have changed the fixed-seed mismatch draws; this
 was not checked, so the margin should be taken as small.
 

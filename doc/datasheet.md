@@ -67,8 +67,9 @@ of any hv MOS over its run:
 | ss_cold | 3.0 V | 3.142 V | 0.142 V | clkgen (XMP2) |
 | ff_cold | 3.6 V | 3.760 V | 0.160 V | clkgen, en_hb inverter (XMPE) |
 
-Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). The level shifters stay within 0.06 V
-of their rails (4.05 V at ff_cold before review R1) and the bias devices within 0.04 V (CI's run of 9ac56ca). The project row gate_over_rail (at most 0.1 V over
+Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). The level shifters stay within 0.072 V
+of their rails (4.05 V at ff_cold before review R1), the bias devices within 0.041 V and the core's gcp
+clamp within 0.127 V (ss_hot; phcb overshoots vdda at the first edge after wake), in CI's run of 9ac56ca. The project row gate_over_rail (at most 0.1 V over
 vdda) is not met yet and stands in signoff/pending. The func run samples its waveforms every 0.25 ns,
 which can read an edge's peak low.
 

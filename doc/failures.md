@@ -160,7 +160,7 @@ variants side by side).
 took 15 to 60 ns to start. Meanwhile the phase edges kicked the undriven vbcp 0.37 V above vdda and vbn
 0.14 V below vss, 0.28 V over the rail at ff_cold (func). Fix: at wake each of these nodes shares its
 charge with a capacitor that power-down left at the other rail (50 fF full on vcg, 0.2 pF and 30 fF
-empty on vcasp and vinp). The bias devices then stay within 0.04 V of the rail (func at tt and ff_cold,
+empty on vcasp and vinp). The bias devices then stay within 0.041 V of the rail (func at tt and ff_cold,
 merged extraction of the core).
 
 **Clock generator edges past the rails (three attempts, listed).** With the bias mended, the clkgen sets
