@@ -124,7 +124,7 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
        28.1 ns (tt) and 29.7 ns (ss_hot) against 22 ns.
      - medium
      - The kicks are set by the switched charge, so the line sources were made strong enough to recover within the track phase: the vbn/vbp branch at 12 Iu, the vbcn follower at 4 Iu from a 2 Iu chain with 0.3 pF (cap_cmim) on its gate. Steering into a dump path would cost about 1.6 mW, a gate precharge has no phase to run on, and a dummy cannot return the charge gcn takes. Two recorded attempts (the first left vbcn at 0.28 %).
-     - sop_step with the bias block's own lines: 19.45 ns at ss_hot, 18.64 ns at tt, 19.3 to 20.4 ns at the crossing corners; bias_ripple 0.060 % worst at tt, 0.063 % at ss_hot (schematic, `signoff sim`). Wake 197 ns (tt) and 259 ns (ss_hot). Power at tt rose from 2.28 to 2.97 mW. After the bias's wake starts (R1): sop_step 19.78 ns and bias_ripple 0.053 % at ss_hot (`signoff sim`), wake 197 ns at ss_hot (CI's run of 9ac56ca).
+     - sop_step with the bias block's own lines: 19.45 ns at ss_hot, 18.64 ns at tt, 19.3 to 20.4 ns at the crossing corners; bias_ripple 0.060 % worst at tt, 0.063 % at ss_hot (schematic, `signoff sim`). Wake 197 ns (tt) and 259 ns (ss_hot). Power at tt rose from 2.28 to 2.97 mW. After the bias's wake starts (R1): sop_step 19.78 ns and bias_ripple 0.053 % at ss_hot (`signoff sim`, merged extraction of the core, the rest schematic), wake 197 ns at ss_hot (CI's run of 9ac56ca).
    * - R3
      - Phase margin 58.96 deg at ff_cold (fast) on the schematic leaves little for the layout.
      - high
