@@ -8,13 +8,16 @@
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
+#   make model-check  the model fitted at tt against the transistors on a tone the fit never saw
+#   make model-spectrum  the model alone: 4096-sample spectra in both modes, SFDR against frequency
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean
+.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean \
+  model-check model-spectrum
 
 all: spectrum
 
@@ -67,6 +70,12 @@ build/pex/sh_core.spice: build/gds/sh_core.gds layout/merge_fingers.py circuits/
 	$(SIGNOFF) extract signoff/core.toml sh_core
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
+
+model-check: pex
+	$(SIGNOFF) sim signoff/sampler.toml model_check --corner tt
+
+model-spectrum:
+	$(PYTHON) -m model.spectra --params model/params/tt.txt --out build/model
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
-// Real-number model of the sampler. At each hold edge the differential held value is a cubic in three
-// variables: the input x at the hold instant, the step s = x - p from the previous held value p, and the
-// input's change d since the hold instant, which keeps moving the output during hold through the
-// hold-mode coupling. The coefficients, the aperture delay and the wake and mode-change times come per
-// mode from a parameter file that model/extract.py fits to transistor runs at one corner.
+// Real-number model of the sampler. The differential held value is a cubic in the input x at the
+// hold instant, the input's change d since then and its mean change m over the hold so far, plus
+// step terms in s = x - p, the move from the previous held value p; d and m carry the hold-mode
+// coupling and the follower's settling, which read the input's path during hold. Coefficients,
+// aperture delay, output common mode, wake and mode-change times come per mode from a parameter file
+// that model/extract.py fits to transistor runs at one corner.
 `timescale 1ns / 1ps
 
 module sampler_model (
@@ -18,36 +19,64 @@ module sampler_model (
     output logic clock_error   // model only: clk faster than the mode allows
 );
 
-  // c[mode][i][j][k] multiplies x^i s^j d^k, i + j + k <= 3
-  real c[2][4][4][4];
-  real aperture_ns[2];
-  real cm[2];
-  real wake_ns[2];
-  real change_ns[2];
   localparam real MIN_PERIOD_SLOW_NS = 0.95 * 500.0;
   localparam real MIN_PERIOD_FAST_NS = 0.95 * 62.5;
   localparam real INVALID_V = 0.1;
+  localparam int HISTORY = 256;
 
-  real x, p, y, offset;
-  real t_en, t_fast, t_rise, period_ns, t_hold;
-  logic holding, mode;
+  // per mode (index fast): c[i][j][k] multiplies x^i m^j d^k, i + j + k <= 3
+  real c[2][4][4][4];
+  real ks1[2], kxs[2], ks3[2];
+  real aperture_ns[2], cm[2], wake_ns[2], change_ns[2];
 
-  function automatic real cubic(input logic m, input real xv, input real sv, input real dv);
-    real sum;
-    sum = 0.0;
-    for (int i = 0; i <= 3; i++)
-      for (int j = 0; j <= 3 - i; j++)
-        for (int k = 0; k <= 3 - i - j; k++)
-          sum += c[m][i][j][k] * (xv ** i) * (sv ** j) * (dv ** k);
-    return sum;
+  real x, p, s, offset;
+  real e[4][4];                       // held value as a cubic in m and d once x and s are known
+  real m_sum, t_sum, u_sum;           // running integral of the change since the hold instant
+  real hist_t[HISTORY], hist_u[HISTORY];
+  int head;
+  real t_en, t_fast, t_rise, t_hold, t_ok;
+  logic holding, mode, pending;
+  event recheck;
+
+  // input at time t from the history, linear between updates
+  function real input_at(input real t);
+    int k, next;
+    for (int n = 0; n < HISTORY - 1; n++) begin
+      k = (head - n + HISTORY) % HISTORY;
+      next = (k + 1) % HISTORY;
+      if (hist_t[k] <= t)
+        return (n == 0 || hist_t[next] <= hist_t[k]) ? hist_u[k]
+             : hist_u[k] + (hist_u[next] - hist_u[k]) * (t - hist_t[k]) / (hist_t[next] - hist_t[k]);
+    end
+    return hist_u[(head + 1) % HISTORY];
   endfunction
 
-  // parameter file: "name value" lines, names f.* (fast) and s.* (slow), cIJK for the coefficients
+  task take_x(input real xv);
+    x = xv;
+    s = x - p;
+    for (int j = 0; j <= 3; j++)
+      for (int k = 0; k <= 3 - j; k++) begin
+        e[j][k] = 0.0;
+        for (int i = 0; i <= 3 - j - k; i++) e[j][k] += c[mode][i][j][k] * x ** i;
+      end
+    e[0][0] += ks1[mode] * s + kxs[mode] * x * s + ks3[mode] * s ** 3;
+    settled = e[0][0] - ks1[mode] * s - kxs[mode] * x * s - ks3[mode] * s ** 3;
+    m_sum = 0.0;
+    t_sum = t_hold;
+    u_sum = x;
+  endtask
+
+  // parameter file: "f.NAME value" (fast) and "s.NAME value" (slow) lines, # comments
   initial begin
-    string path, name, digits;
+    string path, name, digits, line;
     real value;
     int fd, mi, n;
-    foreach (c[m, a, b, e]) c[m][a][b][e] = 0.0;
+    foreach (c[a, b, d, f]) c[a][b][d][f] = 0.0;
+    foreach (ks1[a]) begin
+      ks1[a] = 0.0;
+      kxs[a] = 0.0;
+      ks3[a] = 0.0;
+    end
     if (!$value$plusargs("model_params=%s", path)) begin
       $display("sampler_model: no +model_params=FILE");
       $fatal(1);
@@ -57,13 +86,21 @@ module sampler_model (
       $display("sampler_model: cannot read %s", path);
       $fatal(1);
     end
-    while ($fscanf(fd, "%s %f\n", name, value) == 2) begin
+    while ($fgets(line, fd)) begin
+      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2) begin
+        $display("sampler_model: unreadable line in %s: %s", path, line);
+        $fatal(1);
+      end
       mi = (name.substr(0, 0) == "f");
       name = name.substr(2, name.len() - 1);
       if (name == "aperture_ns") aperture_ns[mi] = value;
       else if (name == "cm") cm[mi] = value;
       else if (name == "wake_ns") wake_ns[mi] = value;
       else if (name == "change_ns") change_ns[mi] = value;
+      else if (name == "ks1") ks1[mi] = value;
+      else if (name == "kxs") kxs[mi] = value;
+      else if (name == "ks3") ks3[mi] = value;
       else if (name.len() == 4 && name.substr(0, 0) == "c") begin
         digits = name.substr(1, 3);
         n = digits.atoi();
@@ -77,57 +114,79 @@ module sampler_model (
   end
 
   initial begin
+    foreach (hist_t[k]) begin
+      hist_t[k] = -1.0;
+      hist_u[k] = 0.0;
+    end
+    head = 0;
     p = 0.0;
-    y = 0.0;
-    offset = INVALID_V;
+    pending = 1'b0;
     holding = 1'b0;
     valid = 1'b0;
     clock_error = 1'b0;
-    t_en = 0.0;
-    t_fast = -1.0e9;
     t_rise = -1.0e9;
-    period_ns = 0.0;
+    t_ok = 1.0e30;
   end
 
-  always @(posedge en) t_en = $realtime;
-  always @(fast) t_fast = $realtime;
+  // settled only after the wake time from en, and the mode-change time from any edge of fast
+  always @(posedge en) t_ok = $realtime + wake_ns[fast];
+  always @(fast) if (en && $realtime + change_ns[fast] > t_ok) t_ok = $realtime + change_ns[fast];
+  always @(t_ok) if (t_ok < 1.0e29) fork #(t_ok - $realtime) ->recheck; join_none
+  always @(recheck, holding, clock_error, en) valid = en && holding && !clock_error && $realtime >= t_ok;
 
-  // end of hold: keep the held value for the next step, then check the clock rule (the period may not
-  // be shorter than the present mode allows)
+  // end of hold: keep the held value for the next step, check the clock rule
   always @(posedge clk) begin
     if (en && holding) p = vop - von - offset;
     holding = 1'b0;
-    period_ns = $realtime - t_rise;
-    t_rise = $realtime;
-    clock_error = en && period_ns < (fast ? MIN_PERIOD_FAST_NS : MIN_PERIOD_SLOW_NS);
+    clock_error = en && $realtime - t_rise < (fast ? MIN_PERIOD_FAST_NS : MIN_PERIOD_SLOW_NS);
     if (clock_error)
-      $display("sampler_model: %0t clk period %0.1f ns is too short for fast = %b", $time, period_ns, fast);
+      $display("sampler_model: %0t clk period %0.1f ns is too short for fast = %b", $time,
+               $realtime - t_rise, fast);
+    t_rise = $realtime;
   end
 
-  // hold edge: held value from the input at the aperture instant
+  // input history; the first update after the hold instant settles x and starts the running mean
+  always @(vip, vin) begin
+    head = (head + 1) % HISTORY;
+    hist_t[head] = $realtime;
+    hist_u[head] = vip - vin;
+    if (pending) begin
+      pending = 1'b0;
+      take_x(input_at(t_hold));
+    end
+    if (holding && $realtime > t_sum) begin
+      m_sum += ((u_sum + hist_u[head]) / 2.0 - x) * ($realtime - t_sum);
+      t_sum = $realtime;
+      u_sum = hist_u[head];
+    end
+  end
+
+  // hold edge: the input at the aperture instant, which can lie before the clk edge
   always @(negedge clk) begin
     if (en) begin
       mode = fast;
-      #(aperture_ns[mode]);
-      t_hold = $realtime;
-      x = vip - vin;
-      y = cubic(mode, x, x - p, 0.0);
-      settled = cubic(mode, x, 0.0, 0.0);
-      valid = !clock_error && (t_hold + period_ns / 2.0 - t_en >= wake_ns[mode])
-              && (t_hold + period_ns / 2.0 - t_fast >= change_ns[mode]);
-      offset = valid ? 0.0 : INVALID_V;
+      if (aperture_ns[mode] > 0.0) #(aperture_ns[mode]);
+      t_hold = $realtime + (aperture_ns[mode] < 0.0 ? aperture_ns[mode] : 0.0);
+      pending = hist_t[head] < $realtime;
+      take_x(input_at(t_hold));
+      clock_error = clock_error || $realtime - t_rise < (fast ? MIN_PERIOD_FAST_NS : MIN_PERIOD_SLOW_NS) / 2.0;
       holding = 1'b1;
     end
   end
 
-  // output: follows the input in track, moves with the input's change during hold
-  always @(vip, vin, en, holding, x, offset) begin
-    real held;
+  // output: follows the input in track, the held cubic in hold
+  always @(vip, vin, en, fast, holding, e[0][0], valid) begin
+    real held, d, m;
+    offset = valid ? 0.0 : INVALID_V;
     if (!en) begin
       vop = 0.0;
       von = 0.0;
     end else if (holding) begin
-      held = cubic(mode, x, x - p, (vip - vin) - x) + offset;
+      d = hist_u[head] - x;
+      m = (t_sum > t_hold) ? m_sum / (t_sum - t_hold) : 0.0;
+      held = e[0][0] + e[0][1] * d + e[0][2] * d * d + e[0][3] * d * d * d
+           + m * (e[1][0] + e[1][1] * d + e[1][2] * d * d)
+           + m * m * (e[2][0] + e[2][1] * d) + m * m * m * e[3][0] + offset;
       vop = cm[mode] + held / 2.0;
       von = cm[mode] - held / 2.0;
     end else begin
@@ -138,8 +197,8 @@ module sampler_model (
 
   always @(negedge en) begin
     p = 0.0;
-    valid = 1'b0;
     holding = 1'b0;
+    t_ok = 1.0e30;
   end
 
 endmodule
