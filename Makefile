@@ -8,13 +8,15 @@
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
+#   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)
+#   make model-burst  a longer run of that testbench with another seed, summary in build/model-burst/
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean
+.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex logic model-burst clean
 
 all: spectrum
 
@@ -67,6 +69,26 @@ build/pex/sh_core.spice: build/gds/sh_core.gds layout/merge_fingers.py circuits/
 	$(SIGNOFF) extract signoff/core.toml sh_core
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
+
+# The model's parameters: the fit at tt once model/params/tt.txt is committed, until then a stand-in
+# with a linear transfer and the measured wake and mode-change times (written here, never committed).
+MODEL_PARAMS ?= $(if $(wildcard model/params/tt.txt),model/params/tt.txt,build/model/standin.txt)
+
+build/model/standin.txt:
+	@mkdir -p $(@D)
+	printf '%s\n' 'f.aperture_ns 1.5' 's.aperture_ns 1.5' 'f.cm 2.0' 's.cm 2.0' 'f.wake_ns 197' 's.wake_ns 1010' \
+	  'f.change_ns 72' 's.change_ns 509' 'f.c100 1' 's.c100 1' > $@
+
+logic: $(MODEL_PARAMS)
+	tb/run.sh $(MODEL_PARAMS)
+
+BURST_DIR := build/model-burst
+model-burst: $(MODEL_PARAMS)
+	@mkdir -p $(BURST_DIR)
+	iverilog -g2012 -s logic_tb -o $(BURST_DIR)/logic_tb.vvp rtl/seq.sv model/sampler.sv tb/logic_tb.sv
+	vvp -n $(BURST_DIR)/logic_tb.vvp +model_params=$(MODEL_PARAMS) +seed=7 +bursts=300 +trials=16 \
+	  +summary=$(BURST_DIR)/summary.txt > $(BURST_DIR)/run.log
+	@echo "model parameters: $(MODEL_PARAMS)" | cat - $(BURST_DIR)/summary.txt
 
 clean:
 	rm -rf build

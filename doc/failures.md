@@ -174,3 +174,20 @@ predriver stacks reordered (0.238 V, dt and db then kicked past the rails); the 
 stacks and a wider pcb pull-down (0.089 V at tt and 0.086 V at ff_cold, but the hold edge's
 true/complement skew rose from 14.7 to 50.4 ps at tt and 72.1 ps at ss_hot against 50 ps, and td_fall
 grew by 0.22 ns at ss_hot). None was merged; the row stays in signoff/pending.
+
+## Logic
+
+**The model misses the first sample of a too-fast clock (logic bench, stand-in parameters).** When clk
+speeds up to 16 MHz while fast is still low, model/sampler.sv compares the clk period only at the rise
+that ends it, after the ADC has taken that period's sample. That first sample comes out valid with
+clock_error low, and only the later ones are flagged, so the bench counts one failure per window
+(failures = 2 at seed 1). Open: the fix is in the model, which checks the high phase at the hold edge
+as well. A scratch copy of the model with that one line gave failures = 0 (make logic's run); the
+committed model is unchanged.
+
+**A short pulse on fast leaves ready high on an invalid sample (listed miss (c)).** The first bench
+held that a pulse across a clk rise is caught by the synchroniser and passes. It is caught, but it
+reaches mode two rises later, and by then the pin has returned, so ready is high for the sample in
+between, while the model counts 509 ns of mode change from the pulse's last edge. Pulses between two
+rises are never seen at all. Both kinds are listed miss (c); doc/logic.md gives the options (a
+datasheet rule or more gating in seq).
