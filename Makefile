@@ -10,6 +10,8 @@
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
 #   make model-check  the model fitted at tt against the transistors on a tone the fit never saw
 #   make model-spectrum  the model alone: 4096-sample spectra in both modes, SFDR against frequency
+#   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)
+#   make model-burst  a longer run of that testbench with another seed, summary in build/model-burst/
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -17,7 +19,7 @@ ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
 .PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean \
-  model-check model-spectrum
+  model-check model-spectrum logic model-burst
 
 all: spectrum
 
@@ -76,6 +78,20 @@ model-check: pex
 
 model-spectrum:
 	$(PYTHON) -m model.spectra --params model/params/tt.txt --out build/model
+
+# the model's parameters fitted at tt (model/extract.py through the model bench, committed)
+MODEL_PARAMS ?= model/params/tt.txt
+
+logic: $(MODEL_PARAMS)
+	tb/run.sh $(MODEL_PARAMS)
+
+BURST_DIR := build/model-burst
+model-burst: $(MODEL_PARAMS)
+	@mkdir -p $(BURST_DIR)
+	iverilog -g2012 -s logic_tb -o $(BURST_DIR)/logic_tb.vvp rtl/seq.sv model/sampler.sv tb/logic_tb.sv
+	vvp -n $(BURST_DIR)/logic_tb.vvp +model_params=$(MODEL_PARAMS) +seed=7 +bursts=300 +trials=16 \
+	  +summary=$(BURST_DIR)/summary.txt > $(BURST_DIR)/run.log
+	@echo "model parameters: $(MODEL_PARAMS)" | cat - $(BURST_DIR)/summary.txt
 
 clean:
 	rm -rf build

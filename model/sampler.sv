@@ -15,7 +15,7 @@ module sampler_model (
     output real  vop,
     output real  von,
     output logic valid,        // model only: the held value is settled
-    output real  settled,      // model only: what a DC input at x would hold
+    output real  settled,      // model only: the held value once awake and settled in its mode
     output logic clock_error   // model only: clk faster than the mode allows
 );
 
@@ -60,7 +60,6 @@ module sampler_model (
         for (int i = 0; i <= 3 - j - k; i++) e[j][k] += c[mode][i][j][k] * x ** i;
       end
     e[0][0] += ks1[mode] * s + kxs[mode] * x * s + ks3[mode] * s ** 3;
-    settled = e[0][0] - ks1[mode] * s - kxs[mode] * x * s - ks3[mode] * s ** 3;
     m_sum = 0.0;
     t_sum = t_hold;
     u_sum = x;
@@ -186,7 +185,9 @@ module sampler_model (
       m = (t_sum > t_hold) ? m_sum / (t_sum - t_hold) : 0.0;
       held = e[0][0] + e[0][1] * d + e[0][2] * d * d + e[0][3] * d * d * d
            + m * (e[1][0] + e[1][1] * d + e[1][2] * d * d)
-           + m * m * (e[2][0] + e[2][1] * d) + m * m * m * e[3][0] + offset;
+           + m * m * (e[2][0] + e[2][1] * d) + m * m * m * e[3][0];
+      settled = held;
+      held += offset;
       vop = cm[mode] + held / 2.0;
       von = cm[mode] - held / 2.0;
     end else begin
