@@ -8,13 +8,14 @@
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
+#   make flow   the ready logic through ORFS and the kit's DRC, in build/flow (doc/flow.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean
+.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex flow clean
 
 all: spectrum
 
@@ -67,6 +68,9 @@ build/pex/sh_core.spice: build/gds/sh_core.gds layout/merge_fingers.py circuits/
 	$(SIGNOFF) extract signoff/core.toml sh_core
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

@@ -174,3 +174,11 @@ predriver stacks reordered (0.238 V, dt and db then kicked past the rails); the 
 stacks and a wider pcb pull-down (0.089 V at tt and 0.086 V at ff_cold, but the hold edge's
 true/complement skew rose from 14.7 to 50.4 ps at tt and 72.1 ps at ss_hot against 50 ps, and td_fall
 grew by 0.22 ns at ss_hot). None was merged; the row stays in signoff/pending.
+
+## Logic flow
+
+**Max delay on ready read against the interface delays (flow, first run).** With input delays of
+12.5 ns on en and fast and an output delay of 12.5 ns on ready, OpenSTA took both out of the 5 ns max
+delay from en and fast to ready, and the flow's worst setup slack was -20.93 ns for a path of 0.68 ns
+at the slow corner. Fix: en and fast, which are asynchronous, get no input delay, and the SDC writes the
+bound as 5 ns plus ready's output delay, so it holds from pin to pin (setup slack 4.00 ns).
