@@ -12,6 +12,7 @@
 #   make model-spectrum  the model alone: 4096-sample spectra in both modes, SFDR against frequency
 #   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)
 #   make model-burst  a longer run of that testbench with another seed, summary in build/model-burst/
+#   make flow   the ready logic through ORFS and the kit's DRC, in build/flow (doc/flow.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -19,7 +20,7 @@ ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
 .PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean \
-  model-check model-spectrum logic model-burst
+  model-check model-spectrum logic model-burst flow
 
 all: spectrum
 
@@ -92,6 +93,8 @@ model-burst: $(MODEL_PARAMS)
 	vvp -n $(BURST_DIR)/logic_tb.vvp +model_params=$(MODEL_PARAMS) +seed=7 +bursts=300 +trials=16 \
 	  +summary=$(BURST_DIR)/summary.txt > $(BURST_DIR)/run.log
 	@echo "model parameters: $(MODEL_PARAMS)" | cat - $(BURST_DIR)/summary.txt
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

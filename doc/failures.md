@@ -181,9 +181,8 @@ grew by 0.22 ns at ss_hot). None was merged; the row stays in signoff/pending.
 speeds up to 16 MHz while fast is still low, model/sampler.sv compares the clk period only at the rise
 that ends it, after the ADC has taken that period's sample. That first sample comes out valid with
 clock_error low, and only the later ones are flagged, so the bench counts one failure per window
-(failures = 2 at seed 1). Open: the fix is in the model, which checks the high phase at the hold edge
-as well. A scratch copy of the model with that one line gave failures = 0 (make logic's run); the
-committed model is unchanged.
+(failures = 2 at seed 1). Fix: the model checks the high phase at the hold edge as well, and judges a
+sample settled by the time it is read rather than at its hold edge (make logic: failures = 0).
 
 **A short pulse on fast leaves ready high on an invalid sample (listed miss (c)).** The first bench
 held that a pulse across a clk rise is caught by the synchroniser and passes. It is caught, but it
@@ -191,3 +190,11 @@ reaches mode two rises later, and by then the pin has returned, so ready is high
 between, while the model counts 509 ns of mode change from the pulse's last edge. Pulses between two
 rises are never seen at all. Both kinds are listed miss (c); doc/logic.md gives the options (a
 datasheet rule or more gating in seq).
+
+## Logic flow
+
+**Max delay on ready read against the interface delays (flow, first run).** With input delays of
+12.5 ns on en and fast and an output delay of 12.5 ns on ready, OpenSTA took both out of the 5 ns max
+delay from en and fast to ready, and the flow's worst setup slack was -20.93 ns for a path of 0.68 ns
+at the slow corner. Fix: en and fast, which are asynchronous, get no input delay, and the SDC writes the
+bound as 5 ns plus ready's output delay, so it holds from pin to pin (setup slack 4.00 ns).
