@@ -8,13 +8,15 @@
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
+#   make cosim  the ready logic for the wake and mode benches' d_cosim instance, build/cosim/seq.vvp
 PYTHON ?= python3
+IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean
+.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex cosim clean
 
 all: spectrum
 
@@ -23,12 +25,12 @@ spectrum:
 	$(PYTHON) -m measure.plot_spectrum $(FAST_RUN)/held.txt doc/plots/spectrum_fast.png \
 	  --title "sfdr_fast, tt, schematic (make): 1.875 MHz, 16 MS/s, 128 samples"
 
-test: pytest pex signoff pending
+test: pytest pex cosim signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: cosim
 	@mkdir -p build; set -e; for c in $(ROW_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff run $$c did not pass or stand open"; exit 1; }; done
 
@@ -67,6 +69,12 @@ build/pex/sh_core.spice: build/gds/sh_core.gds layout/merge_fingers.py circuits/
 	$(SIGNOFF) extract signoff/core.toml sh_core
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
+
+cosim: build/cosim/seq.vvp
+
+build/cosim/seq.vvp: rtl/seq.sv
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -o $@ $<
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@ wake_slow: from the enable pin's rise to the first settled sample, slow mode (se
 .include circuits/sampler.spice
 .include benches/harness.inc
 .include benches/supplies_ramp.inc
+.include benches/ready.inc
 Vsp sp 0 1.405
 Vsn sn 0 0.595
 Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 249.9n 500n)
@@ -15,6 +16,6 @@ Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(vop) v(von)
+wrdata out.txt v(vop) v(von) v(ready)
 .endc
 .end

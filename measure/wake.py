@@ -27,14 +27,14 @@ def wake_time(ts, ys, t_en, tol, tail=4):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--file", default=wrdata.run_file("out.txt"))
-    ap.add_argument("--t0", type=float, required=True, help="first sample instant, s")
-    ap.add_argument("--period", type=float, required=True)
-    ap.add_argument("--n", type=int, required=True)
+    ap.add_argument("--t0", type=float, action="append", required=True, help="first sample instant, s (once for each clock period)")
+    ap.add_argument("--period", type=float, action="append", required=True)
+    ap.add_argument("--n", type=int, action="append", required=True)
     ap.add_argument("--ten", type=float, required=True, help="enable pin rise (50%), s")
     ap.add_argument("--tol", type=float, default=1.76e-3)
     a = ap.parse_args(argv)
     d = wrdata.load(a.file)
-    ts = wrdata.sample_times(a.t0, a.period, a.n)
+    ts = wrdata.sample_grid(a.t0, a.period, a.n)
     y = wrdata.held(d["time"], d["v(vop)"] - d["v(von)"], ts)
     print(f"wake_ns = {wake_time(ts, y, a.ten, a.tol) * 1e9:.2f}")
     return 0

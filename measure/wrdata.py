@@ -38,6 +38,16 @@ def sample_times(t0, period, n):
     return t0 + period * np.arange(n)
 
 
+def sample_grid(t0s, periods, ns):
+    """Sample instants of a clock that changes its period: one run of sample_times for each t0, in order."""
+    if not len(t0s) == len(periods) == len(ns) > 0:
+        raise ValueError("give each run of samples its t0, period and n")
+    times = np.concatenate([sample_times(t0, period, n) for t0, period, n in zip(t0s, periods, ns)])
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("the runs of samples overlap or are out of order")
+    return times
+
+
 def run_file(name):
     """A file of the present run: signoff runs the post in the project root with SIGNOFF_DIR set."""
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)

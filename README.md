@@ -153,20 +153,23 @@ signoff/pending, which CI prints.
 - `make test`: what CI runs (the README's test command): the Python tests (`python3 -m pytest tests`),
   the drawn core and its merged extraction (`make pex`), `signoff run` on every configuration in
   signoff/, then signoff/pending.
+- `make cosim`: the ready logic compiled by Icarus (build/cosim/seq.vvp), which the wake and mode
+  benches run beside the transistors through ngspice's d_cosim (benches/ready.inc). `make test` builds it
+  before `signoff run`.
 - `make layout`, `make pex`, `make layout-plot`: the core's GDS (build/gds/sh_core.gds), its extraction
   with merged fingers (build/pex/sh_core.spice) and doc/plots/sh_core_layout.png.
 - `make blocks`: the block benches of the design review at typical (by no row).
 - `make crossings`: the one-time crossing runs of crossings/crossings.toml (outside CI).
-- `.ci/run`: installs numpy, pytest, matplotlib and klayout, checks that ngspice, signoff, Magic and
-  the IHP kit are on the machine, and runs `make test`.
+- `.ci/run`: installs numpy, pytest, matplotlib and klayout, checks that ngspice, Icarus Verilog,
+  signoff, Magic and the IHP kit are on the machine, and runs `make test`.
 
-Needs: ngspice 45 and Magic with the IHP SG13G2 kit under $PDK_ROOT, signoff, Python 3 with numpy,
-matplotlib, pytest and klayout.
+Needs: ngspice 45 with d_cosim's Icarus library (ivlng), Icarus Verilog 13 built with libvvp, Magic with
+the IHP SG13G2 kit under $PDK_ROOT, signoff, Python 3 with numpy, matplotlib, pytest and klayout.
 
 ## Layout of the repository
 
 circuits/ (blocks), benches/ (ngspice decks; harness.inc and supplies_ramp.inc are the common bench
-around the sampler), measure/ (Python posts: SFDR, function fit, pedestal, wake, loop gain, device
-stress), tests/ (pytest, with tests/cases/), signoff/ (configuration, locked limits, pending),
+around the sampler), measure/ (Python posts: SFDR, function fit, pedestal, wake, ready, loop gain,
+device stress), tests/ (pytest, with tests/cases/), signoff/ (configuration, locked limits, pending),
 layout/ (the core's Magic script, the rule measurements, the finger merge, the layout plot), crossings/
 (the crossing configuration), doc/ (review table, design failures, crossings, datasheet, plots).

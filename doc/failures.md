@@ -156,6 +156,15 @@ from 100.29 at 0.5 ns), 2 ns 17.7 min and 100.00 dBc (0.29 dB, over the 0.2 dB b
 interp, only the post's vectors saved, and a 60 min run limit (`signoff sim` sfdr_slow at tt, four
 variants side by side).
 
+**Mode benches broke the datasheet's clock rule.** mode_down lowered fast at 1000 ns and slowed the
+clock at 1009 ns, and mode_up raised fast only 9 ns before the clock sped up, so neither exercised the
+order the datasheet asks for. Fix: mode_up raises fast at 1500 ns, 510 ns before the clock moves to
+16 MHz, and mode_down slows the clock at 1010 ns and lowers fast at 2000 ns. In both, fast moves 10 ns
+before a clk rise, so the synchroniser takes it at once and ready comes as early as it can. Note that
+the first sample read after the fast edge was then held from a hold edge before it, and every later one
+stayed within 1.76 mV, so mode_to_fast and mode_to_slow read 9.45 ns at tt (`signoff sim`, merged
+extraction of the core), the time to that sample and no settling.
+
 **Bias lines floated at wake.** The core's phases start at en_h's rise, but vcg, the vbcp chain and vcasp
 took 15 to 60 ns to start. Meanwhile the phase edges kicked the undriven vbcp 0.37 V above vdda and vbn
 0.14 V below vss, 0.28 V over the rail at ff_cold (func). Fix: at wake each of these nodes shares its
