@@ -95,6 +95,25 @@ signoff/pending. Nothing here comes from the model, which is not built yet.
 | mode_to_fast (project, stretch) | <= 1000 ns | 134 ns (72 at tt) | ss_hot | extracted core | met (stretch) |
 | mode_to_slow (project, stretch) | <= 2500 ns | 509 ns | every corner | extracted core | met (stretch) |
 
+The ready rows came after that run. The logic (rtl/seq.sv, N_FAST = 5, N_SLOW = 2) runs in Icarus
+beside the transistors in the wake and mode benches, and each row takes the worst error of a sample
+read while ready is high. `signoff sim` on the merged extraction of the core gave the figures below,
+at tt for every bench and at ss_hot for wake and mode_up; ss_cold and ff_cold were not run. The time
+to ready is counted from the en pin's rise or the fast pin's edge.
+
+| bench | corner | ready_error_mv | wake_ns | ready after the edge |
+|---|---|---|---|---|
+| wake | tt | 0.0001 | 196.95 | 448 ns |
+| wake | ss_hot | 0.0007 | 196.95 | 448 ns |
+| wake_slow | tt | 0.000003 | 1009.45 | 1510 ns |
+| mode_up | tt | 0.00004 | 9.45 | 885 ns |
+| mode_up | ss_hot | 0.00005 | 9.45 | 885 ns |
+| mode_down | tt | 0.487 | 9.45 | 2010 ns |
+
+mode_down's 0.49 mV comes from the fast-mode samples read with ready high before fast falls, which sit
+0.48 mV from the slow-mode settled value. The mode rows read 9.45 ns because no sample after the fast
+edge left the 1.76 mV band (doc/failures.md).
+
 The core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: DRC clean, LVS
 matched, track error within 2 mV at tt, ss_hot and ff_cold, LU.b tie distance 5.9 um, no wide-line
 space below its rule, and its planted fault caught.
