@@ -13,14 +13,16 @@
 #   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)
 #   make model-burst  a longer run of that testbench with another seed, summary in build/model-burst/
 #   make flow   the ready logic through ORFS and the kit's DRC, in build/flow (doc/flow.md)
+#   make cosim  the ready logic for the wake and mode benches' d_cosim instance, build/cosim/seq.vvp
 PYTHON ?= python3
+IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
 .PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean \
-  model-check model-spectrum logic model-burst flow
+  model-check model-spectrum logic model-burst flow cosim
 
 all: spectrum
 
@@ -29,12 +31,12 @@ spectrum:
 	$(PYTHON) -m measure.plot_spectrum $(FAST_RUN)/held.txt doc/plots/spectrum_fast.png \
 	  --title "sfdr_fast, tt, schematic (make): 1.875 MHz, 16 MS/s, 128 samples"
 
-test: pytest pex signoff pending
+test: pytest pex cosim signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: cosim
 	@mkdir -p build; set -e; for c in $(ROW_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff run $$c did not pass or stand open"; exit 1; }; done
 
@@ -95,6 +97,11 @@ model-burst: $(MODEL_PARAMS)
 	@echo "model parameters: $(MODEL_PARAMS)" | cat - $(BURST_DIR)/summary.txt
 flow:
 	flow/run.sh
+cosim: build/cosim/seq.vvp
+
+build/cosim/seq.vvp: rtl/seq.sv
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -o $@ $<
 
 clean:
 	rm -rf build

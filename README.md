@@ -95,6 +95,25 @@ signoff/pending. Nothing here comes from the model, which is not built yet.
 | mode_to_fast (project, stretch) | <= 1000 ns | 134 ns (72 at tt) | ss_hot | extracted core | met (stretch) |
 | mode_to_slow (project, stretch) | <= 2500 ns | 509 ns | every corner | extracted core | met (stretch) |
 
+The ready rows came after that run. The logic (rtl/seq.sv, N_FAST = 5, N_SLOW = 2) runs in Icarus
+beside the transistors in the wake and mode benches, and each row takes the worst error of a sample
+read while ready is high. `signoff sim` on the merged extraction of the core gave the figures below,
+at tt for every bench and at ss_hot for wake and mode_up; ss_cold and ff_cold were not run. The time
+to ready is counted from the en pin's rise or the fast pin's edge.
+
+| bench | corner | ready_error_mv | wake_ns | ready after the edge |
+|---|---|---|---|---|
+| wake | tt | 0.0001 | 196.95 | 448 ns |
+| wake | ss_hot | 0.0007 | 196.95 | 448 ns |
+| wake_slow | tt | 0.000003 | 1009.45 | 1510 ns |
+| mode_up | tt | 0.00004 | 9.45 | 885 ns |
+| mode_up | ss_hot | 0.00005 | 9.45 | 885 ns |
+| mode_down | tt | 0.487 | 9.45 | 2010 ns |
+
+mode_down's 0.49 mV comes from the fast-mode samples read with ready high before fast falls, which sit
+0.48 mV from the slow-mode settled value. The mode rows read 9.45 ns because no sample after the fast
+edge left the 1.76 mV band (doc/failures.md).
+
 The core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: DRC clean, LVS
 matched, track error within 2 mV at tt, ss_hot and ff_cold, LU.b tie distance 5.9 um, no wide-line
 space below its rule, and its planted fault caught.
@@ -153,20 +172,23 @@ signoff/pending, which CI prints.
 - `make test`: what CI runs (the README's test command): the Python tests (`python3 -m pytest tests`),
   the drawn core and its merged extraction (`make pex`), `signoff run` on every configuration in
   signoff/, then signoff/pending.
+- `make cosim`: the ready logic compiled by Icarus (build/cosim/seq.vvp), which the wake and mode
+  benches run beside the transistors through ngspice's d_cosim (benches/ready.inc). `make test` builds it
+  before `signoff run`.
 - `make layout`, `make pex`, `make layout-plot`: the core's GDS (build/gds/sh_core.gds), its extraction
   with merged fingers (build/pex/sh_core.spice) and doc/plots/sh_core_layout.png.
 - `make blocks`: the block benches of the design review at typical (by no row).
 - `make crossings`: the one-time crossing runs of crossings/crossings.toml (outside CI).
-- `.ci/run`: installs numpy, pytest, matplotlib and klayout, checks that ngspice, signoff, Magic and
-  the IHP kit are on the machine, and runs `make test`.
+- `.ci/run`: installs numpy, pytest, matplotlib and klayout, checks that ngspice, Icarus Verilog,
+  signoff, Magic and the IHP kit are on the machine, and runs `make test`.
 
-Needs: ngspice 45 and Magic with the IHP SG13G2 kit under $PDK_ROOT, signoff, Python 3 with numpy,
-matplotlib, pytest and klayout.
+Needs: ngspice 45 with d_cosim's Icarus library (ivlng), Icarus Verilog 13 built with libvvp, Magic with
+the IHP SG13G2 kit under $PDK_ROOT, signoff, Python 3 with numpy, matplotlib, pytest and klayout.
 
 ## Layout of the repository
 
 circuits/ (blocks), benches/ (ngspice decks; harness.inc and supplies_ramp.inc are the common bench
-around the sampler), measure/ (Python posts: SFDR, function fit, pedestal, wake, loop gain, device
-stress), tests/ (pytest, with tests/cases/), signoff/ (configuration, locked limits, pending),
+around the sampler), measure/ (Python posts: SFDR, function fit, pedestal, wake, ready, loop gain,
+device stress), tests/ (pytest, with tests/cases/), signoff/ (configuration, locked limits, pending),
 layout/ (the core's Magic script, the rule measurements, the finger merge, the layout plot), crossings/
 (the crossing configuration), doc/ (review table, design failures, crossings, datasheet, plots).
