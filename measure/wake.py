@@ -24,6 +24,11 @@ def wake_time(ts, ys, t_en, tol, tail=4):
     return float(ts[first] - t_en)
 
 
+def hold_edges(t0s, periods, ns, lead=0.55e-9):
+    """Hold edge of each read sample: the clk fall half a period before the rise it is read ahead of."""
+    return np.concatenate([t0 + p * np.arange(n) + lead - p / 2 for t0, p, n in zip(t0s, periods, ns)])
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--file", default=wrdata.run_file("out.txt"))
@@ -32,10 +37,15 @@ def main(argv=None):
     ap.add_argument("--n", type=int, action="append", required=True)
     ap.add_argument("--ten", type=float, required=True, help="enable pin rise (50%), s")
     ap.add_argument("--tol", type=float, default=1.76e-3)
+    ap.add_argument("--held-after", action="store_true",
+                    help="count only samples whose hold edge (half a period before the read) follows --ten")
     a = ap.parse_args(argv)
     d = wrdata.load(a.file)
     ts = wrdata.sample_grid(a.t0, a.period, a.n)
     y = wrdata.held(d["time"], d["v(vop)"] - d["v(von)"], ts)
+    if a.held_after:
+        holds = hold_edges(a.t0, a.period, a.n)
+        ts, y = ts[holds > a.ten], y[holds > a.ten]
     print(f"wake_ns = {wake_time(ts, y, a.ten, a.tol) * 1e9:.2f}")
     return 0
 
