@@ -12,6 +12,8 @@
 #   make model-spectrum  the model alone: 4096-sample spectra in both modes, SFDR against frequency
 #   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)
 #   make model-burst  a longer run of that testbench with another seed, summary in build/model-burst/
+#   make plots  the datasheet's curves in doc/plots/ from the last whole signoff run, make model-check and
+#               make model-spectrum (PLOT_LABEL names the run)
 #   make flow   the ready logic through ORFS and the kit's DRC, in build/flow (doc/flow.md)
 #   make cosim  the ready logic for the wake and mode benches' d_cosim instance, build/cosim/seq.vvp
 PYTHON ?= python3
@@ -22,7 +24,7 @@ ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 
 .PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean \
-  model-check model-spectrum logic model-burst flow cosim
+  model-check model-spectrum logic model-burst flow cosim plots
 
 all: spectrum
 
@@ -81,6 +83,11 @@ model-check: pex
 
 model-spectrum:
 	$(PYTHON) -m model.spectra --params model/params/tt.txt --out build/model
+
+PLOT_RUN ?= build/signoff/sampler
+PLOT_LABEL ?= signoff run in this folder
+plots: model-spectrum layout-plot
+	$(PYTHON) -m measure.plots --run $(PLOT_RUN) --label "$(PLOT_LABEL)"
 
 # the model's parameters fitted at tt (model/extract.py through the model bench, committed)
 MODEL_PARAMS ?= model/params/tt.txt

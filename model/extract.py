@@ -182,7 +182,7 @@ def features(terms, steps, x, m, d, s):
 
 
 def fit_mode(terms, steps, rec, t_fall, t_sample, y, y_prev, ap_range):
-    """Least-squares fit over the aperture delay; returns (aperture, coefficients, rms)."""
+    """Least-squares fit over the aperture delay; returns aperture, coefficients, rms, largest |d|."""
 
     def solve(ap):
         x = rec.at(t_fall + ap)
@@ -197,7 +197,19 @@ def fit_mode(terms, steps, rec, t_fall, t_sample, y, y_prev, ap_range):
     res = optimize.minimize_scalar(lambda ap: solve(ap)[1], bounds=(best - step, best + step),
                                    method="bounded", options={"xatol": 1e-13})
     coef, rms = solve(res.x)
-    return float(res.x), coef, rms
+    d_max = float(np.abs(hold_change(rec, t_fall + res.x, t_sample)[0]).max())
+    return float(res.x), coef, rms, d_max
+
+
+def settle_time(ts, ys, t_edge, what, notes):
+    """Wake or mode-change time in ns; a record that has not settled by its end gives its own length,
+    a lower bound, and a note."""
+    try:
+        return wake.wake_time(ts, ys, t_edge, TOL) * 1e9
+    except ValueError as exc:
+        notes[f"{what}_not_settled"] = 1
+        print(f"fit note: {what}: {exc}; the model takes the record's length, a lower bound")
+        return (ts[-1] - t_edge) * 1e9
 
 
 def fit(dir_):
@@ -209,10 +221,10 @@ def fit(dir_):
     t_sample = rise[1:] - st.SAMPLE_LEAD
     y, cm = samples(os.path.join(dir_, "fit_fast.txt"), t_sample)
     wake_idx = slice(1, FAST_DC_END)          # samples before rises 2 .. 12
-    params["f.wake_ns"] = wake.wake_time(t_sample[wake_idx], y[wake_idx], T_EN, TOL) * 1e9
+    params["f.wake_ns"] = settle_time(t_sample[wake_idx], y[wake_idx], T_EN, "fast_wake", notes)
     fit_idx = np.arange(FAST_DC_END, FAST_END)  # samples whose track starts at rise 12 and later
     t_fall = st.fall_times(st.CLK_DELAY, st.FAST_PERIOD, FAST_END)[fit_idx]
-    ap, coef, rms = fit_mode(TERMS_FAST, STEPS_FAST, rec, t_fall, t_sample[fit_idx], y[fit_idx], y[fit_idx - 1],
+    ap, coef, rms, params["f.d_max"] = fit_mode(TERMS_FAST, STEPS_FAST, rec, t_fall, t_sample[fit_idx], y[fit_idx], y[fit_idx - 1],
                              (-10e-9, 10e-9))
     params["f.aperture_ns"] = ap * 1e9
     params["f.cm"] = float(cm[fit_idx].mean())
@@ -226,10 +238,10 @@ def fit(dir_):
     t_sample = rise[1:] - st.SAMPLE_LEAD
     y, cm = samples(os.path.join(dir_, "fit_slow.txt"), t_sample)
     wake_idx = slice(0, SLOW_DC_END)
-    params["s.wake_ns"] = wake.wake_time(t_sample[wake_idx], y[wake_idx], T_EN, TOL) * 1e9
+    params["s.wake_ns"] = settle_time(t_sample[wake_idx], y[wake_idx], T_EN, "slow_wake", notes)
     fit_idx = np.arange(SLOW_DC_END, SLOW_RANDOM_END)
     t_fall = st.fall_times(st.CLK_DELAY, st.SLOW_PERIOD, SLOW_RANDOM_END + 1)[fit_idx]
-    ap, coef, rms = fit_mode(TERMS_SLOW, STEPS_SLOW, rec, t_fall, t_sample[fit_idx], y[fit_idx], y[fit_idx - 1],
+    ap, coef, rms, params["s.d_max"] = fit_mode(TERMS_SLOW, STEPS_SLOW, rec, t_fall, t_sample[fit_idx], y[fit_idx], y[fit_idx - 1],
                              (-40e-9, 20e-9))
     params["s.aperture_ns"] = ap * 1e9
     params["s.cm"] = float(cm[fit_idx].mean())
@@ -243,10 +255,10 @@ def fit(dir_):
                            st.rise_times(T_CLK_FAST, st.FAST_PERIOD, FAST_RUN_PERIODS + 1)[1:]
                            - st.SAMPLE_LEAD])
     y_up, _ = samples(os.path.join(dir_, "fit_slow.txt"), t_up)
-    params["f.change_ns"] = wake.wake_time(t_up, y_up, T_FAST_UP + 0.05e-9, TOL) * 1e9
+    params["f.change_ns"] = settle_time(t_up, y_up, T_FAST_UP + 0.05e-9, "change_to_fast", notes)
     t_down = st.rise_times(T_CLK_SLOW, st.SLOW_PERIOD, SLOW_TAIL_PERIODS + 1)[1:] - st.SAMPLE_LEAD
     y_down, _ = samples(os.path.join(dir_, "fit_slow.txt"), t_down)
-    params["s.change_ns"] = wake.wake_time(t_down, y_down, T_FAST_DOWN + 0.05e-9, TOL) * 1e9
+    params["s.change_ns"] = settle_time(t_down, y_down, T_FAST_DOWN + 0.05e-9, "change_to_slow", notes)
     return params, notes
 
 

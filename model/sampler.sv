@@ -1,7 +1,8 @@
 // Real-number model of the sampler. The differential held value is a cubic in the input x at the
 // hold instant, the input's change d since then and its mean change m over the hold so far, plus
 // step terms in s = x - p, the move from the previous held value p; d and m carry the hold-mode
-// coupling and the follower's settling, which read the input's path during hold. Coefficients,
+// coupling and the follower's settling, which read the input's path during hold; both are clipped to
+// the largest change in the fit records (d_max). Coefficients,
 // aperture delay, output common mode, wake and mode-change times come per mode from a parameter file
 // that model/extract.py fits to transistor runs at one corner.
 `timescale 1ns / 1ps
@@ -27,7 +28,7 @@ module sampler_model (
   // per mode (index fast): c[i][j][k] multiplies x^i m^j d^k, i + j + k <= 3
   real c[2][4][4][4];
   real ks1[2], kxs[2], ks3[2];
-  real aperture_ns[2], cm[2], wake_ns[2], change_ns[2];
+  real aperture_ns[2], cm[2], wake_ns[2], change_ns[2], d_max[2];
 
   real x, p, s, offset;
   real e[4][4];                       // held value as a cubic in m and d once x and s are known
@@ -49,6 +50,10 @@ module sampler_model (
              : hist_u[k] + (hist_u[next] - hist_u[k]) * (t - hist_t[k]) / (hist_t[next] - hist_t[k]);
     end
     return hist_u[(head + 1) % HISTORY];
+  endfunction
+
+  function real clip(input real v, input real limit);
+    return v > limit ? limit : (v < -limit ? -limit : v);
   endfunction
 
   task take_x(input real xv);
@@ -97,6 +102,7 @@ module sampler_model (
       else if (name == "cm") cm[mi] = value;
       else if (name == "wake_ns") wake_ns[mi] = value;
       else if (name == "change_ns") change_ns[mi] = value;
+      else if (name == "d_max") d_max[mi] = value;
       else if (name == "ks1") ks1[mi] = value;
       else if (name == "kxs") kxs[mi] = value;
       else if (name == "ks3") ks3[mi] = value;
@@ -181,8 +187,9 @@ module sampler_model (
       vop = 0.0;
       von = 0.0;
     end else if (holding) begin
-      d = hist_u[head] - x;
-      m = (t_sum > t_hold) ? m_sum / (t_sum - t_hold) : 0.0;
+      // the cubic holds only over the changes it was fitted to
+      d = clip(hist_u[head] - x, d_max[mode]);
+      m = clip((t_sum > t_hold) ? m_sum / (t_sum - t_hold) : 0.0, d_max[mode]);
       held = e[0][0] + e[0][1] * d + e[0][2] * d * d + e[0][3] * d * d * d
            + m * (e[1][0] + e[1][1] * d + e[1][2] * d * d)
            + m * m * (e[2][0] + e[2][1] * d) + m * m * m * e[3][0];
