@@ -75,6 +75,9 @@ module sampler_model (
     string path, name, digits, line;
     real value;
     int fd, mi, n;
+    logic [4:0] seen[2];
+    seen[0] = '0;
+    seen[1] = '0;
     foreach (c[a, b, d, f]) c[a][b][d][f] = 0.0;
     foreach (ks1[a]) begin
       ks1[a] = 0.0;
@@ -98,11 +101,11 @@ module sampler_model (
       end
       mi = (name.substr(0, 0) == "f");
       name = name.substr(2, name.len() - 1);
-      if (name == "aperture_ns") aperture_ns[mi] = value;
-      else if (name == "cm") cm[mi] = value;
-      else if (name == "wake_ns") wake_ns[mi] = value;
-      else if (name == "change_ns") change_ns[mi] = value;
-      else if (name == "d_max") d_max[mi] = value;
+      if (name == "aperture_ns") begin aperture_ns[mi] = value; seen[mi][0] = 1'b1; end
+      else if (name == "cm") begin cm[mi] = value; seen[mi][1] = 1'b1; end
+      else if (name == "wake_ns") begin wake_ns[mi] = value; seen[mi][2] = 1'b1; end
+      else if (name == "change_ns") begin change_ns[mi] = value; seen[mi][3] = 1'b1; end
+      else if (name == "d_max") begin d_max[mi] = value; seen[mi][4] = 1'b1; end
       else if (name == "ks1") ks1[mi] = value;
       else if (name == "kxs") kxs[mi] = value;
       else if (name == "ks3") ks3[mi] = value;
@@ -116,6 +119,12 @@ module sampler_model (
       end
     end
     $fclose(fd);
+    for (int k = 0; k < 2; k++)
+      if (!seen[k][0] || !seen[k][1] || !seen[k][2] || !seen[k][3] || !seen[k][4]) begin
+        $display("sampler_model: %s lacks one of aperture_ns, cm, wake_ns, change_ns, d_max for %s mode",
+                 path, k ? "fast" : "slow");
+        $fatal(1);
+      end
   end
 
   initial begin
