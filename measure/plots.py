@@ -125,9 +125,12 @@ def wake_plot(run, out, label):
 
 
 def sweep_plot(model_dir, points, out, label):
-    f, s = np.loadtxt(os.path.join(model_dir, "sweep.txt"), unpack=True)
+    f, s, inside = np.loadtxt(os.path.join(model_dir, "sweep.txt"), unpack=True)
     fig, ax = figure("SFDR against input frequency, fast mode, 16 MS/s", label)
-    ax.plot(f / 16e6, s, "o-", ms=3, label="model, fitted at tt (512 samples)")
+    ax.plot(f / 16e6, s, "-", color="C0", lw=0.6)
+    ax.plot(f[inside > 0] / 16e6, s[inside > 0], "o", color="C0", ms=4, label="model, fitted at tt (512 samples)")
+    ax.plot(f[inside == 0] / 16e6, s[inside == 0], "o", mfc="none", color="C0", ms=4,
+            label="model, tone moves beyond the fitted range during hold")
     for name, held, cycles in points:
         if not os.path.exists(held):
             print(f"no transistor point {name}: {held} is missing")

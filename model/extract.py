@@ -24,7 +24,9 @@ LEVELS_FAST = [-0.9, -0.675, -0.45, -0.225, 0.0, 0.225, 0.45, 0.675, 0.9]
 LEVELS_SLOW = [-0.9, -0.45, 0.0, 0.45, 0.9]
 # cubic terms x^i m^j d^k by exponents, and the step terms on s
 TERMS_FAST = [(i, j, k) for i in range(4) for j in range(4) for k in range(4) if i + j + k <= 3]
-STEPS_FAST = ["ks1", "kxs", "ks3"]
+TERMS_FAST += [(4, 0, 0), (5, 0, 0)]
+STEPS_FAST = ["ks1", "kxs", "ks3", "kv1", "kxv", "kxxv", "kv3"]
+LAG = 10e-9                             # v: the input's move over the last LAG of track
 TERMS_SLOW = [(0, 0, 0), (1, 0, 0), (2, 0, 0), (3, 0, 0), (0, 1, 0), (0, 0, 1)]
 STEPS_SLOW = ["ks1"]
 TONE = {"cycles": 15, "n": 128}
@@ -165,7 +167,9 @@ def samples(path, times):
             wrdata.held(d["time"], (d["v(vop)"] + d["v(von)"]) / 2, times))
 
 
-STEP_TERMS = {"ks1": lambda x, s: s, "kxs": lambda x, s: x * s, "ks3": lambda x, s: s ** 3}
+STEP_TERMS = {"ks1": lambda x, s, v: s, "kxs": lambda x, s, v: x * s, "ks3": lambda x, s, v: s ** 3,
+              "kv1": lambda x, s, v: v, "kxv": lambda x, s, v: x * v, "kxxv": lambda x, s, v: x * x * v,
+              "kv3": lambda x, s, v: v ** 3}
 
 
 def hold_change(rec, t_hold, t_sample, points=65):
@@ -176,9 +180,9 @@ def hold_change(rec, t_hold, t_sample, points=65):
     return d, m
 
 
-def features(terms, steps, x, m, d, s):
+def features(terms, steps, x, m, d, s, v):
     cubic = [x ** i * m ** j * d ** k for i, j, k in terms]
-    return np.column_stack(cubic + [STEP_TERMS[name](x, s) for name in steps])
+    return np.column_stack(cubic + [STEP_TERMS[name](x, s, v) for name in steps])
 
 
 def fit_mode(terms, steps, rec, t_fall, t_sample, y, y_prev, ap_range):
@@ -187,11 +191,11 @@ def fit_mode(terms, steps, rec, t_fall, t_sample, y, y_prev, ap_range):
     def solve(ap):
         x = rec.at(t_fall + ap)
         d, m = hold_change(rec, t_fall + ap, t_sample)
-        a = features(terms, steps, x, m, d, x - y_prev)
+        a = features(terms, steps, x, m, d, x - y_prev, x - rec.at(t_fall + ap - LAG))
         coef, *_ = linalg.lstsq(a, y)
         return coef, float(np.sqrt(np.mean((a @ coef - y) ** 2)))
 
-    grid = np.linspace(*ap_range, 201)
+    grid = np.linspace(*ap_range, 301)
     best = grid[np.argmin([solve(ap)[1] for ap in grid])]
     step = grid[1] - grid[0]
     res = optimize.minimize_scalar(lambda ap: solve(ap)[1], bounds=(best - step, best + step),
@@ -227,6 +231,7 @@ def fit(dir_):
     ap, coef, rms, params["f.d_max"] = fit_mode(TERMS_FAST, STEPS_FAST, rec, t_fall, t_sample[fit_idx], y[fit_idx], y[fit_idx - 1],
                              (-10e-9, 10e-9))
     params["f.aperture_ns"] = ap * 1e9
+    params["f.lag_ns"] = params["s.lag_ns"] = LAG * 1e9
     params["f.cm"] = float(cm[fit_idx].mean())
     names = [f"f.c{i}{j}{k}" for i, j, k in TERMS_FAST] + [f"f.{n}" for n in STEPS_FAST]
     params.update(dict(zip(names, coef)))

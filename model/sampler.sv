@@ -25,12 +25,12 @@ module sampler_model (
   localparam real INVALID_V = 0.1;
   localparam int HISTORY = 256;
 
-  // per mode (index fast): c[i][j][k] multiplies x^i m^j d^k, i + j + k <= 3
-  real c[2][4][4][4];
-  real ks1[2], kxs[2], ks3[2];
-  real aperture_ns[2], cm[2], wake_ns[2], change_ns[2], d_max[2];
+  // per mode (index fast): c[i][j][k] multiplies x^i m^j d^k, i + j + k <= 3, and x^4, x^5 alone
+  real c[2][6][4][4];
+  real ks1[2], kxs[2], ks3[2], kv1[2], kxv[2], kxxv[2], kv3[2];
+  real aperture_ns[2], cm[2], wake_ns[2], change_ns[2], d_max[2], lag_ns[2];
 
-  real x, p, s, offset;
+  real x, p, s, v, offset;
   real e[4][4];                       // held value as a cubic in m and d once x and s are known
   real m_sum, t_sum, u_sum;           // running integral of the change since the hold instant
   real hist_t[HISTORY], hist_u[HISTORY];
@@ -59,12 +59,15 @@ module sampler_model (
   task take_x(input real xv);
     x = xv;
     s = x - p;
+    v = x - input_at(t_hold - lag_ns[mode]);
     for (int j = 0; j <= 3; j++)
       for (int k = 0; k <= 3 - j; k++) begin
         e[j][k] = 0.0;
         for (int i = 0; i <= 3 - j - k; i++) e[j][k] += c[mode][i][j][k] * x ** i;
       end
+    e[0][0] += c[mode][4][0][0] * x ** 4 + c[mode][5][0][0] * x ** 5;
     e[0][0] += ks1[mode] * s + kxs[mode] * x * s + ks3[mode] * s ** 3;
+    e[0][0] += kv1[mode] * v + kxv[mode] * x * v + kxxv[mode] * x * x * v + kv3[mode] * v ** 3;
     m_sum = 0.0;
     t_sum = t_hold;
     u_sum = x;
@@ -75,7 +78,7 @@ module sampler_model (
     string path, name, digits, line;
     real value;
     int fd, mi, n;
-    logic [4:0] seen[2];
+    logic [5:0] seen[2];
     seen[0] = '0;
     seen[1] = '0;
     foreach (c[a, b, d, f]) c[a][b][d][f] = 0.0;
@@ -83,6 +86,10 @@ module sampler_model (
       ks1[a] = 0.0;
       kxs[a] = 0.0;
       ks3[a] = 0.0;
+      kv1[a] = 0.0;
+      kxv[a] = 0.0;
+      kxxv[a] = 0.0;
+      kv3[a] = 0.0;
     end
     if (!$value$plusargs("model_params=%s", path)) begin
       $display("sampler_model: no +model_params=FILE");
@@ -109,6 +116,11 @@ module sampler_model (
       else if (name == "ks1") ks1[mi] = value;
       else if (name == "kxs") kxs[mi] = value;
       else if (name == "ks3") ks3[mi] = value;
+      else if (name == "kv1") kv1[mi] = value;
+      else if (name == "kxv") kxv[mi] = value;
+      else if (name == "kxxv") kxxv[mi] = value;
+      else if (name == "kv3") kv3[mi] = value;
+      else if (name == "lag_ns") begin lag_ns[mi] = value; seen[mi][5] = 1'b1; end
       else if (name.len() == 4 && name.substr(0, 0) == "c") begin
         digits = name.substr(1, 3);
         n = digits.atoi();
@@ -120,8 +132,8 @@ module sampler_model (
     end
     $fclose(fd);
     for (int k = 0; k < 2; k++)
-      if (!seen[k][0] || !seen[k][1] || !seen[k][2] || !seen[k][3] || !seen[k][4]) begin
-        $display("sampler_model: %s lacks one of aperture_ns, cm, wake_ns, change_ns, d_max for %s mode",
+      if (!(&seen[k])) begin
+        $display("sampler_model: %s lacks one of aperture_ns, cm, wake_ns, change_ns, d_max, lag_ns for %s mode",
                  path, k ? "fast" : "slow");
         $fatal(1);
       end

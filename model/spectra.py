@@ -14,6 +14,13 @@ SWEEP = 512
 SWEEP_CYCLES = [27, 45, 63, 81, 99, 117, 135, 153, 171, 189, 207, 225, 243, 255]
 
 
+def read_param(path, name):
+    for line in open(path):
+        if line.split()[:1] == [name]:
+            return float(line.split()[1])
+    raise ValueError(f"{path}: no {name}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--params", default="model/params/tt.txt")
@@ -32,13 +39,17 @@ def main(argv=None):
 
     if a.no_sweep:
         return 0
+    d_max = read_param(params, "f.d_max")
     rows = []
     for cycles in SWEEP_CYCLES:
         freq = cycles / SWEEP * 16e6
         y = extract.run_model(a.out, params, freq, SWEEP, 1, os.path.join(a.out, "sweep_held.txt"))
-        rows.append((freq, spectrum.sfdr_db(y, cycles)))
-        print(f"sweep {freq / 1e6:.4f} MHz {rows[-1][1]:.2f} dBc")
-    np.savetxt(os.path.join(a.out, "sweep.txt"), rows, header="input Hz, model SFDR dBc (512 samples)")
+        # largest change of the full-scale tone over a hold phase, against the fitted range
+        inside = 2 * 0.9 * np.sin(np.pi * freq * 31.25e-9) <= d_max
+        rows.append((freq, spectrum.sfdr_db(y, cycles), inside))
+        print(f"sweep {freq / 1e6:.4f} MHz {rows[-1][1]:.2f} dBc" + ("" if inside else "  (outside the fit)"))
+    np.savetxt(os.path.join(a.out, "sweep.txt"), rows,
+               header="input Hz, model SFDR dBc (512 samples), 1 if the tone stays within the fitted d_max")
     return 0
 
 
