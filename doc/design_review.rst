@@ -152,26 +152,40 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
    * - M1
      - A model fitted on staircases that change only at the start of track misses the slope in hold.
      - high
-     - Fit on inputs that move in both phases; check on a tone at another frequency.
-     - Not built yet (model, later work).
+     - Fit on inputs that move in both phases (seeded band-limited random input up to 7.4 V/us per side,
+       triangles at 2 to 6 V/us, levels); the held value is a cubic in the input at the hold instant,
+       its change and mean change during hold, with step terms on the previous held value, tracking-lag
+       terms on the input's move over the last 10 ns of track, and a pedestal polynomial to x^5
+       (doc/model.md). Without the lag terms the model missed by 12 dB at ff_cold.
+     - model bench at every corner (`signoff sim`, extracted core, refitted with the final terms):
+       0.27 to 1.00 dB apart against 3 dB. Tone the fit never saw, 1.125 MHz at tt (make
+       model-check): 0.08 dB. The figures of CI's run are in the datasheet.
    * - M2
      - A circuit fault that moves a figure of the model is followed by the model, so model_agreement
        cannot catch it.
      - medium
-     - A project row on the model's own SFDR, at which fault-circuit-1 aims.
-     - Not built yet (model, later work).
+     - Project row model_sfdr (model.sfdr_db at least 60 dBc, tt). fault-circuit-1 puts the bias range
+       switch of the sop's lines on fastb_h, so the OTAs run on slow-range currents at 16 MS/s.
+     - Model bench on the faulty copy at tt (`signoff sim`): transistors 30.69 dBc, model 33.68 dBc,
+       model_agreement 2.99 dB (held, as the review expected), model_sfdr missed; CI's fault check
+       plants it.
    * - M3
      - Nothing ties the clock to the fast pin, so the count in clk periods can be wrong after a mode
        change.
      - high
-     - A datasheet rule (fast rises before the clock speeds up, falls after it slows) and a model that
-       flags a clock too fast for its mode.
-     - Not built yet (logic, later work).
+     - The datasheet's clock rule; mode_up raises fast 510 ns before the clock speeds up and mode_down
+       lowers it 990 ns after the clock has slowed; the model raises clock_error and marks samples
+       invalid when clk is faster than 95 % of its mode's rate, checked at the hold edge and at the rise.
+     - Logic testbench (make logic, seed 1): 2 of 2 rule-breaking windows flagged, 0 too-fast samples
+       marked valid (listed miss (b), which must fail and does); the ready rows of mode_up and mode_down
+       on transistors with seq in d_cosim.
    * - M4
      - en low is the logic's only reset; with en high while vddd ramps, ready may be high early.
      - medium
-     - A power-on reset or a datasheet rule with the en-high start as a listed case.
-     - Not built yet (logic, later work).
+     - Datasheet rule: en low while vddd ramps and for two clk periods after. The en-high start is
+       listed miss (a) of the logic testbench and a row of signoff/pending (logic-power-up).
+     - make logic (seed 1): 9 power-ups with en low, 0 failed checks; 3 of 8 en-high power-ups with a
+       failed check (listed, not counted). Reset test: 0 unknown outputs.
    * - M5
      - Magic extracts every finger as a device: 306 MOS in the extracted core against 40 in its
        schematic.

@@ -8,20 +8,25 @@ three outputs for testbenches: valid, settled and clock_error.
 ## Equations
 
 At each hold edge the model reads the differential input at the aperture instant, the clk pin's fall
-plus the fitted aperture delay. With x that value, p the previous held value, d the input's change
-since the hold instant and m the mean of that change over the hold so far, the differential output in
-hold is
+plus the fitted aperture delay. With x that value, p the previous held value, v the input's move over
+the last 10 ns of track, d the input's change since the hold instant and m the mean of that change
+over the hold so far, the differential output in hold is
 
-    y = sum over i + j + k <= 3 of c_ijk x^i m^j d^k  +  ks1 s + kxs x s + ks3 s^3,   s = x - p
+    y = sum over i + j + k <= 3 of c_ijk x^i m^j d^k  +  c400 x^4 + c500 x^5
+        + ks1 s + kxs x s + ks3 s^3                      s = x - p
+        + kv1 v + kxv x v + kxxv x^2 v + kv3 v^3         v = x(t_hold) - x(t_hold - 10 ns)
 
-The static part (j = k = 0) carries the gain error and the pedestal polynomial. The terms in s carry
-what the track phase leaves of the previous sample: the OTA starts each track from p and has to slew
-and settle to x. The terms in d and m carry the hold phase: the input keeps moving while the sampler
-holds, reaches the hold node through the hold-mode coupling (about 1.2 %, c001 at tt), and the
+The static part (j = k = 0, up to x^5) carries the gain error and the pedestal polynomial. The terms
+in s carry what the track phase leaves of the previous sample: the OTA starts each track from p and
+has to slew and settle to x. The terms in v carry the loop's tracking lag, which depends on how fast
+the input moves at the hold instant. The terms in d and m carry the hold phase: the input keeps moving while the sampler
+holds, reaches the hold node through the hold-mode coupling (about 1 %, review M1), and the
 follower's output still settles towards the moving hold node when the ADC reads it. A linear time
 constant cannot give the third harmonic that slope produces; these terms can. d and m are clipped at
 the largest change in the fit records (d_max, 0.44 V in fast mode at tt), beyond which the cubic would
-extrapolate. vop and von sit at the fitted output common mode cm plus and minus y/2. In track the
+extrapolate. In the first fits, without v, the residual at ss_hot was 37 uV rms and the model missed
+the transistors by 12 dB at ff_cold; the lag terms brought the residuals to 3 to 9 uV at every corner.
+vop and von sit at the fitted output common mode cm plus and minus y/2. In track the
 output follows the input.
 
 The output is invalid (valid low, and 0.1 V added to y) from en's rise until the wake time, and from
@@ -46,8 +51,9 @@ other blocks' schematics):
 | sfdr_fast | benches/sfdr_fast.sp as the sign-off runs it | the transistors' SFDR |
 
 The coefficients come from a linear least-squares fit (scipy) of the 68 fast and 11 slow samples whose
-track phase lies in the moving records; the aperture delay is the one that minimises the residual.
-Slow mode fits fewer terms (x to the third, d, m and s), since its settling error is far smaller. The
+track phase lies in the moving records (29 fast terms); the aperture delay is the one that minimises
+the residual. Slow mode fits fewer terms (x to the third, d, m and s), since its settling error is far
+smaller. The
 fit never sees the comparison tone. The bench then writes the parameters, runs the model in Icarus on
 the sfdr_fast tone (model/tone_tb.sv) and prints sfdr_db (the model's), transistor_sfdr_db and
 sfdr_delta_db, with each fitted parameter. Wake and mode-change times use the same rule as the wake
@@ -60,32 +66,40 @@ first line; the logic testbench and the model-only targets read it.
 ## Results
 
 Agreement with the transistors, fast mode, 1.8 Vpp differential at 1.875 MHz, 128 samples (row
-model_agreement, at most 3 dB; `signoff sim signoff/sampler.toml model --corner C`, extracted core):
+model_agreement, at most 3 dB). Records from `signoff sim signoff/sampler.toml model --corner C`
+(extracted core, other blocks schematic), fitted again with the final terms by `python3 -m
+model.extract --no-sim` in each run folder:
 
 | corner | transistors, dBc | model, dBc | difference, dB | fit residual, uV rms |
 |---|---|---|---|---|
-| tt | 88.64 | 90.76 | 2.11 | 8.7 |
-| ss_hot | 78.99 | 76.61 | 2.38 | |
-| ss_cold | | | | |
-| ff_cold | | | | |
+| tt | 88.64 | 87.64 | 1.00 | 4.2 |
+| ss_hot | 78.99 | 78.35 | 0.64 | 3.0 |
+| ss_cold | 89.28 | 90.00 | 0.73 | 4.9 |
+| ff_cold | 97.62 | 97.35 | 0.27 | 8.7 |
 
-Check on a tone the fit never saw, at tt (make model-check, 1.125 MHz, 9 cycles in 128 samples, the
-same fit): transistors 88.01 dBc, model 88.65 dBc, 0.64 dB apart. Both spectra have the third harmonic
-as their largest spur (transistors -88.0 dBc, model -88.6 dBc); the transistors' fifth harmonic
-(-97.0 dBc) is absent from the cubic model.
+The same rows from CI's run are in the datasheet.
+
+Check on a tone the fit never saw, at tt (make model-check: 1.125 MHz, 9 cycles in 128 samples, the
+fit of the tt records): transistors 88.01 dBc, model 87.92 dBc, 0.08 dB apart. Both have the third
+harmonic as their largest spur.
 
 Model alone, parameters fitted at tt (make model-spectrum, 4096 coherent samples, 479 cycles):
 
 | mode | tone | SFDR |
 |---|---|---|
-| fast, 16 MS/s | 1.87109 MHz | 90.76 dBc |
+| fast, 16 MS/s | 1.87109 MHz | 87.65 dBc |
 | slow, 2 MS/s | 233.89 kHz | 96.69 dBc |
 
-SFDR against input frequency (make model-spectrum, 512 samples, fast mode): 88 to 91 dBc from 0.05 to
-0.12 times the sample rate and 85.7 dBc at 0.16; above about 0.17 times the sample rate (2.7 MHz) the
-input moves further during hold than in any fit record, d is clipped, and the model's figures (56.5 to
-67.6 dBc up to 0.5 times the sample rate) describe the clipping, not the circuit. No transistor run
-covers that range; it stands as a limit of the model in signoff/pending.
+SFDR against input frequency (make model-spectrum, 512 samples, fast mode): 87.3 to 88.1 dBc from 0.05
+to 0.12 times the sample rate. From 0.16 times the sample rate (2.5 MHz) up, a full-scale tone moves
+further during hold than any fit record, d and m are clipped, and the model's figures (83 dBc falling
+to 43 dBc) describe the clipping and the cubic's extrapolation, not the circuit. No transistor run
+covers that range; it is listed in signoff/pending (model-range).
+
+The planted fault fault-circuit-1 (the bias range switch of the sop's lines on fastb_h, so the OTAs run
+on slow-range currents at 16 MS/s) gave, at tt: transistors 30.69 dBc, model 33.68 dBc, 2.99 dB apart.
+The model follows the faulty circuit, so model_agreement holds; row model_sfdr (at least 60 dBc at tt)
+catches it.
 
 ## Bursts
 
