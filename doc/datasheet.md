@@ -1,21 +1,22 @@
 # labile-sampler datasheet
 
-Pseudodifferential switched-op-amp sample-and-hold, IHP SG13G2, sg13_hv MOS. The core (sh_core) is
-drawn and every figure below is simulated with its extraction (fingers merged) and the other blocks as
-schematics, from CI's run of commit 9ac56ca (`signoff run signoff/sampler.toml` in a clean clone, every
-corner).
-Nothing here is from the model, which is not built yet.
+labile-sampler is a pseudodifferential switched-op-amp sample-and-hold for the baseband ADC of a
+low-power radio on IHP SG13G2 (sg13_hv MOS). It samples a 1.8 Vpp differential input at 16 MS/s or
+2 MS/s into two 1 pF hold capacitors, drives the ADC's 1 pF per side through source followers, powers
+down between bursts, and raises ready when the held samples are valid. Every figure below names its
+source: **extracted** (the drawn core from its extraction with the fingers merged, the other blocks
+schematic), **schematic**, **model** or **logic** (the routed standard cells or the Icarus testbench).
 
 ## Operating conditions
 
 | item | value |
 |---|---|
 | vdda | 3.0 to 3.6 V (corners at 3.0 and 3.6 V) |
-| vddd | 1.08 to 1.32 V (level-shifter input side only; the logic is not built yet) |
+| vddd | 1.08 to 1.32 V (level shifters' input side and the ready logic) |
 | temperature | -40 to 85 C |
-| sample rate | 16 MS/s (fast = 1) or 2 MS/s (fast = 0); clk 50% duty, high = track |
+| sample rate | 16 MS/s (fast = 1, clk 16 MHz) or 2 MS/s (fast = 0, clk 2 MHz); clk 50 % duty, high = track |
 | input | vip, vin: common mode 1.0 V, +-0.45 V each (1.8 Vpp differential), from 200 ohm |
-| output | vop, von: the held value shifted up by the follower, 0.75 V at tt (bufsf_dc), into 1 pF each |
+| output | vop, von: the held value shifted up by the follower (common mode 1.73 V fast, 1.61 V slow at tt, model fit), into 1 pF each |
 | reference | iref: 10 uA into the pin, which sits at 0.70 V (bias_dc, tt) |
 
 ## Pins
@@ -23,42 +24,113 @@ Nothing here is from the model, which is not built yet.
 | pin | dir | level | meaning |
 |---|---|---|---|
 | vip, vin | in | analog | input |
-| vop, von | out | analog | held output, to the ADC |
-| clk | in | vddd | high: track; low: hold |
+| vop, von | out | analog | held output, to the ADC; the ADC samples at the end of the hold phase (clk low) |
+| clk | in | vddd | high: track; low: hold; the hold instant is the falling edge |
 | en | in | vddd | 1: on; 0: power-down; clk is gated with en on the vddd side |
 | fast | in | vddd | 1: 16 MS/s range; 0: 2 MS/s range |
+| ready | out | vddd | 1: the sample read at the end of this hold phase is valid |
 | iref | in | about 0.7 V | 10 uA bias reference, sunk by a diode that stays connected in power-down |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 | one ground, the substrate |
-| ready | out | vddd | not built yet (logic) |
 
-## Main figures (worst over the four corners unless named)
+## Rules of use
 
-| figure | value | corner |
-|---|---|---|
-| SFDR, fast, 1.875 MHz full scale | 79.0 dBc (88.6 at tt) | ss_hot |
-| SFDR, fast, 10 mismatch samples | 81.8 dBc | tt |
-| SFDR, slow, 234.375 kHz full scale | 94.7 dBc | ff_cold |
-| hold pedestal, spread over nine levels after a line | 0.293 mV (0.097 at tt) | ss_hot |
-| hold step at phb per side (common to both halves) | 5.5 to 9.9 mV | all |
-| largest held-sample error in the function test | 0.144 mV (0.048 at tt) | ss_hot |
-| OTA phase margin, fast / slow | 57.89 / 62.7 deg | ff_cold |
-| wake from en, fast, to within 1.76 mV | 197 ns (134 at ff_cold) | tt, ss_hot, ss_cold |
-| wake from en, slow | 1009 ns | all |
-| settling after a mode change, to fast / to slow | 134 (72 at tt) / 509 ns | ss_hot / all |
-| power, fast / slow | 2.97 / 0.494 mW | tt |
-| vdda current in power-down, clock running, 85 C | 0.0075 uA | ff_cold |
-| differential offset, sigma of 20 samples | 3.72 mV (4 mV stretch goal) | tt |
-| differential output noise, an estimate from .noise in track | 199.4 uVrms | worst corner |
-| core area | 156.1 x 97.0 um | |
+- The clock and the fast pin must agree, because ready counts clk periods: raise fast before clk speeds
+  up to 16 MHz, and lower it only after clk has slowed to 2 MHz. clk changes rate without glitches.
+  The model flags a clock faster than 95 % of its mode's rate (clock_error) and marks those samples
+  invalid.
+- Hold en low while vddd ramps and for two clk periods after. seq has no reset pin; with en high at
+  power-up its registers start anywhere and ready can be high early.
+- Keep fast at each level for at least three clk periods. A shorter pulse can leave ready high on a
+  sample taken while the bias is still changing range.
+- ready rises N_FAST = 5 (fast) or N_SLOW = 2 (slow) clk periods after the synchronised en rises or
+  fast changes, and drops at once while the fast pin differs from the mode the count ran for. After en
+  rises, the first sample with ready high comes at least 499.5 ns (fast) or 1999.5 ns (slow) later
+  (doc/logic.md).
 
-Noise: ngspice has no periodic noise analysis, and its devices are silent in transient; the figure is
-the track-mode output noise from .noise, integrated from 1 kHz to 1 GHz, standing for the held noise.
+## Specification
 
-## Device stress (design review DR6)
+Every row of the specification, from CI's run of d04f6be (`bash .ci/run` in a clean clone, `signoff run
+signoff/sampler.toml`, every corner: tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold:
+ff, 3.6 V, -40 C). Worst figure first, the others in parentheses.
+
+| row | limit | worst figure | corner | source |
+|---|---|---|---|---|
+| sfdr_fast, 1.875 MHz full scale, 128 samples | >= 60 dBc | 79.0 dBc (tt 88.6, ss_cold 89.3, ff_cold 97.6) | ss_hot | extracted |
+| sfdr_fast_mismatch, 10 fixed-seed samples | >= 60 dBc | 81.8 dBc (samples 81.8 to 90.6) | tt | extracted |
+| sfdr_slow, 234.375 kHz full scale | >= 62 dBc | 94.7 dBc (tt 100.2, ss_hot 101.9, ss_cold 99.4) | ff_cold | extracted |
+| pedestal, nine levels after a line | <= 0.5 mV | 0.293 mV (tt 0.097, ss_cold 0.012, ff_cold 0.016) | ss_hot | extracted |
+| phase_margin, each OTA, both modes | >= 55 deg | 57.89 deg fast (slow 62.7; tt 61.4 / 66.7) | ff_cold | extracted |
+| wake, fast, to within 1.76 mV | <= 1000 ns | 197 ns (ff_cold 134) | tt, ss_hot, ss_cold | extracted |
+| pd_current, 85 C, clock running | <= 0.5 uA | 0.0075 uA (tt 0.0034) | ff_cold | extracted |
+| power_fast | <= 4 mW | 2.97 mW | tt | extracted |
+| power_slow | <= 0.8 mW | 0.494 mW | tt | extracted |
+| function_tt, whole circuit | <= 1.76 mV | 0.048 mV | tt | extracted |
+| function, whole circuit | <= 1.76 mV | 0.144 mV (tt 0.048, ss_cold 0.040, ff_cold 0.021) | ss_hot | extracted |
+| model_agreement, fast SFDR, model against transistors | <= 3 dB | 1.00 dB (ss_hot 0.64, ss_cold 0.73, ff_cold 0.27) | tt | model and extracted |
+| logic_bench, failed checks | 0 | 0 (7718 samples checked with ready high) | | logic (Icarus, model fitted at tt) |
+| logic_reset, unknown outputs | 0 | 0 | | logic (Icarus) |
+| logic_setup_slack, slow and fast corners, 5 % derate | >= 0 ns | 4.001 ns | | logic (routed) |
+| logic_hold_slack | >= 0 ns | 0.106 ns | | logic (routed) |
+| logic_route, routing, antenna and DRC violations | 0 | 0 | | logic (routed) |
+| offset_sigma (stretch), 20 samples | <= 4 mV | 3.72 mV | tt | extracted |
+| noise (stretch), an estimate from .noise in track | <= 250 uVrms | 199.4 uVrms (tt 190.4) | ss_hot | extracted |
+
+Project rows of the same run:
+
+| row | limit | worst figure | corner | source |
+|---|---|---|---|---|
+| model_sfdr, the model's own SFDR (review M2) | >= 60 dBc | 87.6 dBc | tt | model |
+| gate_over_rail, largest gate voltage beyond vdda (review R1) | <= 0.1 V | 0.174 V (ss_hot 0.156, ss_cold 0.142, ff_cold 0.160), clock generator | tt | extracted; **not met**, listed in signoff/pending |
+| ready_wake, worst error of a sample read with ready high | <= 1.76 mV | 0.0007 mV | ss_hot | extracted, seq in d_cosim |
+| ready_wake_slow | <= 1.76 mV | 0.000003 mV | tt | extracted, seq in d_cosim |
+| ready_mode_up | <= 1.76 mV | 0.00005 mV | ss_cold | extracted, seq in d_cosim |
+| ready_mode_down | <= 1.76 mV | 0.56 mV (tt 0.49, the offset between the modes) | ss_hot | extracted, seq in d_cosim |
+| wake_slow (stretch) | <= 2500 ns | 1009 ns | every corner | extracted |
+| mode_to_fast (stretch), from the first sample held after the edge | <= 1000 ns | 509 ns | every corner | extracted |
+| mode_to_slow (stretch), same | <= 2500 ns | 509 ns | every corner | extracted |
+
+Noise: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+figure is the track-mode output noise from .noise, integrated from 1 kHz to 1 GHz, standing for the
+held noise. The mode-change rows read one slow period (509 ns) because the first sample held after
+the fast edge is already within 1.76 mV at every corner; the rule of use holds fast one slow period
+before the clock speeds up.
+
+## Timing and ready
+
+| event | ready rises (clk rises after the edge) | first sample read with ready high, at least | settled on transistors, worst corner |
+|---|---|---|---|
+| en rises, fast | 3 + N_FAST | 499.5 ns | 197 ns (wake) |
+| en rises, slow | 2 + N_SLOW | 1999.5 ns | 1009 ns (wake_slow) |
+| fast rises | 3 + N_FAST | 499.5 ns at 16 MHz | first sample held after the edge (mode_to_fast) |
+| fast falls | 3 + N_SLOW | 2499.5 ns | first sample held after the edge (mode_to_slow) |
+
+In the wake and mode benches the logic runs in Icarus beside the transistors, and ready rose 448 ns
+after en (fast), 1510 ns (slow), 885 ns after fast rose and 2010 ns after it fell (`signoff sim`, tt).
+
+## Logic
+
+rtl/seq.sv, on vddd: two-flop synchronisers on en and fast, a count of clk periods, ready gated
+combinationally with the fast pin (doc/logic.md). Through the kit's OpenROAD flow (flow/run.sh,
+doc/flow.md) it routes with no violation, and the kit's KLayout DRC (main and antenna rules) finds none;
+the flow's own `make lvs` fails as installed, so the logic has no LVS result. In the logic testbench
+(make logic, seed 1) 7718 samples read with ready high were all valid; the listed misses (en high while
+vddd ramps, clock faster than the mode, fast pulses shorter than two clk periods) break the rules of use
+above and fail as expected.
+
+## Model
+
+model/sampler.sv, fitted at each corner by model/extract.py from the corner's own transistor runs
+(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.0 dB at every corner (CI's run of d04f6be)
+and within 0.08 dB on a 1.125 MHz tone the fit never saw (tt). Model alone, fitted at tt, 4096 samples:
+87.65 dBc at 1.871 MHz (fast) and 96.69 dBc at 233.9 kHz (slow) (make model-spectrum). Above about
+0.16 times the fast sample rate a full-scale tone moves further during hold than the fit records, so
+the model's SFDR there is an extrapolation.
+
+## Device stress
 
 The kit rates hv MOS gates at 3.3 V (SG13G2 process specification, sections 2.4 and 2.5); the
 specification's supply range reaches 3.6 V and stands. The func bench prints the largest |VGS| or |VGD|
-of any hv MOS over its run:
+of any hv MOS over its run (CI's run of d04f6be; the devices are named from the stress files of the run of 9ac56ca, which gave the same figures on the same circuits):
 
 | corner | vdda | largest \|VGS\| or \|VGD\| | excess over vdda | device |
 |---|---|---|---|---|
@@ -67,14 +139,57 @@ of any hv MOS over its run:
 | ss_cold | 3.0 V | 3.142 V | 0.142 V | clkgen (XMP2) |
 | ff_cold | 3.6 V | 3.760 V | 0.160 V | clkgen, en_hb inverter (XMPE) |
 
-Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). The level shifters stay within 0.072 V
-of their rails (4.05 V at ff_cold before review R1), the bias devices within 0.041 V and the core's gcp
-clamp within 0.127 V (ss_hot; phcb overshoots vdda at the first edge after wake), in CI's run of 9ac56ca. The project row gate_over_rail (at most 0.1 V over
-vdda) is not met yet and stands in signoff/pending. The func run samples its waveforms every 0.25 ns,
-which can read an edge's peak low.
+Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). In the run of 9ac56ca the level
+shifters stayed within 0.072 V of their rails, the bias devices within 0.041 V and the core's gcp
+clamp within 0.127 V (ss_hot, from phcb's overshoot at the first edge after wake). The project row
+gate_over_rail (at most 0.1 V) is not met after three recorded attempts on the clock generator and
+stands in signoff/pending.
+
+## Bias lines
+
+The bias block mirrors the 10 uA at pin iref into five lines. Iu is 10 uA in fast mode and 10/6 uA in
+slow mode. The sources of vbn, vbp and vbcn are several units strong so that each line recovers from
+the sop's switching within the track phase (review R2). Values at tt are from bias_dc before that change;
+the devices were scaled at equal current density.
+
+| line | set by | value at tt, fast |
+|---|---|---|
+| vbn | XMln, 12 NMOS units (2u/1u) as a diode at 12 Iu | 0.909 V |
+| vbp | XMlp, 12 PMOS units (6u/1u) as a diode at 12 Iu, in series with vbn | 2.334 V |
+| vbcn | follower XM1n at 4 Iu, from a 2 Iu chain (unit diode on 0.15 V across R1n) | 1.121 V |
+| vbcp | follower XM1p at 1.5 Iu, from an Iu chain (unit diode under 0.3 V across R1p) | 1.818 V |
+| vbsf | XMsf, half a PMOS unit as a diode at Iu/2 | 2.334 V |
+
+A unit device on vbn or vbp carries Iu; the sop's sinks are 16 NMOS units and its tail 17 PMOS units.
+
+## Drawn core
+
+![layout](plots/sh_core_layout.png)
+
+sh_core measures 156.1 x 97.0 um (15,142 um2, `signoff run signoff/core.toml`). The two halves are
+mirror images about the vertical axis, each input pair is drawn as two rows of two-finger groups in
+common-centroid order, and the ten cap_cmim units below them run D A B B A B A A B D (A on hp, B on
+hn, D dummies on vss). Phase and bias lines run straight across both halves, so each half sees the same
+wiring: the extraction has 75.2 fF on hp and 74.4 fF on hn. signoff/core.toml holds DRC, LVS, the
+core's own track-error row and two of the kit's rules measured on the GDS by layout/rules.py (LU.b tie
+distance 5.9 um against 20 um; no wide-line space below its rule).
+
+Magic extracts one MOS per gate finger (306 against the schematic's 40), which simulated 2.2 times
+slower than the schematic. `make pex` merges each device's fingers back into one instance
+(layout/merge_fingers.py), and signoff/sampler.toml signs off on that netlist (doc/failures.md).
+
 
 ## Plots
 
-- doc/plots/spectrum_fast.png: spectrum of the 128 held samples, fast mode, tt (schematic, CI's run
-  of 5650f4d, before the core was drawn).
-- doc/plots/sh_core_layout.png: the drawn core (make layout-plot).
+Generated by `make plots` (measure/plots.py) from the run named in each caption.
+
+| plot | shows |
+|---|---|
+| ![](plots/spectrum_fast.png) | spectrum of the 128 held samples, fast mode, tt, extracted core |
+| ![](plots/corners.png) | SFDR in both modes and the pedestal at each corner |
+| ![](plots/held_error.png) | held error against the input level after the best-fit line, each corner |
+| ![](plots/loop_gain.png) | loop gain and phase of a sampling OTA in both modes, tt |
+| ![](plots/wake_ready.png) | wake from en with ready, fast mode, tt |
+| ![](plots/model_spectrum.png) | the model's 4096-sample spectrum, fast mode |
+| ![](plots/sfdr_vs_frequency.png) | SFDR against input frequency: the model, with the transistor points at tt |
+| ![](plots/sh_core_layout.png) | the drawn core |

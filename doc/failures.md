@@ -207,3 +207,30 @@ datasheet rule or more gating in seq).
 delay from en and fast to ready, and the flow's worst setup slack was -20.93 ns for a path of 0.68 ns
 at the slow corner. Fix: en and fast, which are asynchronous, get no input delay, and the SDC writes the
 bound as 5 ns plus ready's output delay, so it holds from pin to pin (setup slack 4.00 ns).
+
+## Model
+
+**A cubic without the tracking lag missed ff_cold by 12 dB (model bench, every corner).** The first
+model took the held value as a cubic in the input at the hold instant, its change during hold and
+the step from the previous held value. At tt, ss_hot and ss_cold it agreed within 2.4 dB, but at
+ff_cold it gave 85.2 dBc against the transistors' 97.6 dBc, with fit residuals of 18 uV rms (37 uV at
+ss_hot), larger than the spurs it had to reproduce. The residual followed the input's slope at the
+hold instant: the loop lags a moving input, and the lag is not a function of the previous held value.
+Fix: terms in v, the input's move over the last 10 ns of track, and the pedestal polynomial to x^5.
+Residuals fell to 3 to 9 uV and the four corners to within 1.0 dB (`signoff sim ... model`, records
+refitted with `--no-sim`).
+
+**A record that does not settle stopped the fit (fault trial).** With the follower's bias range
+inverted, the fast record's wake segment had not settled by its end, and model/extract.py stopped on
+the wake measurement, which signoff counts as a crash rather than a catch. Fix: a wake or mode-change
+time that does not settle within its record takes the record's length, a lower bound, with a printed
+note.
+
+## Planted faults
+
+**Two first choices for fault-circuit-1 did not move the model's SFDR below 60 dBc.** The output
+cascodes' gate switches on phb instead of phc (the review's example) gave 80.7 dBc on the transistors
+at tt (sfdr_fast, schematic core). The follower's range switch on fastb_h left the tone at 86.8 dBc,
+since the follower at a sixth of its current still follows the tone, and the model fitted to it gave
+62.1 dBc. The fault now inverts the range switch of the sop's own lines (XSrs1), so the OTAs run on
+slow-range currents at 16 MS/s: transistors 30.7 dBc, model 33.7 dBc at tt.
