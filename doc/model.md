@@ -66,9 +66,8 @@ first line; the logic testbench and the model-only targets read it.
 ## Results
 
 Agreement with the transistors, fast mode, 1.8 Vpp differential at 1.875 MHz, 128 samples (row
-model_agreement, at most 3 dB). Records from `signoff sim signoff/sampler.toml model --corner C`
-(extracted core, other blocks schematic), fitted again with the final terms by `python3 -m
-model.extract --no-sim` in each run folder:
+model_agreement, at most 3 dB), from CI's run of d04f6be (extracted core, other blocks schematic); the
+records of earlier `signoff sim` runs, refitted with the same terms, gave the same figures:
 
 | corner | transistors, dBc | model, dBc | difference, dB | fit residual, uV rms |
 |---|---|---|---|---|
@@ -77,10 +76,8 @@ model.extract --no-sim` in each run folder:
 | ss_cold | 89.28 | 90.00 | 0.73 | 4.9 |
 | ff_cold | 97.62 | 97.35 | 0.27 | 8.7 |
 
-The same rows from CI's run are in the datasheet.
-
-Check on a tone the fit never saw, at tt (make model-check: 1.125 MHz, 9 cycles in 128 samples, the
-fit of the tt records): transistors 88.01 dBc, model 87.92 dBc, 0.08 dB apart. Both have the third
+Check on a tone the fit never saw, at tt (make model-check after CI's run: 1.125 MHz, 9 cycles in 128
+samples, fitted on that run's own records): transistors 88.01 dBc, model 87.92 dBc, 0.08 dB apart. Both have the third
 harmonic as their largest spur.
 
 Model alone, parameters fitted at tt (make model-spectrum, 4096 coherent samples, 479 cycles):
