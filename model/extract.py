@@ -216,44 +216,33 @@ def settle_time(ts, ys, t_edge, what, notes):
         return (ts[-1] - t_edge) * 1e9
 
 
+def fit_record(prefix, label, rec, path, period, rises, wake_idx, fit_idx, terms, steps, ap_range, params,
+               notes):
+    """Wake time, coefficients, aperture, d_max and output common mode of one mode from its record."""
+    t_sample = st.rise_times(st.CLK_DELAY, period, rises)[1:] - st.SAMPLE_LEAD
+    y, cm = samples(path, t_sample)
+    params[f"{prefix}.wake_ns"] = settle_time(t_sample[wake_idx], y[wake_idx], T_EN, f"{label}_wake", notes)
+    t_fall = st.fall_times(st.CLK_DELAY, period, rises - 1)[fit_idx]
+    ap, coef, rms, params[f"{prefix}.d_max"] = fit_mode(terms, steps, rec, t_fall, t_sample[fit_idx],
+                                                        y[fit_idx], y[fit_idx - 1], ap_range)
+    params[f"{prefix}.aperture_ns"] = ap * 1e9
+    params[f"{prefix}.cm"] = float(cm[fit_idx].mean())
+    names = [f"{prefix}.c{i}{j}{k}" for i, j, k in terms] + [f"{prefix}.{n}" for n in steps]
+    params.update(dict(zip(names, coef)))
+    notes[f"{label}_rms_uv"] = rms * 1e6
+    notes[f"{label}_samples"] = len(fit_idx)
+
+
 def fit(dir_):
     """Parameters of both modes from the two fit records; returns {name: value} and fit notes."""
-    params, notes = {}, {}
-
-    rec = fast_record(SEED_FAST)
-    rise = st.rise_times(st.CLK_DELAY, st.FAST_PERIOD, FAST_END + 1)
-    t_sample = rise[1:] - st.SAMPLE_LEAD
-    y, cm = samples(os.path.join(dir_, "fit_fast.txt"), t_sample)
-    wake_idx = slice(1, FAST_DC_END)          # samples before rises 2 .. 12
-    params["f.wake_ns"] = settle_time(t_sample[wake_idx], y[wake_idx], T_EN, "fast_wake", notes)
-    fit_idx = np.arange(FAST_DC_END, FAST_END)  # samples whose track starts at rise 12 and later
-    t_fall = st.fall_times(st.CLK_DELAY, st.FAST_PERIOD, FAST_END)[fit_idx]
-    ap, coef, rms, params["f.d_max"] = fit_mode(TERMS_FAST, STEPS_FAST, rec, t_fall, t_sample[fit_idx], y[fit_idx], y[fit_idx - 1],
-                             (-10e-9, 10e-9))
-    params["f.aperture_ns"] = ap * 1e9
-    params["f.lag_ns"] = params["s.lag_ns"] = LAG * 1e9
-    params["f.cm"] = float(cm[fit_idx].mean())
-    names = [f"f.c{i}{j}{k}" for i, j, k in TERMS_FAST] + [f"f.{n}" for n in STEPS_FAST]
-    params.update(dict(zip(names, coef)))
-    notes["fast_rms_uv"] = rms * 1e6
-    notes["fast_samples"] = len(fit_idx)
-
-    rec = slow_record(SEED_SLOW)
-    rise = st.rise_times(st.CLK_DELAY, st.SLOW_PERIOD, SLOW_RANDOM_END + 2)
-    t_sample = rise[1:] - st.SAMPLE_LEAD
-    y, cm = samples(os.path.join(dir_, "fit_slow.txt"), t_sample)
-    wake_idx = slice(0, SLOW_DC_END)
-    params["s.wake_ns"] = settle_time(t_sample[wake_idx], y[wake_idx], T_EN, "slow_wake", notes)
-    fit_idx = np.arange(SLOW_DC_END, SLOW_RANDOM_END)
-    t_fall = st.fall_times(st.CLK_DELAY, st.SLOW_PERIOD, SLOW_RANDOM_END + 1)[fit_idx]
-    ap, coef, rms, params["s.d_max"] = fit_mode(TERMS_SLOW, STEPS_SLOW, rec, t_fall, t_sample[fit_idx], y[fit_idx], y[fit_idx - 1],
-                             (-40e-9, 20e-9))
-    params["s.aperture_ns"] = ap * 1e9
-    params["s.cm"] = float(cm[fit_idx].mean())
-    names = [f"s.c{i}{j}{k}" for i, j, k in TERMS_SLOW] + [f"s.{n}" for n in STEPS_SLOW]
-    params.update(dict(zip(names, coef)))
-    notes["slow_rms_uv"] = rms * 1e6
-    notes["slow_samples"] = len(fit_idx)
+    params, notes = {"f.lag_ns": LAG * 1e9, "s.lag_ns": LAG * 1e9}, {}
+    # fast: wake from the samples before rises 2 .. 12, fit on those whose track starts at rise 12
+    fit_record("f", "fast", fast_record(SEED_FAST), os.path.join(dir_, "fit_fast.txt"), st.FAST_PERIOD,
+               FAST_END + 1, slice(1, FAST_DC_END), np.arange(FAST_DC_END, FAST_END), TERMS_FAST,
+               STEPS_FAST, (-10e-9, 10e-9), params, notes)
+    fit_record("s", "slow", slow_record(SEED_SLOW), os.path.join(dir_, "fit_slow.txt"), st.SLOW_PERIOD,
+               SLOW_RANDOM_END + 2, slice(0, SLOW_DC_END), np.arange(SLOW_DC_END, SLOW_RANDOM_END),
+               TERMS_SLOW, STEPS_SLOW, (-40e-9, 20e-9), params, notes)
 
     # mode changes, timed from the fast pin's edges
     t_up = np.concatenate([[T_CLK_FAST - st.SAMPLE_LEAD + st.EDGE / 2],
@@ -278,11 +267,16 @@ def write_params(path, params, corner, source):
             f.write(f"{name} {params[name]:.9e}\n")
 
 
-def run_model(dir_, params_file, freq, n, fast, out):
-    """The model in Icarus on a coherent full-scale tone; returns the held samples."""
+def build_model(dir_):
+    """The model and its tone testbench compiled by Icarus into dir_; returns the vvp file."""
     vvp = os.path.join(dir_, "tone.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "model/sampler.sv"),
                     os.path.join(ROOT, "model/tone_tb.sv")], check=True)
+    return vvp
+
+
+def run_model(vvp, params_file, freq, n, fast, out):
+    """The model in Icarus on a coherent full-scale tone; returns the held samples."""
     subprocess.run(["vvp", "-n", vvp, f"+model_params={params_file}", f"+freq={freq}", f"+n={n}",
                     f"+fast={fast}", f"+out={out}"], check=True, stdout=subprocess.DEVNULL)
     d = np.loadtxt(out, ndmin=2)
@@ -335,7 +329,7 @@ def main(argv=None):
 
     t_tone = wrdata.sample_times(1.0095e-6, st.FAST_PERIOD, TONE["n"])
     y_tr, _ = samples(os.path.join(dir_, "out.txt"), t_tone)
-    y_model = run_model(dir_, params_file, freq, TONE["n"], 1, os.path.join(dir_, "model_held.txt"))
+    y_model = run_model(build_model(dir_), params_file, freq, TONE["n"], 1, os.path.join(dir_, "model_held.txt"))
     np.savetxt(os.path.join(dir_, "held.txt"), np.column_stack([t_tone, y_tr, y_model]),
                header="time s, transistors V, model V")
     sfdr_tr = spectrum.sfdr_db(y_tr, a.cycles)

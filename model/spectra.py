@@ -29,11 +29,12 @@ def main(argv=None):
     a = ap.parse_args(argv)
     os.makedirs(a.out, exist_ok=True)
     params = os.path.abspath(a.params)
+    vvp = extract.build_model(a.out)
 
     for fast, rate in ((1, 16e6), (0, 2e6)):
         name = "fast" if fast else "slow"
         freq = LONG_CYCLES / LONG * rate
-        y = extract.run_model(a.out, params, freq, LONG, fast, os.path.join(a.out, f"long_{name}.txt"))
+        y = extract.run_model(vvp, params, freq, LONG, fast, os.path.join(a.out, f"long_{name}.txt"))
         print(f"model_{name}_{LONG}_sfdr_db = {spectrum.sfdr_db(y, LONG_CYCLES):.2f}"
               f"  ({freq / 1e6:.5f} MHz)")
 
@@ -43,7 +44,7 @@ def main(argv=None):
     rows = []
     for cycles in SWEEP_CYCLES:
         freq = cycles / SWEEP * 16e6
-        y = extract.run_model(a.out, params, freq, SWEEP, 1, os.path.join(a.out, "sweep_held.txt"))
+        y = extract.run_model(vvp, params, freq, SWEEP, 1, os.path.join(a.out, "sweep_held.txt"))
         # largest change of the full-scale tone over a hold phase, against the fitted range
         inside = 2 * 0.9 * np.sin(np.pi * freq * 31.25e-9) <= d_max
         rows.append((freq, spectrum.sfdr_db(y, cycles), inside))
