@@ -52,6 +52,10 @@ module sampler_model (
     return hist_u[(head + 1) % HISTORY];
   endfunction
 
+  function real min_period(input logic fast_mode);
+    return fast_mode ? MIN_PERIOD_FAST_NS : MIN_PERIOD_SLOW_NS;
+  endfunction
+
   function real clip(input real v, input real limit);
     return v > limit ? limit : (v < -limit ? -limit : v);
   endfunction
@@ -162,9 +166,9 @@ module sampler_model (
 
   // end of hold: keep the held value for the next step, check the clock rule
   always @(posedge clk) begin
-    if (en && holding) p = vop - von - offset;
+    if (en && holding) p = settled;
     holding = 1'b0;
-    clock_error = en && $realtime - t_rise < (fast ? MIN_PERIOD_FAST_NS : MIN_PERIOD_SLOW_NS);
+    clock_error = en && $realtime - t_rise < min_period(fast);
     if (clock_error)
       $display("sampler_model: %0t clk period %0.1f ns is too short for fast = %b", $time,
                $realtime - t_rise, fast);
@@ -195,7 +199,7 @@ module sampler_model (
       t_hold = $realtime + (aperture_ns[mode] < 0.0 ? aperture_ns[mode] : 0.0);
       pending = hist_t[head] < $realtime;
       take_x(input_at(t_hold));
-      clock_error = clock_error || $realtime - t_rise < (fast ? MIN_PERIOD_FAST_NS : MIN_PERIOD_SLOW_NS) / 2.0;
+      clock_error = clock_error || $realtime - t_rise < min_period(fast) / 2.0;
       holding = 1'b1;
     end
   end
