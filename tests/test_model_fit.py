@@ -12,6 +12,13 @@ def ramp_record(slope):
     return rec
 
 
+def random_record(seed, duration):
+    times, values = stimulus.band_limited(np.random.default_rng(seed), duration, 1e-9, 3e6, 0.8)
+    rec = stimulus.Record(0.0)
+    rec.append(0.0, times, values)
+    return rec
+
+
 def test_hold_change_of_a_ramp():
     rec = ramp_record(2e6)
     d, m = extract.hold_change(rec, np.array([100e-9]), np.array([130e-9]))
@@ -20,10 +27,7 @@ def test_hold_change_of_a_ramp():
 
 
 def test_fit_recovers_known_terms_and_aperture():
-    rng = np.random.default_rng(3)
-    times, values = stimulus.band_limited(rng, 6e-6, 1e-9, 3e6, 0.8)
-    rec = stimulus.Record(0.0)
-    rec.append(0.0, times, values)
+    rec = random_record(3, 6e-6)
     t_fall = 200e-9 + 62.5e-9 * np.arange(80)
     t_sample = t_fall + 30.7e-9
     ap = 0.4e-9
@@ -41,10 +45,7 @@ def test_fit_recovers_known_terms_and_aperture():
 
 def test_a_swapped_sign_is_not_hidden():
     # the same record with the coupling's sign flipped must give the flipped coefficient
-    rng = np.random.default_rng(4)
-    times, values = stimulus.band_limited(rng, 4e-6, 1e-9, 3e6, 0.8)
-    rec = stimulus.Record(0.0)
-    rec.append(0.0, times, values)
+    rec = random_record(4, 4e-6)
     t_fall = 200e-9 + 62.5e-9 * np.arange(50)
     t_sample = t_fall + 30.7e-9
     x = rec.at(t_fall)
