@@ -13,17 +13,19 @@ Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
 * No interp here, which corrupts the supply-current average once the step exceeds the print step; the
 * post interpolates the held samples itself.
 .option method=gear reltol=1e-4
-.tran 0.25n 9.01u 0 1n
+* Samples from 0.5095 us, 400 ns after en: the slowest wake is 197 ns, and against the first sample at
+* 1.0095 us the SFDR moved by 0.012 dB at most (one run at each corner read from both starts).
+.tran 0.25n 8.51u 0 1n
 .control
 save v(vop) v(von) v(vdda) v(vddd) i(Vdda) i(Vddd)
 set wr_singlescale
 set wr_vecnames
 run
 wrdata out.txt v(vop) v(von)
-meas tran ia avg i(Vdda) from=1.0095u to=9.0095u
-meas tran id avg i(Vddd) from=1.0095u to=9.0095u
-meas tran va avg v(vdda) from=1.0095u to=9.0095u
-meas tran vd avg v(vddd) from=1.0095u to=9.0095u
+meas tran ia avg i(Vdda) from=0.5095u to=8.5095u
+meas tran id avg i(Vddd) from=0.5095u to=8.5095u
+meas tran va avg v(vdda) from=0.5095u to=8.5095u
+meas tran vd avg v(vddd) from=0.5095u to=8.5095u
 let power_mw = -(ia*va + id*vd)*1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -29,7 +29,7 @@ STEPS_FAST = ["ks1", "kxs", "ks3", "kv1", "kxv", "kxxv", "kv3"]
 LAG = 10e-9                             # v: the input's move over the last LAG of track
 TERMS_SLOW = [(0, 0, 0), (1, 0, 0), (2, 0, 0), (3, 0, 0), (0, 1, 0), (0, 0, 1)]
 STEPS_SLOW = ["ks1"]
-TONE = {"cycles": 15, "n": 128}
+TONE = {"cycles": 15, "n": 128, "t0": 0.5095e-6}   # t0: the sfdr_fast post's first sample
 
 # fast record, in clk periods from the first rise at 10 ns
 FAST_DC_END = 12
@@ -275,10 +275,12 @@ def build_model(dir_):
     return vvp
 
 
-def run_model(vvp, params_file, freq, n, fast, out):
-    """The model in Icarus on a coherent full-scale tone; returns the held samples."""
+def run_model(vvp, params_file, freq, n, fast, out, t0=None):
+    """The model in Icarus on a coherent full-scale tone, first sample at t0 (s) or else the
+    testbench's 16 clk periods; returns the held samples."""
+    first = [] if t0 is None else [f"+first_ns={t0 * 1e9:.4f}"]
     subprocess.run(["vvp", "-n", vvp, f"+model_params={params_file}", f"+freq={freq}", f"+n={n}",
-                    f"+fast={fast}", f"+out={out}"], check=True, stdout=subprocess.DEVNULL)
+                    f"+fast={fast}", f"+out={out}"] + first, check=True, stdout=subprocess.DEVNULL)
     d = np.loadtxt(out, ndmin=2)
     if d.shape != (n, 3) or not np.all(d[:, 2] == 1):
         raise ValueError(f"{out}: expected {n} valid model samples")
@@ -327,9 +329,10 @@ def main(argv=None):
     for name, value in notes.items():
         print(f"fit {name} {value:.4g}")
 
-    t_tone = wrdata.sample_times(1.0095e-6, st.FAST_PERIOD, TONE["n"])
+    t_tone = wrdata.sample_times(TONE["t0"], st.FAST_PERIOD, TONE["n"])
     y_tr, _ = samples(os.path.join(dir_, "out.txt"), t_tone)
-    y_model = run_model(build_model(dir_), params_file, freq, TONE["n"], 1, os.path.join(dir_, "model_held.txt"))
+    y_model = run_model(build_model(dir_), params_file, freq, TONE["n"], 1, os.path.join(dir_, "model_held.txt"),
+                        TONE["t0"])
     np.savetxt(os.path.join(dir_, "held.txt"), np.column_stack([t_tone, y_tr, y_model]),
                header="time s, transistors V, model V")
     sfdr_tr = spectrum.sfdr_db(y_tr, a.cycles)

@@ -156,6 +156,23 @@ from 100.29 at 0.5 ns), 2 ns 17.7 min and 100.00 dBc (0.29 dB, over the 0.2 dB b
 interp, only the post's vectors saved, and a 60 min run limit (`signoff sim` sfdr_slow at tt, four
 variants side by side).
 
+**CI took 97 min against 60 (listed, ci-time).** CI's run of d04f6be took 97 min; the fast-mode tone
+(sfdr_fast at four corners, its ten mismatch samples, the model bench's comparison run at each corner
+and fault-circuit-1's rerun at tt) is about 40 % of the simulator time. A 1.5 us cut of the tone deck at
+tt (ngspice `rusage`) spent 86 % of its time loading the 233 PSP devices, at 3.5 Newton iterations per
+accepted point and 26 % of points rejected, most of them at clock edges. Attempts, each against the
+held samples of that cut:
+- chgtol 3e-14, 1e-13 and 1e-12 in place of 1e-14 took 72 %, 54 % and 27 % of the points but moved the
+  held samples by 35, 106 and 70 uV: the charge tolerance bounds the hold capacitors' charge error
+  (about 10 uV on 1 pF at 1e-14), and the tt spurs are about 36 uV. Not taken.
+- trtol 10 (7 before): 11 % fewer points, samples moved by 13.7 uV. abstol 1e-10 and vntol 1e-5 moved
+  them by under 1 uV and saved nothing. Not taken.
+- The tone's first sample moved from 1.0095 us to 0.5095 us (400 ns after en; the slowest wake is
+  197 ns): read from the same runs, SFDR moved by 0.006 dB at tt, 0.012 at ss_hot, 0.001 at ss_cold and
+  0.011 at ff_cold. Taken: 5.6 % less of every tone run (`signoff sim` sfdr_fast at the four corners).
+The same tone run took 349 to 502 s on this session's machine with eight runs side by side, against
+about 954 s each in CI's run of d04f6be, so CI's time depends as much on the machine as on the benches.
+
 **Mode benches broke the datasheet's clock rule.** mode_down lowered fast at 1000 ns and slowed the
 clock at 1009 ns, and mode_up raised fast only 9 ns before the clock sped up, so neither exercised the
 order the datasheet asks for. Fix: mode_up raises fast at 1500 ns, 510 ns before the clock moves to
