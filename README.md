@@ -31,7 +31,7 @@ simulations use, fitted at each corner by model/extract.py. The datasheet is doc
 
 ## Results
 
-From CI's run of d04f6be (`bash .ci/run` in a clean clone with an empty HOME), every corner of the
+From CI's run of e291589 (`bash .ci/run` in a clean clone with an empty HOME), every corner of the
 locked set. The core is simulated from its extraction with the fingers merged and the other blocks as
 schematics (**extracted**); doc/datasheet.md has every figure with its corners and source.
 `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the core's track-error row, the kit's
@@ -49,7 +49,7 @@ SIGNOFF OPEN: the only failed item is gate_over_rail, which stands in signoff/pe
 | pd_current | <= 0.5 uA | 0.0075 uA at ff_cold | extracted | met |
 | power_fast, power_slow | <= 4, 0.8 mW | 2.97, 0.494 mW at tt | extracted | met |
 | function_tt, function | <= 1.76 mV | 0.048 mV at tt, 0.144 mV at ss_hot | extracted | met |
-| model_agreement | <= 3 dB | 1.00 dB at tt (0.27 to 0.73 elsewhere) | model against extracted | met |
+| model_agreement | <= 3 dB | 1.01 dB at tt (0.28 to 0.73 elsewhere) | model against extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | logic in Icarus | met |
 | logic_setup_slack, logic_hold_slack, logic_route | >= 0, >= 0 ns, 0 | 4.001 ns, 0.106 ns, 0 | routed logic | met |
 | offset_sigma, noise (stretch) | <= 4 mV, <= 250 uVrms | 3.72 mV, 199.4 uVrms (estimate) | extracted | met |
@@ -60,7 +60,7 @@ SIGNOFF OPEN: the only failed item is gate_over_rail, which stands in signoff/pe
 The four planted faults were caught in the same run: fault-layout (signoff/core.toml),
 fault-circuit-1 (model_sfdr), fault-circuit-2 (pd_current) and fault-logic (logic_bench).
 signoff/pending also lists the block budgets not met (sop DC gain, follower settling, clock-path
-current, hold-edge delay), the logic testbench's listed misses, the model's fitted range and CI's time.
+current, hold-edge delay), the logic testbench's listed misses and the model's fitted range.
 
 ## Use
 
@@ -90,26 +90,30 @@ numpy, scipy, matplotlib, pytest and klayout.
 
 ## CI time
 
-CI's run of d04f6be took 97 min on 8 cores (make test 5831 s: signoff/core.toml about 1 min, the
-sampler's benches 4940 s and its three planted faults 770 s), against the 60 min that review R6 and
-the issue ask for and the specification's 30 min aim; it stands in signoff/pending (ci-time). The
-simulator wall time of each bench, from its run folders (`python3 -m measure.ci_time
-build/signoff/sampler`; a command's side-by-side runs add up), 44,657 s in all:
+CI's run of e291589 took 44.5 min on this machine's 8 cores (make test 2671 s: signoff/core.toml about
+1 min, the sampler's benches 2240 s and its three planted faults 366 s), within the 60 min that review
+R6 and the issue ask for and above the specification's 30 min aim. CI's run of d04f6be, with the same
+benches but for the fast tone's shorter lead-in (below), took 97 min on an earlier session's machine
+(make test 5831 s), where each tone run took about twice as long: the time depends on the machine as
+much as on the benches. The simulator wall time of each bench in the run of e291589, from its run
+folders (`python3 -m measure.ci_time build/signoff/sampler`; a command's side-by-side runs add up),
+20,564 s in all:
 
 | bench | runs | share |
 |---|---|---|
-| sfdr_fast (with the 10 mismatch samples) | 14 | 29.9 % |
-| model (fit records and the sfdr_fast deck, three runs side by side) | 4 | 28.1 % |
-| sfdr_slow | 4 | 12.5 % |
-| func, offset | 4, 20 | 5.8 %, 5.8 % |
-| wake, pedestal, mode_up, mode_down, wake_slow | 20 | 15.9 % |
-| pd, pm, noise, flow, logic | 18 | 1.9 % |
+| sfdr_fast (with the 10 mismatch samples) | 14 | 29.6 % |
+| model (fit records and the sfdr_fast deck, three runs side by side) | 4 | 28.9 % |
+| sfdr_slow | 4 | 12.2 % |
+| func, offset | 4, 20 | 5.3 %, 5.8 % |
+| wake, pedestal, mode_up, mode_down, wake_slow | 20 | 16.3 % |
+| pd, pm, noise, flow, logic | 18 | 2.0 % |
 
-The model bench doubles the fast-mode tone at every corner, because it must run the transistors' own
-sfdr_fast deck beside its fit, and fault-circuit-1 reruns it at tt after every other bench (most of
-the faults' 770 s). One sfdr_fast run takes about 13.5 min alone at reltol 1e-4, which the held
-samples need (doc/failures.md), so a CI under 60 min would need shorter transistor runs of the
-tone; none was found that keeps the held samples' accuracy, and the CI time stays listed.
+The model bench runs the fast-mode tone again at every corner, because it must run the transistors'
+own sfdr_fast deck beside its fit, and fault-circuit-1 reruns it at tt after every other bench (most
+of the faults' 366 s). The tone's first sample now comes 400 ns after en rather than 900 ns (5.6 % of
+every tone run; SFDR within 0.012 dB at every corner). Looser simulator tolerances were tried and not
+taken: the charge tolerance that halves the tone's time points moves the held samples by about 100 uV
+against spurs of about 36 uV at tt (doc/failures.md).
 
 ## Documents
 

@@ -49,7 +49,7 @@ schematic), **schematic**, **model** or **logic** (the routed standard cells or 
 
 ## Specification
 
-Every row of the specification, from CI's run of d04f6be (`bash .ci/run` in a clean clone, `signoff run
+Every row of the specification, from CI's run of e291589 (`bash .ci/run` in a clean clone, `signoff run
 signoff/sampler.toml`, every corner: tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold:
 ff, 3.6 V, -40 C). Worst figure first, the others in parentheses.
 
@@ -66,7 +66,7 @@ ff, 3.6 V, -40 C). Worst figure first, the others in parentheses.
 | power_slow | <= 0.8 mW | 0.494 mW | tt | extracted |
 | function_tt, whole circuit | <= 1.76 mV | 0.048 mV | tt | extracted |
 | function, whole circuit | <= 1.76 mV | 0.144 mV (tt 0.048, ss_cold 0.040, ff_cold 0.021) | ss_hot | extracted |
-| model_agreement, fast SFDR, model against transistors | <= 3 dB | 1.00 dB (ss_hot 0.64, ss_cold 0.73, ff_cold 0.27) | tt | model and extracted |
+| model_agreement, fast SFDR, model against transistors | <= 3 dB | 1.01 dB (ss_hot 0.66, ss_cold 0.73, ff_cold 0.28) | tt | model and extracted |
 | logic_bench, failed checks | 0 | 0 (7718 samples checked with ready high) | | logic (Icarus, model fitted at tt) |
 | logic_reset, unknown outputs | 0 | 0 | | logic (Icarus) |
 | logic_setup_slack, slow and fast corners, 5 % derate | >= 0 ns | 4.001 ns | | logic (routed) |
@@ -120,7 +120,7 @@ above and fail as expected.
 ## Model
 
 model/sampler.sv, fitted at each corner by model/extract.py from the corner's own transistor runs
-(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.0 dB at every corner (CI's run of d04f6be)
+(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.01 dB at every corner (CI's run of e291589)
 and within 0.08 dB on a 1.125 MHz tone the fit never saw (tt). Model alone, fitted at tt, 4096 samples:
 87.65 dBc at 1.871 MHz (fast) and 96.69 dBc at 233.9 kHz (slow) (make model-spectrum). Above about
 0.16 times the fast sample rate a full-scale tone moves further during hold than the fit records, so
@@ -130,7 +130,7 @@ the model's SFDR there is an extrapolation.
 
 The kit rates hv MOS gates at 3.3 V (SG13G2 process specification, sections 2.4 and 2.5); the
 specification's supply range reaches 3.6 V and stands. The func bench prints the largest |VGS| or |VGD|
-of any hv MOS over its run (CI's run of d04f6be; the devices are named from the stress files of the run of 9ac56ca, which gave the same figures on the same circuits):
+of any hv MOS over its run (CI's run of e291589; the devices are named from the stress files of the run of 9ac56ca, which gave the same figures on the same circuits):
 
 | corner | vdda | largest \|VGS\| or \|VGD\| | excess over vdda | device |
 |---|---|---|---|---|

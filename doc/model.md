@@ -66,17 +66,18 @@ first line; the logic testbench and the model-only targets read it.
 ## Results
 
 Agreement with the transistors, fast mode, 1.8 Vpp differential at 1.875 MHz, 128 samples (row
-model_agreement, at most 3 dB), from CI's run of d04f6be (extracted core, other blocks schematic); the
-records of earlier `signoff sim` runs, refitted with the same terms, gave the same figures:
+model_agreement, at most 3 dB), from CI's run of e291589 (extracted core, other blocks schematic; the
+first sample 400 ns after en); CI's run of d04f6be, with the first sample at 1.0095 us, gave the same
+figures within 0.01 dB:
 
 | corner | transistors, dBc | model, dBc | difference, dB | fit residual, uV rms |
 |---|---|---|---|---|
-| tt | 88.64 | 87.64 | 1.00 | 4.2 |
-| ss_hot | 78.99 | 78.35 | 0.64 | 3.0 |
-| ss_cold | 89.28 | 90.00 | 0.73 | 4.9 |
-| ff_cold | 97.62 | 97.35 | 0.27 | 8.7 |
+| tt | 88.65 | 87.64 | 1.01 | 4.2 |
+| ss_hot | 79.00 | 78.35 | 0.66 | 3.0 |
+| ss_cold | 89.27 | 90.00 | 0.73 | 4.9 |
+| ff_cold | 97.63 | 97.35 | 0.28 | 8.7 |
 
-Check on a tone the fit never saw, at tt (make model-check after CI's run: 1.125 MHz, 9 cycles in 128
+Check on a tone the fit never saw, at tt (make model-check after CI's run of d04f6be: 1.125 MHz, 9 cycles in 128
 samples, fitted on that run's own records): transistors 88.01 dBc, model 87.92 dBc, 0.08 dB apart. Both have the third
 harmonic as their largest spur.
 
