@@ -11,7 +11,9 @@ Vfast fast_s 0 0
 Iref 0 iref PWL(0 0 500n 0 500.2n 10u)
 Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
 .option method=gear reltol=1e-4 interp
-.tran 0.5n 4.02u
+* Twelve samples: the last four set the settled value, and the eight before them are judged, four of
+* them taken while ready is high.
+.tran 0.5n 6.02u
 .control
 set wr_singlescale
 set wr_vecnames

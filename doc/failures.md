@@ -184,6 +184,12 @@ the first sample read after the fast edge was then held from a hold edge before 
 stayed within 1.76 mV, so mode_to_fast and mode_to_slow read 9.45 ns at tt (`signoff sim`, merged
 extraction of the core), the time to that sample and no settling.
 
+**ready_wake_slow judged only its own settled samples.** wake_slow took eight samples and ready rose
+at the fifth, so the four samples read with ready high were the four that set the settled value, and
+the row printed their spread. Fix: twelve samples (6.02 us); ready is high from the fifth at every
+corner, so samples five to eight are judged against the mean of the last four (`signoff sim`
+wake_slow at the four corners: 4.4e-6 mV worst, at tt; wake_slow 1009.5 ns unchanged).
+
 **Bias lines floated at wake.** The core's phases start at en_h's rise, but vcg, the vbcp chain and vcasp
 took 15 to 60 ns to start. Meanwhile the phase edges kicked the undriven vbcp 0.37 V above vdda and vbn
 0.14 V below vss, 0.28 V over the rail at ff_cold (func). Fix: at wake each of these nodes shares its
