@@ -8,7 +8,7 @@
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
-#   make model-check  the model fitted at tt against the transistors on a tone the fit never saw
+#   make model-check  the model fitted at tt against the transistors on tones the fit never saw
 #   make model-spectrum  the model alone: 4096-sample spectra in both modes, SFDR against frequency
 #   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)
 #   make model-burst  a longer run of that testbench with another seed, summary in build/model-burst/
@@ -22,6 +22,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
+CHECK_RUN ?= build/signoff/model-check
 
 .PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean \
   model-check model-spectrum logic model-burst flow cosim plots
@@ -79,7 +80,7 @@ build/pex/sh_core.spice: build/gds/sh_core.gds layout/merge_fingers.py circuits/
 	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
 
 model-check: pex
-	$(SIGNOFF) sim signoff/sampler.toml model_check --corner tt
+	$(SIGNOFF) sim signoff/sampler.toml model_check model_check_mid model_check_high --corner tt --out $(CHECK_RUN)
 
 model-spectrum:
 	$(PYTHON) -m model.spectra --params model/params/tt.txt --out build/model
@@ -87,7 +88,7 @@ model-spectrum:
 PLOT_RUN ?= build/signoff/sampler
 PLOT_LABEL ?= signoff run in this folder
 plots: model-spectrum layout-plot
-	$(PYTHON) -m measure.plots --run $(PLOT_RUN) --label "$(PLOT_LABEL)"
+	$(PYTHON) -m measure.plots --run $(PLOT_RUN) --check $(CHECK_RUN) --label "$(PLOT_LABEL)"
 
 # the model's parameters fitted at tt (model/extract.py through the model bench, committed)
 MODEL_PARAMS ?= model/params/tt.txt

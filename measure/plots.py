@@ -131,13 +131,16 @@ def sweep_plot(model_dir, points, out, label):
     ax.plot(f[inside > 0] / 16e6, s[inside > 0], "o", color="C0", ms=4, label="model, fitted at tt (512 samples)")
     ax.plot(f[inside == 0] / 16e6, s[inside == 0], "o", mfc="none", color="C0", ms=4,
             label="model, tone moves beyond the fitted range during hold")
-    for name, held, cycles in points:
+    for k, (name, held, cycles) in enumerate(points):
         if not os.path.exists(held):
             print(f"no transistor point {name}: {held} is missing")
             continue
         data = np.loadtxt(held, ndmin=2)
-        ax.plot(cycles / 128, spectrum.sfdr_db(data[:, 1], cycles), "rs", ms=5)
-        ax.annotate(name, (cycles / 128, spectrum.sfdr_db(data[:, 1], cycles)), fontsize=6)
+        sfdr = spectrum.sfdr_db(data[:, 1], cycles)
+        ax.plot(cycles / 128, sfdr, "rs", ms=5, label="transistors at tt, 128 samples" if k == 0 else None)
+        # labels below and above in turn, so that neighbouring points stay legible
+        ax.annotate(name, (cycles / 128, sfdr), xytext=(4, -10 if k % 2 == 0 else 6),
+                    textcoords="offset points", fontsize=6)
     ax.set_xlabel("input frequency / sample rate")
     ax.set_ylabel("SFDR, dBc")
     ax.legend(fontsize=7)
@@ -148,7 +151,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--run", default="build/signoff/sampler", help="folder of a whole signoff run")
     ap.add_argument("--label", required=True, help="which run, for the captions")
-    ap.add_argument("--check", default="build/signoff/sampler.sim.model_check/spec/model_check/tt")
+    ap.add_argument("--check", default="build/signoff/model-check", help="folder of make model-check's run")
     ap.add_argument("--model", default="build/model")
     ap.add_argument("--out", default="doc/plots")
     a = ap.parse_args(argv)
@@ -162,9 +165,13 @@ def main(argv=None):
     wake_plot(a.run, a.out, src)
     spectrum_plot(os.path.join(a.model, "long_fast.txt"), a.out, "model_spectrum.png",
                   "Model, fast mode, 4096 samples, 1.8711 MHz full scale", "model fitted at tt (make model-spectrum)")
-    sweep_plot(a.model, [("transistors, 1.875 MHz", os.path.join(a.run, "spec", "model", "tt", "held.txt"), 15),
-                         ("transistors, 1.125 MHz", os.path.join(a.check, "held.txt"), 9)],
-               a.out, "model fitted at tt; squares: transistors at tt, " + src)
+    check = lambda bench: os.path.join(a.check, "spec", bench, "tt", "held.txt")
+    sweep_plot(a.model, [("1.125 MHz", check("model_check"), 9),
+                         ("1.875 MHz", os.path.join(a.run, "spec", "model", "tt", "held.txt"), 15),
+                         ("3.875 MHz", check("model_check_mid"), 31),
+                         ("7.125 MHz", check("model_check_high"), 57)],
+               a.out, f"squares: transistors at tt "
+               f"(1.875 MHz: {a.label}; others: make model-check)")
     return 0
 
 

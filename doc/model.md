@@ -77,9 +77,19 @@ figures within 0.01 dB:
 | ss_cold | 89.27 | 90.00 | 0.73 | 4.9 |
 | ff_cold | 97.63 | 97.35 | 0.28 | 8.7 |
 
-Check on a tone the fit never saw, at tt (make model-check after CI's run of d04f6be: 1.125 MHz, 9 cycles in 128
-samples, fitted on that run's own records): transistors 88.01 dBc, model 87.92 dBc, 0.08 dB apart. Both have the third
-harmonic as their largest spur.
+Checks on tones the fit never saw, at tt (make model-check on the circuits of CI's run of e291589, each
+bench fitted on its own records, 128 samples, extracted core):
+
+| tone | cycles in 128 | transistors, dBc | model, dBc | difference, dB |
+|---|---|---|---|---|
+| 1.125 MHz | 9 | 88.00 | 87.92 | 0.08 |
+| 3.875 MHz | 31 | 72.11 | 66.87 | 5.24 |
+| 7.125 MHz | 57 | 59.04 | 47.06 | 11.98 |
+
+At 1.125 MHz both have the third harmonic as their largest spur. The two higher tones move further
+during hold than any fit record, and there the model is pessimistic by 5 and 12 dB: it holds for
+tones up to about 0.16 times the sample rate, the range of the fit records. The transistors
+themselves fall to 59.0 dBc at 7.125 MHz; the specification's rows judge 1.875 MHz only.
 
 Model alone, parameters fitted at tt (make model-spectrum, 4096 coherent samples, 479 cycles):
 
@@ -91,8 +101,9 @@ Model alone, parameters fitted at tt (make model-spectrum, 4096 coherent samples
 SFDR against input frequency (make model-spectrum, 512 samples, fast mode): 87.3 to 88.1 dBc from 0.05
 to 0.12 times the sample rate. From 0.16 times the sample rate (2.5 MHz) up, a full-scale tone moves
 further during hold than any fit record, d and m are clipped, and the model's figures (83 dBc falling
-to 43 dBc) describe the clipping and the cubic's extrapolation, not the circuit. No transistor run
-covers that range; it is listed in signoff/pending (model-range).
+to 43 dBc) describe the clipping and the cubic's extrapolation, not the circuit: the transistors
+read 72.1 dBc at 0.24 and 59.0 dBc at 0.45 times the sample rate (the checks above). Listed in
+signoff/pending (model-range).
 
 The planted fault fault-circuit-1 (the bias range switch of the sop's lines on fastb_h, so the OTAs run
 on slow-range currents at 16 MS/s) gave, at tt: transistors 30.69 dBc, model 33.68 dBc, 2.99 dB apart.
