@@ -148,7 +148,7 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
      - CI took 30.6 min before extraction, model and flow.
      - medium
      - sfdr_fast takes a 1 ns max step without interp (9 % faster, 0.11 dB), and sfdr_slow the same (26 % faster, 0.13 dB at tt) after its four runs timed out at 30 min in a CI run under load; sfdr_slow's run limit is now 60 min. Both save only the vectors their post reads. The other benches keep the print step: most of their points sit at the clock edges, and interp with a longer step corrupted the supply-current average and the slow tone. The core is simulated from its merged extraction (M5), about as fast as the schematic.
-     - CI's run of 9ac56ca took 61 min on 8 cores; with the model, logic and flow, CI's run of d04f6be took 97 min (make test 5831 s), over the review's 60 min; the model bench's own sfdr_fast runs and fault-circuit-1's rerun at tt account for most of the rise. With the fast tone's first sample 400 ns after en (5.6 % of each tone run), CI's run of e291589 took 44.5 min (make test 2671 s) on another machine, whose tone runs took about half as long. Each bench's share is in the README.
+     - CI's run of 9ac56ca took 61 min on 8 cores; with the model, logic and flow, CI's run of d04f6be took 97 min (make test 5831 s), over the review's 60 min; the model bench's own sfdr_fast runs and fault-circuit-1's rerun at tt account for most of the rise. With the fast tone's first sample 400 ns after en (5.6 % of each tone run), CI's run of 696dfeb took 42.5 min (make test 2550 s) on another machine, whose tone runs took about half as long. Each bench's share is in the README.
    * - M1
      - A model fitted on staircases that change only at the start of track misses the slope in hold.
      - high

@@ -31,7 +31,7 @@ simulations use, fitted at each corner by model/extract.py. The datasheet is doc
 
 ## Results
 
-From CI's run of e291589 (`bash .ci/run` in a clean clone with an empty HOME), every corner of the
+From CI's run of 696dfeb (`bash .ci/run` in a clean clone with an empty HOME), every corner of the
 locked set. The core is simulated from its extraction with the fingers merged and the other blocks as
 schematics (**extracted**); doc/datasheet.md has every figure with its corners and source.
 `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the core's track-error row, the kit's
@@ -90,27 +90,28 @@ numpy, scipy, matplotlib, pytest and klayout.
 
 ## CI time
 
-CI's run of e291589 took 44.5 min on this machine's 8 cores (make test 2671 s: signoff/core.toml about
-1 min, the sampler's benches 2240 s and its three planted faults 366 s), within the 60 min that review
-R6 and the issue ask for and above the specification's 30 min aim. CI's run of d04f6be, with the same
-benches but for the fast tone's shorter lead-in (below), took 97 min on an earlier session's machine
-(make test 5831 s), where each tone run took about twice as long: the time depends on the machine as
-much as on the benches. The simulator wall time of each bench in the run of e291589, from its run
-folders (`python3 -m measure.ci_time build/signoff/sampler`; a command's side-by-side runs add up),
-20,564 s in all:
+CI's run of 696dfeb took 42.5 min on this machine's 8 cores (make test 2550 s: signoff/core.toml about
+1 min, the sampler's benches 2136 s and its three planted faults 350 s), within the 60 min that review
+R6 and the issue ask for and above the specification's 30 min aim; the run of e291589 took 44.5 min.
+CI's run of d04f6be, with the same benches except that the fast tone's first sample came 500 ns later
+and wake_slow's record was 2 us shorter, took 97 min on an earlier session's machine (make test
+5831 s), where each tone run took about twice as long: the time depends on the machine as much as on
+the benches. The simulator wall time of each bench in the run of 696dfeb, from its run folders
+(`python3 -m measure.ci_time build/signoff/sampler`; a command's side-by-side runs add up), 19,677 s
+in all:
 
 | bench | runs | share |
 |---|---|---|
 | sfdr_fast (with the 10 mismatch samples) | 14 | 29.6 % |
-| model (fit records and the sfdr_fast deck, three runs side by side) | 4 | 28.9 % |
-| sfdr_slow | 4 | 12.2 % |
-| func, offset | 4, 20 | 5.3 %, 5.8 % |
-| wake, pedestal, mode_up, mode_down, wake_slow | 20 | 16.3 % |
-| pd, pm, noise, flow, logic | 18 | 2.0 % |
+| model (fit records and the sfdr_fast deck, three runs side by side) | 4 | 29.0 % |
+| sfdr_slow | 4 | 12.0 % |
+| func, offset | 4, 20 | 5.3 %, 6.1 % |
+| wake, pedestal, mode_up, mode_down, wake_slow | 20 | 16.2 % |
+| pd, pm, noise, flow, logic | 18 | 1.8 % |
 
 The model bench runs the fast-mode tone again at every corner, because it must run the transistors'
 own sfdr_fast deck beside its fit, and fault-circuit-1 reruns it at tt after every other bench (most
-of the faults' 366 s). The tone's first sample now comes 400 ns after en rather than 900 ns (5.6 % of
+of the faults' 350 s). The tone's first sample now comes 400 ns after en rather than 900 ns (5.6 % of
 every tone run; SFDR within 0.012 dB at every corner). Looser simulator tolerances were tried and not
 taken: the charge tolerance that halves the tone's time points moves the held samples by about 100 uV
 against spurs of about 36 uV at tt (doc/failures.md).

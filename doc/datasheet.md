@@ -49,7 +49,7 @@ schematic), **schematic**, **model** or **logic** (the routed standard cells or 
 
 ## Specification
 
-Every row of the specification, from CI's run of e291589 (`bash .ci/run` in a clean clone, `signoff run
+Every row of the specification, from CI's run of 696dfeb (`bash .ci/run` in a clean clone, `signoff run
 signoff/sampler.toml`, every corner: tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold:
 ff, 3.6 V, -40 C). Worst figure first, the others in parentheses.
 
@@ -82,7 +82,7 @@ Project rows of the same run:
 | model_sfdr, the model's own SFDR (review M2) | >= 60 dBc | 87.6 dBc | tt | model |
 | gate_over_rail, largest gate voltage beyond vdda (review R1) | <= 0.1 V | 0.174 V (ss_hot 0.156, ss_cold 0.142, ff_cold 0.160), clock generator | tt | extracted; **not met**, listed in signoff/pending |
 | ready_wake, worst error of a sample read with ready high | <= 1.76 mV | 0.0007 mV | ss_hot | extracted, seq in d_cosim |
-| ready_wake_slow | <= 1.76 mV | 0.000003 mV | tt | extracted, seq in d_cosim |
+| ready_wake_slow, eight samples with ready high | <= 1.76 mV | 0.000004 mV | tt | extracted, seq in d_cosim |
 | ready_mode_up | <= 1.76 mV | 0.00005 mV | ss_cold | extracted, seq in d_cosim |
 | ready_mode_down | <= 1.76 mV | 0.56 mV (tt 0.49, the offset between the modes) | ss_hot | extracted, seq in d_cosim |
 | wake_slow (stretch) | <= 2500 ns | 1009 ns | every corner | extracted |
@@ -120,7 +120,7 @@ above and fail as expected.
 ## Model
 
 model/sampler.sv, fitted at each corner by model/extract.py from the corner's own transistor runs
-(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.01 dB at every corner (CI's run of e291589)
+(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.01 dB at every corner (CI's run of 696dfeb)
 and within 0.08 dB on a 1.125 MHz tone the fit never saw (tt). Model alone, fitted at tt, 4096 samples:
 87.65 dBc at 1.871 MHz (fast) and 96.69 dBc at 233.9 kHz (slow) (make model-spectrum). Above about
 0.16 times the fast sample rate a full-scale tone moves further during hold than the fit records,
@@ -132,7 +132,7 @@ mode, use the model for function, not for distortion.
 
 The kit rates hv MOS gates at 3.3 V (SG13G2 process specification, sections 2.4 and 2.5); the
 specification's supply range reaches 3.6 V and stands. The func bench prints the largest |VGS| or |VGD|
-of any hv MOS over its run (CI's run of e291589; the devices are named from the stress files of the run of 9ac56ca, which gave the same figures on the same circuits):
+of any hv MOS over its run (CI's run of 696dfeb; the devices are named from the stress files of the run of 9ac56ca, which gave the same figures on the same circuits):
 
 | corner | vdda | largest \|VGS\| or \|VGD\| | excess over vdda | device |
 |---|---|---|---|---|

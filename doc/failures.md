@@ -172,8 +172,8 @@ held samples of that cut:
   0.011 at ff_cold. Taken: 5.6 % less of every tone run (`signoff sim` sfdr_fast at the four corners).
 The same tone run took 349 to 502 s on this session's machine with eight runs side by side, against
 about 954 s each in CI's run of d04f6be, so CI's time depends as much on the machine as on the benches.
-CI's run of e291589 took 44.5 min (make test 2671 s) on this session's machine; the row left the
-pending list.
+CI's runs of e291589 and 696dfeb took 44.5 and 42.5 min (make test 2671 and 2550 s) on this session's
+machine; the row left the pending list.
 
 **Mode benches broke the datasheet's clock rule.** mode_down lowered fast at 1000 ns and slowed the
 clock at 1009 ns, and mode_up raised fast only 9 ns before the clock sped up, so neither exercised the

@@ -66,7 +66,7 @@ first line; the logic testbench and the model-only targets read it.
 ## Results
 
 Agreement with the transistors, fast mode, 1.8 Vpp differential at 1.875 MHz, 128 samples (row
-model_agreement, at most 3 dB), from CI's run of e291589 (extracted core, other blocks schematic; the
+model_agreement, at most 3 dB), from CI's run of 696dfeb (extracted core, other blocks schematic; the
 first sample 400 ns after en); CI's run of d04f6be, with the first sample at 1.0095 us, gave the same
 figures within 0.01 dB:
 
