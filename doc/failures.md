@@ -160,11 +160,10 @@ variants side by side).
 (sfdr_fast at four corners, its ten mismatch samples, the model bench's comparison run at each corner
 and fault-circuit-1's rerun at tt) is about 40 % of the simulator time. A 1.5 us cut of the tone deck at
 tt (ngspice `rusage`) spent 86 % of its time loading the 233 PSP devices, at 3.5 Newton iterations per
-accepted point and 26 % of points rejected, most of them at clock edges. Attempts, each against the
-held samples of that cut:
-- chgtol 3e-14, 1e-13 and 1e-12 in place of 1e-14 took 72 %, 54 % and 27 % of the points but moved the
-  held samples by 35, 106 and 70 uV: the charge tolerance bounds the hold capacitors' charge error
-  (about 10 uV on 1 pF at 1e-14), and the tt spurs are about 36 uV. Not taken.
+time point and 26 % of time points rejected (where in the period they fall was not looked at).
+Attempts, each against the held samples of that cut:
+- chgtol 3e-14, 1e-13 and 1e-12 in place of 1e-14 took 72 %, 51 % and 25 % of the time points but
+  moved the held samples by 35, 106 and 70 uV, against spurs of about 36 uV at tt. Not taken.
 - trtol 10 (7 before): 11 % fewer points, samples moved by 13.7 uV. abstol 1e-10 and vntol 1e-5 moved
   them by under 1 uV and saved nothing. Not taken.
 - The tone's first sample moved from 1.0095 us to 0.5095 us (400 ns after en; the slowest wake is
