@@ -1,0 +1,64 @@
+pm_window: loop gain and phase margin of each sampling OTA with the outputs at vout
+* Each loop is broken between hp (hn) and fbp (fbn) by a Middlebrook two-injection probe.
+.include circuits/sampler.spice
+.include benches/harness.inc
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vdrv vdrv 0 {vddd}
+Vsp sp 0 {vout}
+Vsn sn 0 {vout}
+Vclk clk_s 0 {vddd}
+Ven en_s 0 {vddd}
+Vfast fast_s 0 {fast*vddd}
+Iref 0 iref 10u
+Xdut vip vin fbp fbn hp hn vop von clk en fast iref vdda vddd 0 sampler_ol
+Vz_p jp hp 0 ac 0
+Vy_p jp fbp 0
+Ii_p 0 jp 0 ac 0
+Vz_n jn hn 0 ac 0
+Vy_n jn fbn 0
+Ii_n 0 jn 0 ac 0
+* rshunt: 1 Tohm from every node to ground, so that the operating point converges with the level
+* shifters' latches and the switched op-amps' inner nodes (it failed at ss_cold without it); its
+* current and noise are negligible here
+.option rshunt=1e12
+* start values for the bias lines: with the vbn/vbp branch at 12 Iu the operating point at ff_cold in
+* fast mode failed gmin and source stepping from ngspice's own start
+.nodeset v(xdut.vbn)={0.75+0.1*fast} v(xdut.vbp)={vdd-0.85-0.1*fast} v(xdut.vbcn)={0.95+0.1*fast} v(xdut.vbcp)={vdd-1.35-0.1*fast}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+alter @Vz_p[acmag] = 1
+ac dec 40 1k 3G
+let re_vx = real(v(hp))
+let im_vx = imag(v(hp))
+let re_vy = real(v(fbp))
+let im_vy = imag(v(fbp))
+wrdata lg_v_p.txt re_vx im_vx re_vy im_vy
+alter @Vz_p[acmag] = 0
+alter @Ii_p[acmag] = 1
+ac dec 40 1k 3G
+let re_ix = real(i(Vz_p))
+let im_ix = imag(i(Vz_p))
+let re_iy = real(i(Vy_p))
+let im_iy = imag(i(Vy_p))
+wrdata lg_i_p.txt re_ix im_ix re_iy im_iy
+alter @Ii_p[acmag] = 0
+alter @Vz_n[acmag] = 1
+ac dec 40 1k 3G
+let re_vx = real(v(hn))
+let im_vx = imag(v(hn))
+let re_vy = real(v(fbn))
+let im_vy = imag(v(fbn))
+wrdata lg_v_n.txt re_vx im_vx re_vy im_vy
+alter @Vz_n[acmag] = 0
+alter @Ii_n[acmag] = 1
+ac dec 40 1k 3G
+let re_ix = real(i(Vz_n))
+let im_ix = imag(i(Vz_n))
+let re_iy = real(i(Vy_n))
+let im_iy = imag(i(Vy_n))
+wrdata lg_i_n.txt re_ix im_ix re_iy im_iy
+.endc
+.end
