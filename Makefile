@@ -5,6 +5,8 @@
 #               configuration in signoff/, then the pending list
 #   make blocks the block benches of the design review at typical (signoff sim, no row)
 #   make crossings  the one-time crossing runs (outside CI; results recorded in doc/crossings.md)
+#   make window the tone at both ends of the input common-mode window at all four corners (outside CI)
+#   make sweep  SFDR against input frequency on the transistors at tt and ss_hot, six tones to 7.25 MHz
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
@@ -24,7 +26,7 @@ ROW_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 CHECK_RUN ?= build/signoff/model-check
 
-.PHONY: all spectrum test pytest signoff pending blocks crossings layout layout-plot pex clean \
+.PHONY: all spectrum test pytest signoff pending blocks crossings window sweep layout layout-plot pex clean \
   model-check model-spectrum logic model-burst flow cosim plots
 
 all: spectrum
@@ -60,6 +62,20 @@ crossings: pex
 	  for b in $(CROSS_BENCHES); do $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 & done; \
 	  wait; for b in $(CROSS_BENCHES); do tail -n 3 build/crossings/$$b.$$c.log; done; done
 
+# sfdr_tone runs cycles x 0.25 MHz in 64 samples; each corner in its own folder
+WINDOW_DIR := build/window
+window: pex
+	@mkdir -p $(WINDOW_DIR); for c in tt ss_hot ss_cold ff_cold; do \
+	  $(SIGNOFF) sim signoff/sampler.toml sfdr_tone --corner $$c --at vcm=0.9,1.1 --at cycles=7 --samples 0 \
+	    --out $(WINDOW_DIR)/$$c > $(WINDOW_DIR)/$$c.log 2>&1 & done; wait; grep -h '^sfdr_tone' $(WINDOW_DIR)/*.log
+
+SWEEP_DIR := build/sweep
+SWEEP_CYCLES := 3,7,13,19,25,29
+sweep: pex
+	@mkdir -p $(SWEEP_DIR); for c in tt ss_hot; do \
+	  $(SIGNOFF) sim signoff/sampler.toml sfdr_tone --corner $$c --at vcm=1.0 --at cycles=$(SWEEP_CYCLES) --samples 0 \
+	    --out $(SWEEP_DIR)/$$c > $(SWEEP_DIR)/$$c.log 2>&1 & done; wait; grep -h '^sfdr_tone' $(SWEEP_DIR)/*.log
+
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/gds/sh_core.gds
@@ -87,8 +103,10 @@ model-spectrum:
 
 PLOT_RUN ?= build/signoff/sampler
 PLOT_LABEL ?= signoff run in this folder
+SWEEP_LABEL ?= make sweep in this folder
 plots: model-spectrum layout-plot
-	$(PYTHON) -m measure.plots --run $(PLOT_RUN) --check $(CHECK_RUN) --label "$(PLOT_LABEL)"
+	$(PYTHON) -m measure.plots --run $(PLOT_RUN) --check $(CHECK_RUN) --label "$(PLOT_LABEL)" \
+	  --sweep $(SWEEP_DIR) --sweep-label "$(SWEEP_LABEL)"
 
 # the model's parameters fitted at tt (model/extract.py through the model bench, committed)
 MODEL_PARAMS ?= model/params/tt.txt

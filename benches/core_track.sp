@@ -4,13 +4,13 @@ core_track: sh_core alone in unity gain, phases static in track, 1 V on both inp
 .param iu=10u
 Vdd vdda 0 {vdd}
 
-* bench bias
-Ibn vdda vbn {iu}
-XDn vbn vbn 0 0 sg13_hv_nmos w=2u l=1u
+* bench bias (vbn: 2 Iu into three 4u fingers, as the sinks; vbcn 0.05 V above a unit diode)
+Ibn vdda vbn {2*iu}
+XDn vbn vbn 0 0 sg13_hv_nmos w=12u l=1u ng=3
 Ibp vbp 0 {iu}
 XDp vbp vbp vdda vdda sg13_hv_pmos w=6u l=1u
 Ibcn vdda ncn {iu}
-Rcn ncn ncn2 {0.15/iu}
+Rcn ncn ncn2 {0.05/iu}
 XDcn ncn2 ncn2 0 0 sg13_hv_nmos w=2u l=1u
 Ecn vbcn 0 ncn 0 1
 Ibcp pcp 0 {iu}

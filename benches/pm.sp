@@ -24,7 +24,7 @@ Ii_n 0 jn 0 ac 0
 .option rshunt=1e12
 * start values for the bias lines: with the vbn/vbp branch at 12 Iu the operating point at ff_cold in
 * fast mode failed gmin and source stepping from ngspice's own start
-.nodeset v(xdut.vbn)={0.75+0.1*fast} v(xdut.vbp)={vdd-0.85-0.1*fast} v(xdut.vbcn)={0.95+0.1*fast} v(xdut.vbcp)={vdd-1.35-0.1*fast}
+.nodeset v(xdut.vbn)={0.65+0.13*fast} v(xdut.vbp)={vdd-0.85-0.1*fast} v(xdut.vbcn)={0.8+0.17*fast} v(xdut.vbcp)={vdd-1.35-0.1*fast}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -18,13 +18,16 @@ Ii_p 0 jp 0 ac 0
 Vz_n jn hn 0 ac 0
 Vy_n jn fbn 0
 Ii_n 0 jn 0 ac 0
-* rshunt: 1 Tohm from every node to ground, so that the operating point converges with the level
-* shifters' latches and the switched op-amps' inner nodes (it failed at ss_cold without it); its
-* current and noise are negligible here
-.option rshunt=1e12
-* start values for the bias lines: with the vbn/vbp branch at 12 Iu the operating point at ff_cold in
-* fast mode failed gmin and source stepping from ngspice's own start
-.nodeset v(xdut.vbn)={0.75+0.1*fast} v(xdut.vbp)={vdd-0.85-0.1*fast} v(xdut.vbcn)={0.95+0.1*fast} v(xdut.vbcp)={vdd-1.35-0.1*fast}
+* rshunt: 10 Gohm from every node to ground, so that the operating point converges with the level
+* shifters' latches and the switched op-amps' inner nodes. pm's 1 Tohm failed at tt in slow mode with
+* the outputs at 0.45 V; 10 Gohm is still about 5000 times the op-amp's output resistance
+.option rshunt=1e10
+* start values for the bias lines and the shifted pins and phases: with the vbn/vbp branch at 12 Iu the
+* operating point at ff_cold in fast mode failed gmin and source stepping from ngspice's own start, and
+* with the outputs at 0.45 V it failed at tt and ff_cold without the logic levels
+.nodeset v(xdut.vbn)={0.65+0.13*fast} v(xdut.vbp)={vdd-0.85-0.1*fast} v(xdut.vbcn)={0.8+0.17*fast} v(xdut.vbcp)={vdd-1.35-0.1*fast}
+.nodeset v(xdut.en_h)={vdd} v(xdut.enb_h)=0 v(xdut.clk_h)={vdd} v(xdut.clkb_h)=0 v(xdut.fast_h)={fast*vdd} v(xdut.fastb_h)={(1-fast)*vdd}
+.nodeset v(xdut.phc)={vdd} v(xdut.phb)={vdd} v(xdut.phcb)=0 v(xdut.phbb)=0
 .control
 set wr_singlescale
 set wr_vecnames

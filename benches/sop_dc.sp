@@ -5,15 +5,15 @@ sop_dc: static transfer of sh_core in unity gain, track held on, nine DC levels 
 .param iu={fast*10u + (1-fast)*10u/6}
 Vdd vdda 0 {vdd}
 
-* ---- bench bias: ideal Iu into unit diodes, as in the bias-line table in the README ----
-Ibn vdda vbn {iu}
-XDn vbn vbn 0 0 sg13_hv_nmos w=2u l=1u
+* ---- bench bias: ideal currents into unit diodes (vbn: 2 Iu into three 4u fingers, as the sinks) ----
+Ibn vdda vbn {2*iu}
+XDn vbn vbn 0 0 sg13_hv_nmos w=12u l=1u ng=3
 Ibp vbp 0 {iu}
 XDp vbp vbp vdda vdda sg13_hv_pmos w=6u l=1u
-* cascode lines as the bias block makes them: a unit diode at Iu plus a resistor drop (0.15 V for vbcn,
+* cascode lines as the bias block makes them: a unit diode at Iu plus a resistor drop (0.05 V for vbcn,
 * 0.3 V for vbcp), buffered by an ideal unity-gain VCVS
 Ibcn vdda ncn {iu}
-Rcn ncn ncn2 {0.15/iu}
+Rcn ncn ncn2 {0.05/iu}
 XDcn ncn2 ncn2 0 0 sg13_hv_nmos w=2u l=1u
 Ecn vbcn 0 ncn 0 1
 Ibcp pcp 0 {iu}

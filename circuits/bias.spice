@@ -34,7 +34,7 @@ XKns vbsf vcg xsf2 vss sg13_hv_nmos w=4u l=1u             ; cascode: pull's VDS 
 * at 8 Iu they were 0.09% off at the clk rise).
 XMlp vbp vbp vdda vdda sg13_hv_pmos w=72u l=1u ng=12      ; 12 PMOS units at 12 Iu: line vbp
 XMcp vbn vcasp vbp vbp sg13_hv_pmos w=72u l=2u ng=12      ; sets the branch current to 12 Iu (replica below)
-XMln vbn vbn vss vss sg13_hv_nmos w=24u l=1u ng=12        ; 12 NMOS units at 12 Iu: line vbn
+XMln vbn vbn vss vss sg13_hv_nmos w=72u l=1u ng=18        ; 18 fingers of 4u at 12 Iu: line vbn (the sinks' fingers)
 XMlpu vbp en_h vdda vdda sg13_hv_pmos w=1u l=0.5u         ; vbp to vdda in power-down
 XMlnd vbn enb_h vss vss sg13_hv_nmos w=1u l=0.6u          ; vbn to vss in power-down
 * replica at Iu/2 on the PMOS side (no width effect at 3u): vcasp = vdda - VSG(unit) - VSG(Mcp);
@@ -52,22 +52,23 @@ XSsc vcasp en_h csc vss sg13_hv_nmos w=1u l=0.6u          ; start: joins the emp
 XCsc csc vss cap_cmim w=11.55u l=11.55u                    ; 0.2 pF, about vcasp's own: vcasp starts near vdda/2, Mcp on at once
 XMscd csc enb_h vss vss sg13_hv_nmos w=0.5u l=1u          ; empties csc in power-down (small: en_h and enb_h overlap)
 
-* ---- vbcn: chain vinn = 2 Iu x R + VGS(unit, source at 0.15 V) + VGS(M1n); follower M1n ----
-* The unit diode sits on top of the 0.15 V resistor drop, as a unit-density cascode sits on its sink:
-* body effect included, such a cascode on vbcn leaves its sink VDS = 0.15 V; the sop's output cascode,
-* at a quarter of unit density, leaves its sink more. 0.3 V and then 0.2 V here starved the sop's
-* output cascode at the lowest output (0.55 V): pedestal 2.84 and 1.06 mV (doc/failures.md).
+* ---- vbcn: chain vinn = 2 Iu x R + VGS(unit, source at 0.05 V) + VGS(M1n); follower M1n ----
+* The unit diode sits on top of the 0.05 V resistor drop. The sop's output cascode runs at about 1/8
+* of unit density, so its VGS is lower and it leaves the sinks about 0.23 V of VDS at ss_hot, just above
+* their VDS(sat), and itself 0.2 V at the lowest output (0.45 V). With 0.15 V the cascode went into
+* triode below 0.55 V out (loop gain 35 dB at 0.45 V, ss_hot); 0.3 and 0.2 V earlier raised the
+* pedestal (doc/failures.md).
 XMcnp vinn vbpi vdda vdda sg13_hv_pmos w=12u l=1u ng=4    ; 2 Iu into the chain
 XM1rn vinn vinn acn vss sg13_hv_nmos w=16u l=0.6u ng=4    ; half of M1n at half its current
 XMcnn acn acn ccn vss sg13_hv_nmos w=4u l=1u ng=4         ; NMOS unit density at 2 Iu
-XR1n1 ccn dcn vss rppd w=0.5u l=6u b=9                     ; four 30 kohm in parallel: 0.15 V at 2 Iu (fast)
-XR1n2 ccn dcn vss rppd w=0.5u l=6u b=9
-XR1n3 ccn dcn vss rppd w=0.5u l=6u b=9
-XR1n4 ccn dcn vss rppd w=0.5u l=6u b=9
-XR2n1 dcn vss vss rppd w=0.5u l=15u b=19                   ; + four 150 kohm in parallel in slow: 0.15 V at 2 Iu
-XR2n2 dcn vss vss rppd w=0.5u l=15u b=19
-XR2n3 dcn vss vss rppd w=0.5u l=15u b=19
-XR2n4 dcn vss vss rppd w=0.5u l=15u b=19
+XR1n1 ccn dcn vss rppd w=0.5u l=6u b=2                     ; four 10 kohm in parallel: 0.05 V at 2 Iu (fast)
+XR1n2 ccn dcn vss rppd w=0.5u l=6u b=2
+XR1n3 ccn dcn vss rppd w=0.5u l=6u b=2
+XR1n4 ccn dcn vss rppd w=0.5u l=6u b=2
+XR2n1 dcn vss vss rppd w=0.5u l=15u b=6                   ; + four 50 kohm in parallel in slow: 0.05 V at 2 Iu
+XR2n2 dcn vss vss rppd w=0.5u l=15u b=6
+XR2n3 dcn vss vss rppd w=0.5u l=15u b=6
+XR2n4 dcn vss vss rppd w=0.5u l=15u b=6
 XSr2n dcn fast_h vss vss sg13_hv_nmos w=8u l=0.6u         ; shorts R2n in fast
 XMcnd vinn enb_h vss vss sg13_hv_nmos w=1u l=0.6u         ; chain to vss in power-down
 * follower M1n at 4 Iu: it sources gcn's charge at each phc rise and its sink takes the charge that

@@ -16,9 +16,11 @@ XM2 f2 inm cs vdda sg13_hv_pmos w=160u l=0.6u ng=16
 * input device (inm, tied to out one level up): same as XM1
 
 * ---- folding sinks with their shared source-leg switch ----
-XMs1 f1 vbn ns vss sg13_hv_nmos w=32u l=1u ng=16
-* folding sink, diode side: 16 NMOS units (2u/1u fingers) on vbn; 144 uA at its 0.4 V VDS
-XMs2 f2 vbn ns vss sg13_hv_nmos w=32u l=1u ng=16
+XMs1 f1 vbn ns vss sg13_hv_nmos w=96u l=1u ng=24
+* folding sink, diode side: 24 fingers of 4u/1u on vbn, whose diode has the same fingers at 3/4 the
+* width (144 uA). Three times the old 2u/1u units' width: VDS(sat) about 0.2 V at ss_hot, so the sink
+* and the output cascode both stay saturated down to 0.45 V out
+XMs2 f2 vbn ns vss sg13_hv_nmos w=96u l=1u ng=24
 * folding sink, output side: same as XMs1; its current is the slew current
 XMswn ns phb vss vss sg13_hv_nmos w=120u l=0.6u ng=8
 * sinks' source-leg switch: rail-to-rail gate, L = 0.6 um; wide so 289 uA drops about 4 mV

@@ -37,8 +37,8 @@ set devices [list \
     [list Mt    p  6  1   17 [alt 17 cs ts]     vbp   vdda] \
     [list M12a  p 10  0.6 16 $pair_a_contacts   $pair_a_gates vdda] \
     [list M12b  p 10  0.6 16 $pair_b_contacts   $pair_b_gates vdda] \
-    [list Ms1   n  2  1   16 [alt 16 f1 ns]     vbn   vss] \
-    [list Ms2   n  2  1   16 [alt 16 f2 ns]     vbn   vss] \
+    [list Ms1   n  4  1   24 [alt 24 f1 ns]     vbn   vss] \
+    [list Ms2   n  4  1   24 [alt 24 f2 ns]     vbn   vss] \
     [list Mgns  n  4  0.6  1 {vbcn gcn}         phc   vss] \
     [list Mgnc  n  2  0.6  1 {gcn vss}          phcb  vss] \
     [list Mswn  n 15  0.6  8 [alt 8 ns vss]     phb   vss] \

@@ -124,7 +124,19 @@ def wake_plot(run, out, label):
     save(fig, out, "wake_ready.png")
 
 
-def sweep_plot(model_dir, points, out, label):
+def sweep_points(sweep_dir, corner):
+    """(cycles, SFDR) of make sweep's 64-sample tones at one corner, from their held samples."""
+    bench = os.path.join(sweep_dir, corner, "spec", "sfdr_tone")
+    found = []
+    for run in sorted(os.listdir(bench)) if os.path.isdir(bench) else []:
+        parts = run.split("_")
+        cycles = int(float(parts[parts.index("cycles") + 1]))
+        held = np.loadtxt(os.path.join(bench, run, "held.txt"), ndmin=2)
+        found.append((cycles, spectrum.sfdr_db(held[:, 1], cycles)))
+    return sorted(found)
+
+
+def sweep_plot(model_dir, points, out, label, sweep_dir=None, sweep_label=""):
     f, s, inside = np.loadtxt(os.path.join(model_dir, "sweep.txt"), unpack=True)
     fig, ax = figure("SFDR against input frequency, fast mode, 16 MS/s", label)
     ax.plot(f / 16e6, s, "-", color="C0", lw=0.6)
@@ -141,9 +153,18 @@ def sweep_plot(model_dir, points, out, label):
         # labels below and above in turn, so that neighbouring points stay legible
         ax.annotate(name, (cycles / 128, sfdr), xytext=(4, -10 if k % 2 == 0 else 6),
                     textcoords="offset points", fontsize=6)
+    for corner, style in (("tt", "^-"), ("ss_hot", "v-")):
+        found = sweep_points(sweep_dir, corner) if sweep_dir else []
+        if not found:
+            print(f"no sweep at {corner} under {sweep_dir}")
+            continue
+        cycles, sfdr = zip(*found)
+        ax.plot(np.array(cycles) / 64, sfdr, style, color="C2" if corner == "tt" else "C3", ms=4, lw=0.6,
+                label=f"transistors at {corner}, 64 samples ({sweep_label})")
+    ax.axhline(60, color="gray", lw=0.8, ls="--")
     ax.set_xlabel("input frequency / sample rate")
     ax.set_ylabel("SFDR, dBc")
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=6)
     save(fig, out, "sfdr_vs_frequency.png")
 
 
@@ -153,6 +174,8 @@ def main(argv=None):
     ap.add_argument("--label", required=True, help="which run, for the captions")
     ap.add_argument("--check", default="build/signoff/model-check", help="folder of make model-check's run")
     ap.add_argument("--model", default="build/model")
+    ap.add_argument("--sweep", default="build/sweep", help="folder of make sweep's runs")
+    ap.add_argument("--sweep-label", default="make sweep", help="which sweep run, for the caption")
     ap.add_argument("--out", default="doc/plots")
     a = ap.parse_args(argv)
     os.makedirs(a.out, exist_ok=True)
@@ -171,7 +194,7 @@ def main(argv=None):
                          ("3.875 MHz", check("model_check_mid"), 31),
                          ("7.125 MHz", check("model_check_high"), 57)],
                a.out, f"squares: transistors at tt "
-               f"(1.875 MHz: {a.label}; others: make model-check)")
+               f"(1.875 MHz: {a.label}; others: make model-check)", a.sweep, a.sweep_label)
     return 0
 
 

@@ -32,13 +32,21 @@ def sfdr_db(x, cycles):
     return 10 * np.log10(sig / max(spurs.max(), 1e-300))
 
 
+def whole_cycles(text):
+    """--cycles as a whole number; signoff passes a deck parameter as "29.0"."""
+    value = float(text)
+    if value != round(value):
+        raise argparse.ArgumentTypeError(f"{text}: not a whole number of cycles")
+    return int(round(value))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--file", default=wrdata.run_file("out.txt"))
     ap.add_argument("--t0", type=float, required=True, help="first sample instant, s")
     ap.add_argument("--period", type=float, required=True, help="sample period, s")
     ap.add_argument("--n", type=int, default=128)
-    ap.add_argument("--cycles", type=int, required=True)
+    ap.add_argument("--cycles", type=whole_cycles, required=True)
     ap.add_argument("--pos", default="v(vop)")
     ap.add_argument("--neg", default="v(von)")
     ap.add_argument("--save", default=wrdata.run_file("held.txt"),

@@ -42,3 +42,12 @@ def test_wrong_bin_fails():
 def test_short_record_fails():
     with pytest.raises(ValueError):
         spectrum.sfdr_db([1.0, 2.0], 1)
+
+
+def test_cycles_from_a_deck_parameter():
+    assert spectrum.whole_cycles("29.0") == 29
+    assert spectrum.whole_cycles("7") == 7
+    with pytest.raises(Exception):
+        spectrum.whole_cycles("7.5")
+    with pytest.raises(Exception):
+        spectrum.whole_cycles("seven")

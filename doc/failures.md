@@ -40,6 +40,29 @@ sample instant is 1072 ns.
 the bias line's diode; the hv NMOS current per um depends on finger width. Fix: one finger per unit
 (w = k x 2u, ng = k), and the same rule for PMOS units.
 
+**Output NMOS cascode in triode at the low end of the common-mode window (pm_window, sfdr_window).**
+With the input common mode at 0.9 V the hold node reaches 0.45 V. There the output cascode XMc2 had
+0.10 V of VDS against a VDS(sat) of 0.175 V, and the sink under it 0.345 V against 0.28 V, at ss_hot
+(operating point of the schematic). The loop gain fell to 35.5 dB (67.0 dB at 1.55 V) and sfdr_window
+read 61.6 dBc at ss_hot against 83.4 dBc at ss_cold (merged extraction, `signoff sim` at 0.9 V). The
+sinks' overdrive (0.32 V) and the 0.15 V resistor drop under vbcn's diode left no room for two devices.
+Attempts, schematic, `signoff sim` pm_window at ss_hot with the outputs at 0.45 and 1.55 V (loop gain)
+and sfdr_window at ss_hot, 0.9 V:
+- sinks twice as wide (64u, with vbn's diode doubled, so the current stays): 38.5 and 69.7 dB. The
+  sink's VDS(sat) fell to 0.22 V but the folding node stayed at 0.345 V, set by vbcn.
+- the same with vbcn's drop at 0.10 V: 46.6 and 66.7 dB, 67.8 dBc; at 0.05 V: 49.4 and 63.2 dB,
+  71.3 dBc. The sink then sat at the edge of saturation and the gain at the top fell.
+- sinks three times as wide (96u) and vbcn's drop at 0.05 V: 51.4 and 65.2 dB, 87.6 dBc (2u fingers),
+  and the same with 4u fingers on both the sinks and vbn's diode: 83.9 dBc. Taken, with 4u fingers so
+  that the sink rows stay as wide as the pair's in the layout.
+
+On the merged extraction sfdr_window now reads 86.0 and 90.9 dBc at ss_hot (0.9 and 1.1 V) and 91.6
+and 87.9 dBc at ss_cold, and the loop gain at 0.45 V is 51.4 dB at ss_hot. The phase margin at
+ff_cold in fast mode fell from 57.9 to 56.6 deg, the sinks' extra capacitance lowering the folding
+node's pole. None of these reaches the sop's 80 dB DC gain budget (sop_dc at the worst level: 58.0 dB
+at tt and 56.6 dB at ss_hot, from 56.4 and 52.7): the hv NMOS cascode's gm ro is about 90 at
+L = 1 um, so 80 dB needs gain boosting. The budget stays in signoff/pending.
+
 **PMOS cascode left the mirror 0.04 V of VSD.** Cause: with its well on vdda, body effect raised the
 cascode's VSG to 1.23 V against the 1.27 V that vbcp leaves. Fix: the PMOS cascodes' wells on their own
 sources.
