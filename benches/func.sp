@@ -10,7 +10,8 @@ Vfast fast_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
 Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
 .option method=gear reltol=1e-4 interp
-.tran 0.25n 3.46u
+* Samples from 0.5095 us, 400 ns after en, as in sfdr_fast.
+.tran 0.25n 2.46u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,9 +15,11 @@ Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
 Vfast fast_s 0 PWL(0 0 1500n 0 1500.1n {vddd})
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
 Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
-.option method=gear reltol=1e-4 interp
-.tran 0.25n 3.52u
+* Max step 1 ns without interp, which mishandles long steps; the posts interpolate the raw points.
+.option method=gear reltol=1e-4
+.tran 0.25n 3.52u 0 1n
 .control
+save v(vop) v(von) v(ready)
 set wr_singlescale
 set wr_vecnames
 run

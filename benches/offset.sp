@@ -9,15 +9,18 @@ Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
 Vfast fast_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
 Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+* Samples from 409.5 ns after en, twice the slowest wake: against samples from 634.5 ns the offset
+* moved by under 0.1 uV (three mismatch samples at tt, ss_hot and ff_cold).
 .option method=gear reltol=1e-4
-.tran 0.25n 0.83u
+.tran 0.25n 0.705u 0 1n
 .control
+save v(vop) v(von)
 run
 let vd = v(vop) - v(von)
-meas tran y0 find vd at=634.5n
-meas tran y1 find vd at=697n
-meas tran y2 find vd at=759.5n
-meas tran y3 find vd at=822n
+meas tran y0 find vd at=509.5n
+meas tran y1 find vd at=572n
+meas tran y2 find vd at=634.5n
+meas tran y3 find vd at=697n
 let offset_mv = (y0 + y1 + y2 + y3) / 4 * 1e3
 echo "offset_mv = $&offset_mv"
 .endc

@@ -19,15 +19,18 @@ Vz_n jn hn 0 ac 0
 Vy_n jn fbn 0
 Ii_n 0 jn 0 ac 0
 * rshunt: 10 Gohm from every node to ground, so that the operating point converges with the level
-* shifters' latches and the switched op-amps' inner nodes. pm's 1 Tohm failed at tt in slow mode with
-* the outputs at 0.45 V; 10 Gohm is still about 5000 times the op-amp's output resistance
-.option rshunt=1e10
-* start values for the bias lines and the shifted pins and phases: with the vbn/vbp branch at 12 Iu the
-* operating point at ff_cold in fast mode failed gmin and source stepping from ngspice's own start, and
-* with the outputs at 0.45 V it failed at tt and ff_cold without the logic levels
+* shifters' latches and the switched op-amps' inner nodes; 10 Gohm is still about 5000 times the
+* op-amp's output resistance. With pm's 1 Tohm, or without KLU, the operating point with the outputs
+* at 0.45 V failed at one corner or another.
+.option rshunt=1e10 klu
+* start values for the bias lines, the shifted pins and phases, and the hold nodes: with the vbn/vbp
+* branch at 12 Iu the operating point at ff_cold in fast mode failed gmin and source stepping from
+* ngspice's own start, and with the outputs at the window's ends or the neutralisation caps in sh_core
+* some corner failed without the logic levels or the hold nodes (24 of 24 converged with all four)
 .nodeset v(xdut.vbn)={0.65+0.13*fast} v(xdut.vbp)={vdd-0.85-0.1*fast} v(xdut.vbcn)={0.8+0.17*fast} v(xdut.vbcp)={vdd-1.35-0.1*fast}
 .nodeset v(xdut.en_h)={vdd} v(xdut.enb_h)=0 v(xdut.clk_h)={vdd} v(xdut.clkb_h)=0 v(xdut.fast_h)={fast*vdd} v(xdut.fastb_h)={(1-fast)*vdd}
 .nodeset v(xdut.phc)={vdd} v(xdut.phb)={vdd} v(xdut.phcb)=0 v(xdut.phbb)=0
+.nodeset v(hp)={vout} v(hn)={vout} v(fbp)={vout} v(fbn)={vout}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -12,17 +12,19 @@ Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
 * Max step 1 ns, no interp: at tt sfdr_db 100.16 against 100.29 dBc and power_mw within 0.03 % of
 * the 0.5 ns run, 26 % faster. The steps at the clock edges set most of the run's time.
 .option method=gear reltol=1e-4
-.tran 0.5n 68.01u 0 1n
+* Samples from 2.0095 us, 1.9 us after en and about twice the slowest slow-mode wake: read from
+* 1.5095, 2.0095 and 4.0095 us, SFDR agreed to 0.001 dB at tt and ss_hot.
+.tran 0.5n 66.01u 0 1n
 .control
 save v(vop) v(von) v(vdda) v(vddd) i(Vdda) i(Vddd)
 set wr_singlescale
 set wr_vecnames
 run
 wrdata out.txt v(vop) v(von)
-meas tran ia avg i(Vdda) from=4.0095u to=68.0095u
-meas tran id avg i(Vddd) from=4.0095u to=68.0095u
-meas tran va avg v(vdda) from=4.0095u to=68.0095u
-meas tran vd avg v(vddd) from=4.0095u to=68.0095u
+meas tran ia avg i(Vdda) from=2.0095u to=66.0095u
+meas tran id avg i(Vddd) from=2.0095u to=66.0095u
+meas tran va avg v(vdda) from=2.0095u to=66.0095u
+meas tran vd avg v(vddd) from=2.0095u to=66.0095u
 let power_mw = -(ia*va + id*vd)*1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -10,11 +10,13 @@ Ven en_s 0 PWL(0 0 500n 0 500.1n {vddd})
 Vfast fast_s 0 0
 Iref 0 iref PWL(0 0 500n 0 500.2n 10u)
 Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
-.option method=gear reltol=1e-4 interp
+* Max step 1 ns without interp, which mishandles long steps; the posts interpolate the raw points.
+.option method=gear reltol=1e-4
 * Twelve samples: the last four set the settled value, and the eight before them are judged, four of
 * them taken while ready is high.
-.tran 0.5n 6.02u
+.tran 0.5n 6.02u 0 1n
 .control
+save v(vop) v(von) v(ready)
 set wr_singlescale
 set wr_vecnames
 run

@@ -1,5 +1,6 @@
 * sop: switched op-amp half, PMOS-input folded cascode with slew clamps (Dai and Harjani, section III-B)
-.subckt sop inp inm out phc phcb phb phbb vbn vbp vbcn vbcp vdda vss
+.subckt sop inp inm out cs f2 phc phcb phb phbb vbn vbp vbcn vbcp vdda vss
+* cs and f2 are brought out for the hold-feedthrough neutralisation in sh_core
 
 * ---- tail and input pair ----
 * The pair's n-well sits on vdda, not on cs. With the well on cs, which floats in hold, about 12% of the

@@ -5,6 +5,10 @@ drc off
 set out_gds build/gds/sh_core.gds
 file mkdir [file dirname $out_gds]
 
+# cross caps from each hold node to the other half's cs and f2: side of the square, um
+set cross_cs_size 3.5
+set cross_f2_size 3.5
+
 # ---- one sop half, drawn for half p left of the axis ----
 # Each device: name kind w(one finger) l nf contacts(left to right) gates body.
 # A single gate net ties all fingers; a list gives one net per finger (first net strapped on top,
@@ -358,7 +362,8 @@ set stub_via_y 16.2
 # hp and hn buses in Metal3 with a vss line between them (11 fF from bus to bus without it)
 set bus_y {A 18.2 B 19.6}
 set shield_y 18.9
-set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w 12.91 l 12.91]
+set cap_unit 12.91
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_unit l $cap_unit]
 load sh_core
 set ncap [llength $cap_order]
 set cap_x0 [expr {-($ncap - 1) / 2.0 * $cap_pitch}]
@@ -407,9 +412,52 @@ foreach net $lines {
     set y [expr {$y - $line_pitch}]
 }
 
+# cross caps at the foot of ch1a, below Ms2: the cs and f2 trunks run on down to
+# vias in the bottom plates' top margins
+set cross_top 29.8
+set cross_gap 0.4
+set cross_via_y [expr {$cross_top - 0.3}]
+
 set trunk_xs {}
-draw_half $plan -1 p $line_y [dict create "ch2 out" [list [dict get $bus_y A] 3] "ch1a vss" [list 13.6 4]]
-draw_half $plan 1 n $line_y [dict create "ch2 out" [list [dict get $bus_y B] 3] "ch1a vss" [list 13.6 4]]
+foreach side {-1 1} prefix {p n} hold {A B} {
+    draw_half $plan $side $prefix $line_y [dict create "ch2 out" [list [dict get $bus_y $hold] 3] \
+        "ch1a vss" [list 13.6 4] "ch1a cs" [list $cross_via_y 4] "ch1a f2" [list $cross_via_y 4]]
+}
+
+# ---- cross caps ----
+# Each side's pair has its bottom plates on that half's cs and f2 and its top plates on the other
+# half's hold node, which rises to them in TopMetal1 from its outermost hold unit on that side; the
+# row mirrors into itself, A for B, so the two risers are mirror images. The generator's Metal5
+# reaches 0.6 um past the MIM and its TopMetal1 stops 0.2 um inside it.
+set cross_cells {}
+foreach size [list $cross_cs_size $cross_f2_size] {
+    lappend cross_cells [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+}
+load sh_core
+set cs_half [expr {$cross_cs_size / 2.0 + 0.6}]
+set f2_half [expr {$cross_f2_size / 2.0 + 0.6}]
+set cs_right [expr {[dict get $plan trunk_x ch1a cs] + 0.5}]
+set cross_x [list [expr {$cs_right - $cs_half}] [expr {$cs_right + $cross_gap + $f2_half}]]
+set cross_y [list [expr {$cross_top - $cs_half}] [expr {$cross_top - $f2_half}]]
+
+# riser at the outer edge of the outermost hn unit left of the axis
+set riser_unit 0.0
+for {set i 0} {$i < $ncap} {incr i} {
+    set x [expr {$cap_x0 + $i * $cap_pitch}]
+    if {[lindex $cap_order $i] eq "B" && $x < $riser_unit} { set riser_unit $x }
+}
+set riser_x1 [expr {$riser_unit - ($cap_unit / 2.0 - 0.2)}]
+set riser_x2 [expr {$riser_x1 + 1.8}]
+
+foreach side {-1 1} net {hn hp} {
+    foreach cell $cross_cells x $cross_x y $cross_y {
+        getcell $cell child 0 0 parent [f [sx $side $x]]um [f $y]um
+    }
+
+    # top plates joined, riser down to the unit
+    rect m6 $net [sx $side [lindex $cross_x 0]] [expr {$cross_top - 2.6}] [sx $side $riser_x2] [expr {$cross_top - 0.8}]
+    rect m6 $net [sx $side $riser_x1] [expr {$cap_y + 4.0}] [sx $side $riser_x2] [expr {$cross_top - 0.8}]
+}
 
 # hold buses: each from its outermost unit to its half's out trunk; the shield between them
 # spans both and lands on the vss trunks that run down to the plane

@@ -73,7 +73,7 @@ def held_error_plot(run, out, label):
     fig, ax = figure("Held error against input level (best-fit line removed)", label)
     for c in CORNERS:
         d = wrdata.load(os.path.join(run, "spec", "pedestal", c, "out.txt"))
-        ts = 1.072e-6 + 62.5e-9 * (4 * np.arange(len(LEVELS)) + 3)
+        ts = 0.572e-6 + 62.5e-9 * (4 * np.arange(len(LEVELS)) + 3)
         y = wrdata.held(d["time"], d["v(vop)"] - d["v(von)"], ts)
         x = wrdata.held(d["time"], d["v(vip)"] - d["v(vin)"], ts)
         e = y - x
