@@ -22,10 +22,17 @@ T_EN = 100.05e-9
 DC_LEVEL = 0.81
 LEVELS_FAST = [-0.9, -0.675, -0.45, -0.225, 0.0, 0.225, 0.45, 0.675, 0.9]
 LEVELS_SLOW = [-0.9, -0.45, 0.0, 0.45, 0.9]
-# cubic terms x^i m^j d^k by exponents, and the step terms on s
-TERMS_FAST = [(i, j, k) for i in range(4) for j in range(4) for k in range(4) if i + j + k <= 3]
-TERMS_FAST += [(4, 0, 0), (5, 0, 0)]
-STEPS_FAST = ["ks1", "kxs", "ks3", "kv1", "kxv", "kxxv", "kv3"]
+# cubic terms x^i m^j d^k by exponents, and the step terms on s. The two halves are alike, so the
+# differential held value is odd in x, m, d, s and v together: only the offset and the odd terms are
+# fitted. With the even ones as well, fitting noise came out as a second harmonic of about 6 uV, as large
+# as the transistors' whole third harmonic at ss_hot.
+TERMS_FAST = [(0, 0, 0)] + [(i, j, k) for i in range(4) for j in range(4) for k in range(4)
+                            if i + j + k in (1, 3)]
+TERMS_FAST += [(5, 0, 0)]
+STEPS_FAST = ["ks1", "ks3", "kv1", "kxxv", "kv3"]
+# Samples are weighted by 1 / (1 + (s / S_WEIGHT)^2): the staircase's full-scale steps, whose settling the
+# step terms fit least well, then do not set the terms that a tone's small steps use.
+S_WEIGHT = 0.1
 LAG = 10e-9                             # v: the input's move over the last LAG of track
 TERMS_SLOW = [(0, 0, 0), (1, 0, 0), (2, 0, 0), (3, 0, 0), (0, 1, 0), (0, 0, 1)]
 STEPS_SLOW = ["ks1"]
@@ -192,7 +199,8 @@ def fit_mode(terms, steps, rec, t_fall, t_sample, y, y_prev, ap_range):
         x = rec.at(t_fall + ap)
         d, m = hold_change(rec, t_fall + ap, t_sample)
         a = features(terms, steps, x, m, d, x - y_prev, x - rec.at(t_fall + ap - LAG))
-        coef, *_ = linalg.lstsq(a, y)
+        w = 1 / np.sqrt(1 + ((x - y_prev) / S_WEIGHT) ** 2)
+        coef, *_ = linalg.lstsq(a * w[:, None], y * w)
         return coef, float(np.sqrt(np.mean((a @ coef - y) ** 2)))
 
     grid = np.linspace(*ap_range, 301)
