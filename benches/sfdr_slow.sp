@@ -9,12 +9,13 @@ Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
 Vfast fast_s 0 0
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
 Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
-* Max step 1 ns, no interp: at tt sfdr_db 100.16 against 100.29 dBc and power_mw within 0.03 % of
-* the 0.5 ns run, 26 % faster. The steps at the clock edges set most of the run's time.
+* Max step 2 ns, no interp: sfdr_db 97.583 against 97.579 dBc at tt and 95.792 against 95.79 at
+* ss_cold with 1 ns steps, power_mw within 0.001 %, and 11 % faster at tt (merged extraction). The
+* steps at the clock edges set most of the run's time.
 .option method=gear reltol=1e-4
 * Samples from 2.0095 us, 1.9 us after en and about twice the slowest slow-mode wake: read from
 * 1.5095, 2.0095 and 4.0095 us, SFDR agreed to 0.001 dB at tt and ss_hot.
-.tran 0.5n 66.01u 0 1n
+.tran 0.5n 66.01u 0 2n
 .control
 save v(vop) v(von) v(vdda) v(vddd) i(Vdda) i(Vddd)
 set wr_singlescale

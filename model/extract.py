@@ -1,10 +1,11 @@
 """Fit the sampler model at one corner and compare its fast-mode SFDR with the transistors'.
 
-Run by signoff as the command bench `model`: three ngspice runs side by side at the corner signoff
-gives (the fast fit record, the slow and mode-change record, and the sfdr_fast deck), a least-squares
+Run by signoff as the command bench `model`: three ngspice runs at the corner signoff gives (the fast
+fit record, then the slow and mode-change record, beside the sfdr_fast deck), a least-squares
 fit of the model's parameters, then the model in Icarus on the sfdr_fast tone.
 """
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -134,7 +135,7 @@ def slow_record(seed):
 
 
 def fast_deck(rec):
-    src = (f"Vsp sp 0 {rec.pwl(1.0, 1)}\nVsn sn 0 {rec.pwl(1.0, -1)}\n"
+    src = (rec.source("sp", "sp", 1.0, 1) + "\n" + rec.source("sn", "sn", 1.0, -1) + "\n"
            + SOURCES.format(clock="Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)",
                             fast="{vddd}"))
     run = RUN.format(stop=f"{rec.end():.4e}", max_step="1n", out="fit_fast.txt")
@@ -151,7 +152,7 @@ def slow_deck(rec):
     fast = (f"PWL(0 0 {ns(T_FAST_UP)} 0 {ns(T_FAST_UP + 0.1e-9)} {{vddd}} {ns(T_FAST_DOWN)} {{vddd}} "
             f"{ns(T_FAST_DOWN + 0.1e-9)} 0)")
     # the clock multiplexer switches only while both clocks are low, so the pin sees no glitch
-    src = (f"Vsp sp 0 {rec.pwl(1.0, 1)}\nVsn sn 0 {rec.pwl(1.0, -1)}\n"
+    src = (rec.source("sp", "sp", 1.0, 1) + "\n" + rec.source("sn", "sn", 1.0, -1) + "\n"
            + SOURCES.format(clock=clocks, fast=fast))
     run = RUN.format(stop=f"{SLOW_STOP:.4e}", max_step="2n", out="fit_slow.txt")
     return frame("model fit: slow-mode record and mode changes", src + run)
@@ -295,18 +296,29 @@ def run_model(vvp, params_file, freq, n, fast, out, t0=None):
     return d[:, 1]
 
 
-def simulate(dir_, decks):
-    """Run the decks side by side, one ngspice thread each; raises if any fails."""
-    procs = []
-    for name, text in decks.items():
-        path = os.path.join(dir_, f"{name}.sp")
-        with open(path, "w") as f:
-            f.write(text)
-        log = open(os.path.join(dir_, f"{name}.log"), "w")
-        procs.append((name, subprocess.Popen(["ngspice", "-b", path], cwd=dir_, stdout=log,
-                                             stderr=subprocess.STDOUT)))
-    failed = [name for name, p in procs if p.wait() != 0]
-    for name, _ in procs:
+def simulate(dir_, chains):
+    """Run each chain of decks in turn, the chains side by side, one ngspice thread each; raises if any
+    deck fails. Two chains keep the bench at two threads, so that beside signoff's other runs it does
+    not ask for more cores than it has."""
+    names = [name for chain in chains for name in chain]
+
+    def run_chain(chain):
+        codes = {}
+        for name, text in chain.items():
+            # each deck is written as it starts, so that its file's time and its log's time bound its run
+            with open(os.path.join(dir_, f"{name}.sp"), "w") as f:
+                f.write(text)
+            with open(os.path.join(dir_, f"{name}.log"), "w") as log:
+                codes[name] = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=dir_, stdout=log,
+                                             stderr=subprocess.STDOUT).returncode
+        return codes
+
+    with concurrent.futures.ThreadPoolExecutor(len(chains)) as pool:
+        codes = {}
+        for done in pool.map(run_chain, chains):
+            codes.update(done)
+    failed = [name for name in names if codes[name] != 0]
+    for name in names:
         text = open(os.path.join(dir_, f"{name}.log")).read()
         if re.search(r"^\s*(Error|doAnalyses: TRAN:  Timestep too small)", text, re.M | re.I):
             failed.append(name)
@@ -326,9 +338,10 @@ def main(argv=None):
     freq = a.cycles / TONE["n"] * 16e6
 
     if not a.no_sim:
-        simulate(dir_, {"fit_fast": fast_deck(fast_record(SEED_FAST)),
-                        "fit_slow": slow_deck(slow_record(SEED_SLOW)),
-                        "sfdr_fast": tone_deck(freq)})
+        # the fit records (about 460 and 260 s at tt) one after the other, beside the tone (about 670 s)
+        simulate(dir_, [{"fit_fast": fast_deck(fast_record(SEED_FAST)),
+                         "fit_slow": slow_deck(slow_record(SEED_SLOW))},
+                        {"sfdr_fast": tone_deck(freq)}])
     params, notes = fit(dir_)
     params_file = os.path.join(dir_, "params.txt")
     write_params(params_file, params, corner, "the fit_fast and fit_slow runs")

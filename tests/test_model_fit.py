@@ -80,3 +80,33 @@ def test_sfdr_deck_needs_the_tone_on_both_inputs(monkeypatch, tmp_path):
     monkeypatch.setattr(extract, "ROOT", str(tmp_path))
     with pytest.raises(ValueError):
         extract.tone_deck(1.125e6)
+
+
+DECK = """{title}
+B1 a 0 V = pwl(time, 0, 0, 1e-9, 1)
+R1 a b 1k
+C1 b 0 1p
+.tran 0.1n {stop}
+.control
+run
+.endc
+.end
+"""
+
+
+def test_chains_run_in_turn_and_time_each_deck(tmp_path):
+    """A chain's second deck is written when the first ends, so that ci_time's deck-to-log span
+    counts each deck's own run."""
+    extract.simulate(str(tmp_path), [{"one": DECK.format(title="one", stop="20u"),
+                                      "two": DECK.format(title="two", stop="1n")},
+                                     {"three": DECK.format(title="three", stop="1n")}])
+    mtime = lambda name: (tmp_path / name).stat().st_mtime
+    assert mtime("two.sp") >= mtime("one.log")
+    for name in ("one", "two", "three"):
+        assert "Error" not in (tmp_path / f"{name}.log").read_text()
+
+
+def test_a_failed_deck_in_a_chain_raises(tmp_path):
+    with pytest.raises(RuntimeError, match="two"):
+        extract.simulate(str(tmp_path), [{"one": DECK.format(title="one", stop="1n"),
+                                          "two": "two\nR1 a 0 nosuchvalue\n.tran 1n 2n\n.end\n"}])

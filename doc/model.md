@@ -12,9 +12,15 @@ plus the fitted aperture delay. With x that value, p the previous held value, v 
 the last 10 ns of track, d the input's change since the hold instant and m the mean of that change
 over the hold so far, the differential output in hold is
 
-    y = sum over i + j + k <= 3 of c_ijk x^i m^j d^k  +  c400 x^4 + c500 x^5
-        + ks1 s + kxs x s + ks3 s^3                      s = x - p
-        + kv1 v + kxv x v + kxxv x^2 v + kv3 v^3         v = x(t_hold) - x(t_hold - 10 ns)
+    y = c000 + sum over i + j + k = 1 or 3 of c_ijk x^i m^j d^k  +  c500 x^5
+        + ks1 s + ks3 s^3                                s = x - p
+        + kv1 v + kxxv x^2 v + kv3 v^3                   v = x(t_hold) - x(t_hold - 10 ns)
+
+The two halves are alike, so y is odd in x, m, d, s and v together: apart from the offset c000, the
+fast fit takes only odd terms. With the even terms as well (x^2, x^4, x s, x v and the even cross
+terms), fitting noise came out as a second harmonic of about 6 uV, which at ss_hot was as large as the
+transistors' whole third harmonic once the window and Nyquist work had raised the SFDR to about
+100 dBc. model/sampler.sv still reads every term, so a parameter file with even terms works as before.
 
 The static part (j = k = 0, up to x^5) carries the gain error and the pedestal polynomial. The terms
 in s carry what the track phase leaves of the previous sample: the OTA starts each track from p and
@@ -41,8 +47,9 @@ vip and vin at least every T/600 (0.1 ns at 16 MS/s) to read a full-scale tone t
 ## Fitting
 
 model/extract.py is the command bench `model`. At the corner that signoff gives it, it runs three
-transistor simulations side by side through signoff's header and netlist (the extracted core and the
-other blocks' schematics):
+transistor simulations through signoff's header and netlist (the extracted core and the other blocks'
+schematics), the two fit records one after the other beside the tone, each input record as a
+behavioural source linear between its points (a PWL source would make every point a breakpoint):
 
 | run | what it drives | gives |
 |---|---|---|
@@ -50,9 +57,11 @@ other blocks' schematics):
 | fit_slow | slow mode: en rises with 0.81 V DC; five levels; six periods of random input; fast raised 410 ns before the clock moves to 16 MHz, then lowered 590 ns after the clock returns to 2 MHz | s.wake_ns, the slow coefficients, f.change_ns, s.change_ns |
 | sfdr_fast | benches/sfdr_fast.sp as the sign-off runs it | the transistors' SFDR |
 
-The coefficients come from a linear least-squares fit (scipy) of the 68 fast and 11 slow samples whose
-track phase lies in the moving records (29 fast terms); the aperture delay is the one that minimises
-the residual. Slow mode fits fewer terms (x to the third, d, m and s), since its settling error is far
+The coefficients come from a weighted linear least-squares fit (scipy) of the 68 fast and 11 slow
+samples whose track phase lies in the moving records (20 fast terms). Each sample is weighted by
+1 / (1 + (s / 0.1 V)^2), so the staircase's full-scale steps, whose settling the step terms fit least
+well, do not set the terms that a tone's smaller steps use; the residual printed is unweighted. The
+aperture delay is the one that minimises the weighted residual. Slow mode fits fewer terms (x to the third, d, m and s), since its settling error is far
 smaller. The
 fit never sees the comparison tone. The bench then writes the parameters, runs the model in Icarus on
 the sfdr_fast tone (model/tone_tb.sv) and prints sfdr_db (the model's), transistor_sfdr_db and
