@@ -192,3 +192,65 @@ Review of the first landing (R) and of the plan for the core, model and logic (M
      - medium
      - The sampler signs off on the project's own extraction: layout/merge_fingers.py merges each device's fingers back (summed width and junctions, ng, every capacitor kept); `extracted` in signoff/sampler.toml.
      - 2 us cut of sfdr_fast at tt: raw extraction 389 s of CPU, schematic 174 s, merged extraction 152 s; merged and raw held the same samples within 81 uV. Tests in tests/test_merge_fingers.py.
+
+Review of the third landing and of the plan beyond the specification
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R7
+     - Input common mode at 0.9 V, ss_hot: 61.7 dBc (HD3) against 79.0 dBc at 1.0 V. With one half's
+       output at 0.45 V the loop gain is 35.5 dB against 67.0 dB at 1.55 V: about 0.05 V is left across
+       the output NMOS cascode XMc2.
+     - high
+     - A window of 0.9 to 1.1 V around the nominal 1.0 V, stated in the datasheet. The sinks are three
+       times as wide (VDS(sat) 0.20 V at ss_hot) and vbcn sits 0.05 V instead of 0.15 V above its
+       diode, so both the sink and XMc2 stay saturated at 0.45 V out (three recorded attempts,
+       doc/failures.md). The high end has room at ss_cold: at 1.55 V out the tail keeps 0.42 V of VDS
+       (VDS(sat) 0.21 V) and the follower's current source 0.58 V (0.21 V).
+     - Project rows sfdr_window_low (0.9 V at ss_hot and ss_cold), sfdr_window_high (1.1 V at ss_cold),
+       both 1.75 MHz in 64 samples, and phase_margin_window (outputs at 0.45 and 1.55 V, both modes,
+       every corner). CI's run of 89d943b: sfdr_window_low 84.6 dBc at ss_hot and 92.9 dBc at
+       ss_cold, sfdr_window_high 88.0 dBc at ss_cold, phase_margin_window 57.19 deg at worst
+       (ff_cold, fast, 0.45 V out); make window on db5523f: 84.6 to 96.4 dBc at 0.9 V and 88.0 to
+       94.3 dBc at 1.1 V over the four corners. The sop's DC gain (sop-gain) stays listed at 58.0 dB
+       at tt, out of reach for this structure after three attempts.
+   * - R8
+     - Full-scale 7.25 MHz tone at ss_hot: 58.7 dBc (HD3); 7.125 MHz at tt 59.0 dBc. The held output
+       still moves at the end of hold.
+     - high
+     - Probe runs (hold_probe and scratch decks) showed a drift of the hold node during hold from the
+       floating cs and f2 through XM2's overlaps, not track-mode error (doc/failures.md). Each hold
+       node now gets 3.5 um cap_cmim squares from the other half's cs and f2, so the coupling cancels in
+       hp - hn; the sizes were swept on the merged extraction.
+     - Project row sfdr_nyquist (7.25 MHz, 64 samples, ss_hot, extracted): 88.8 dBc in CI's run of 89d943b, above the 82 dBc of the bootstrapped
+       switch. make sweep on 89d943b: 85.2 to 107.6 dBc at tt and 88.6 to 103.6 dBc at ss_hot from
+       0.75 to 7.25 MHz. The probe bench hold_probe and measure.hold_drift stay, by no row.
+   * - P3
+     - The CI cap of 19,000 s left 323 s over the base while the new rows cost about 1,150 s, and "a
+       leaner clock path" named no counted saving.
+     - medium
+     - A cap of 20,000 s, and the growth paid by measured savings: 1 ns maximum steps without interp
+       and shorter records in wake, mode_up, mode_down, wake_slow, pedestal and offset, and earlier
+       first samples in func, pedestal, offset and sfdr_slow (every judged figure compared old against
+       new at two corners, doc/failures.md); then, when CI's run of db5523f still read 21,174 s, the
+       model's fit records as behavioural sources without breakpoints and 2 ns maximum steps in
+       sfdr_slow and sfdr_fast, counted in time points. No row, corner or sample dropped.
+     - measure.ci_time in CI's run of 89d943b: 36,433 s and 79 min on this session's machine, whose
+       unchanged benches ran 1.85 times slower than in the run of db5523f; about 19,700 s at that
+       speed, an estimate. Listed in signoff/pending (ci-time).
+   * - P4
+     - 1.875 MHz in 64 samples is 7.5 cycles, not coherent; the spectrum post takes whole cycles and no
+       window.
+     - low
+     - The window rows use 1.75 MHz in 64 samples (7 cycles), the Nyquist row 7.25 MHz (29 cycles):
+       one deck, sfdr_tone, whose frequency is cycles x 0.25 MHz, and whose post takes the same
+       cycles, so the record is coherent by construction.
+     - The rows themselves; tests/test_spectrum.py checks that a non-whole cycle count is refused.

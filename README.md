@@ -6,9 +6,11 @@ power-down pin for the gaps between receive bursts, and a ready output that tell
 are valid. Each half is a switched op-amp: a slew-enhanced PMOS-input folded cascode in unity-gain
 feedback onto its own 1 pF cap_cmim hold capacitor, whose output cascodes are shut off still in
 saturation by phc, with the tail, sinks and mirror cut td later in their source legs by phb (after Dai
-and Harjani, "CMOS Switched-Op-Amp-Based Sample-and-Hold Circuit"). A PMOS source follower drives each
-output into the ADC's 1 pF. The headline figure is 60 dBc SFDR in fast mode on the extracted core at
-the worst corner; it reaches 79.0 dBc.
+and Harjani, "CMOS Switched-Op-Amp-Based Sample-and-Hold Circuit"). Small cross-coupled caps from each
+half's floating inner nodes to the other half's hold node cancel the drift of the held value near
+Nyquist. A PMOS source follower drives each output into the ADC's 1 pF. The input common mode may lie
+anywhere from 0.9 to 1.1 V. The headline figure is 60 dBc SFDR in fast mode on the extracted core at
+the worst corner; it reaches 89.6 dBc (ss_cold).
 
 ```
  pins on vddd (1.2 V)          blocks on vdda (3.3 V)
@@ -31,7 +33,7 @@ simulations use, fitted at each corner by model/extract.py. The datasheet is doc
 
 ## Results
 
-From CI's run of 696dfeb (`bash .ci/run` in a clean clone with an empty HOME), every corner of the
+From CI's run of 89d943b (`bash .ci/run` in a clean clone with an empty HOME), every corner of the
 locked set. The core is simulated from its extraction with the fingers merged and the other blocks as
 schematics (**extracted**); doc/datasheet.md has every figure with its corners and source.
 `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the core's track-error row, the kit's
@@ -40,27 +42,31 @@ SIGNOFF OPEN: the only failed item is gate_over_rail, which stands in signoff/pe
 
 | row | limit | worst figure | source | state |
 |---|---|---|---|---|
-| sfdr_fast | >= 60 dBc | 79.0 dBc at ss_hot (tt 88.6) | extracted | met |
-| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 81.8 dBc | extracted | met |
-| sfdr_slow | >= 62 dBc | 94.7 dBc at ff_cold | extracted | met |
-| pedestal | <= 0.5 mV | 0.293 mV at ss_hot | extracted | met |
-| phase_margin | >= 55 deg | 57.89 deg at ff_cold, fast | extracted | met |
+| sfdr_fast | >= 60 dBc | 89.6 dBc at ss_cold (tt 96.1) | extracted | met |
+| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 95.6 dBc | extracted | met |
+| sfdr_slow | >= 62 dBc | 95.8 dBc at ss_cold | extracted | met |
+| pedestal | <= 0.5 mV | 0.041 mV at ss_cold | extracted | met |
+| phase_margin | >= 55 deg | 57.14 deg at ff_cold, fast | extracted | met |
 | wake | <= 1000 ns | 197 ns | extracted | met |
-| pd_current | <= 0.5 uA | 0.0075 uA at ff_cold | extracted | met |
-| power_fast, power_slow | <= 4, 0.8 mW | 2.97, 0.494 mW at tt | extracted | met |
-| function_tt, function | <= 1.76 mV | 0.048 mV at tt, 0.144 mV at ss_hot | extracted | met |
-| model_agreement | <= 3 dB | 1.01 dB at tt (0.28 to 0.73 elsewhere) | model against extracted | met |
+| pd_current | <= 0.5 uA | 0.0093 uA at ff_cold | extracted | met |
+| power_fast, power_slow | <= 4, 0.8 mW | 2.92, 0.488 mW at tt | extracted | met |
+| function_tt, function | <= 1.76 mV | 0.016 mV at tt, 0.035 mV at ss_cold | extracted | met |
+| model_agreement | <= 3 dB | 1.90 dB at ss_hot (0.49 to 1.04 elsewhere) | model against extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | logic in Icarus | met |
 | logic_setup_slack, logic_hold_slack, logic_route | >= 0, >= 0 ns, 0 | 4.001 ns, 0.106 ns, 0 | routed logic | met |
-| offset_sigma, noise (stretch) | <= 4 mV, <= 250 uVrms | 3.72 mV, 199.4 uVrms (estimate) | extracted | met |
-| model_sfdr (project, review M2) | >= 60 dBc | 87.6 dBc at tt | model | met |
-| ready rows (project) | <= 1.76 mV | 0.56 mV (ready_mode_down, ss_hot) | extracted with seq in d_cosim | met |
-| gate_over_rail (project, review R1) | <= 0.1 V | 0.174 V at tt, clock generator | extracted | **missed**, listed |
+| offset_sigma, noise (stretch) | <= 4 mV, <= 250 uVrms | 3.43 mV, 208.5 uVrms (estimate) | extracted | met |
+| model_sfdr (project, review M2) | >= 60 dBc | 97.1 dBc at tt | model | met |
+| ready rows (project) | <= 1.76 mV | 0.394 mV (ready_mode_down, tt) | extracted with seq in d_cosim | met |
+| sfdr_window_low, sfdr_window_high (project, review R7) | >= 60 dBc | 84.6 dBc at 0.9 V, ss_hot; 88.0 dBc at 1.1 V, ss_cold | extracted | met |
+| sfdr_nyquist (project, review R8) | >= 60 dBc | 88.8 dBc at 7.25 MHz, ss_hot | extracted | met |
+| phase_margin_window (project, review R7) | >= 55 deg | 57.19 deg at ff_cold, fast, 0.45 V out | extracted | met |
+| gate_over_rail (project, review R1) | <= 0.1 V | 0.173 V at tt, clock generator | extracted | **missed**, listed |
 
-The four planted faults were caught in the same run: fault-layout (signoff/core.toml),
-fault-circuit-1 (model_sfdr), fault-circuit-2 (pd_current) and fault-logic (logic_bench).
-signoff/pending also lists the block budgets not met (sop DC gain, follower settling, clock-path
-current, hold-edge delay), the logic testbench's listed misses and the model's fitted range.
+The three planted faults of signoff/sampler.toml were caught in the same run: fault-circuit-1
+(model_sfdr, 29.4 dBc), fault-circuit-2 (pd_current) and fault-logic (logic_bench); fault-layout is
+signoff/core.toml's. signoff/pending also lists the block budgets not met (sop DC gain, follower
+settling, clock-path current, hold-edge delay), the logic testbench's listed misses, the model's fitted
+range and CI's time on this machine.
 
 ## Use
 
@@ -82,7 +88,9 @@ signoff/pending, which CI prints.
 Other targets: `make logic` (the logic's testbench around the model and its reset test), `make
 model-burst`, `make model-spectrum` and `make model-check` (doc/model.md), `make flow` (doc/flow.md),
 `make cosim`, `make layout`, `make pex`, `make layout-plot`, `make plots` (the datasheet's curves),
-`make blocks` (block benches at typical) and `make crossings` (doc/crossings.md).
+`make blocks` (block benches at typical), `make crossings` (doc/crossings.md), `make window` (the
+input common mode's window at both ends, every corner) and `make sweep` (SFDR against input frequency
+at tt and ss_hot), the last two recorded in the datasheet's "Input envelope".
 
 Needs: ngspice 45 with d_cosim's Icarus library, Icarus Verilog 13, Magic, KLayout, OpenROAD-flow-scripts
 ($FLOW_HOME) with Yosys and OpenROAD, the IHP SG13G2 kit under $PDK_ROOT, signoff, and Python 3 with
@@ -90,31 +98,37 @@ numpy, scipy, matplotlib, pytest and klayout.
 
 ## CI time
 
-CI's run of 696dfeb took 42.5 min on this machine's 8 cores (make test 2550 s: signoff/core.toml about
-1 min, the sampler's benches 2136 s and its three planted faults 350 s), within the 60 min that review
-R6 and the issue ask for and above the specification's 30 min aim; the run of e291589 took 44.5 min.
-CI's run of d04f6be, with the same benches except that the fast tone's first sample came 500 ns later
-and wake_slow's record was 2 us shorter, took 97 min on an earlier session's machine (make test
-5831 s), where each tone run took about twice as long: the time depends on the machine as much as on
-the benches. The simulator wall time of each bench in the run of 696dfeb, from its run folders
-(`python3 -m measure.ci_time build/signoff/sampler`; a command's side-by-side runs add up), 19,677 s
-in all:
+CI's run of 89d943b took 79 min on this session's machine's 8 cores (make test 4756 s: the sampler's
+benches 4137 s and its three planted faults 518 s), and the benches' simulator wall time was 36,433 s
+(`python3 -m measure.ci_time build/signoff/sampler`; a command's runs add up). Both are over the
+issue's 45 min and 20,000 s, which were measured on an earlier session's machine, and stand in
+signoff/pending (ci-time). This machine is slower: the ten benches whose decks and circuits are the
+same as in CI's run of db5523f (func, offset, wake, mode_up, mode_down, pedestal, wake_slow, sfdr_tone,
+pm_window, pm) took 1.85 times as long as there (1.56 to 2.21 bench by bench). Divided by 1.85, an
+estimate and not a run, this run comes to 19,687 s and 43 min, against 21,174 s and about 42 min for
+db5523f on the earlier machine. Shares of the 36,433 s:
 
 | bench | runs | share |
 |---|---|---|
-| sfdr_fast (with the 10 mismatch samples) | 14 | 29.6 % |
-| model (fit records and the sfdr_fast deck, three runs side by side) | 4 | 29.0 % |
-| sfdr_slow | 4 | 12.0 % |
-| func, offset | 4, 20 | 5.3 %, 6.1 % |
-| wake, pedestal, mode_up, mode_down, wake_slow | 20 | 16.2 % |
-| pd, pm, noise, flow, logic | 18 | 1.8 % |
+| sfdr_fast (with the 10 mismatch samples) | 14 | 31.7 % |
+| model (fit records and the sfdr_fast deck) | 4 | 24.3 % |
+| sfdr_slow | 4 | 11.3 % |
+| func, offset | 4, 20 | 3.6 %, 4.8 % |
+| wake, pedestal, mode_up, mode_down, wake_slow | 20 | 17.2 % |
+| sfdr_tone (the window's ends and the Nyquist tone) | 4 | 4.0 % |
+| pm_window | 16 | 0.9 % |
+| pd, pm, noise, flow, logic | 18 | 2.1 % |
 
-The model bench runs the fast-mode tone again at every corner, because it must run the transistors'
-own sfdr_fast deck beside its fit, and fault-circuit-1 reruns it at tt after every other bench (most
-of the faults' 350 s). The tone's first sample now comes 400 ns after en rather than 900 ns (5.6 % of
-every tone run; SFDR within 0.012 dB at every corner). Looser simulator tolerances were tried and not
-taken: the charge tolerance that halves the tone's time points moves the held samples by about 100 uV
-against spurs of about 36 uV at tt (doc/failures.md).
+The envelope's new rows cost 1,774 s here (sfdr_tone 1,451 s, pm_window 323 s), 997 s in db5523f's
+run. They are paid by savings measured deck against deck (doc/failures.md): shorter records and 1 ns
+steps in wake, mode, pedestal, offset and func; the model's fit records as behavioural sources, which
+set no breakpoint at each of their points (21 % fewer time points in the fast record, 8 % in the slow);
+2 ns maximum steps in sfdr_slow (25 % fewer time points at ss_cold, SFDR within 0.01 dB) and sfdr_fast
+(4 % fewer, SFDR within 0.5 dB). Against the unchanged benches' 1.85, the model bench came to 24 %
+below db5523f's and sfdr_slow to 20 % below; sfdr_fast came to 11 % above, against its 4 % fewer time
+points, which shows how far one run's wall times spread with the load beside them. The model's fit
+records now run one after the other beside the tone, so the bench holds two cores rather than three.
+No row, corner or sample was dropped.
 
 ## Documents
 

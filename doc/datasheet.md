@@ -15,7 +15,7 @@ schematic), **schematic**, **model** or **logic** (the routed standard cells or 
 | vddd | 1.08 to 1.32 V (level shifters' input side and the ready logic) |
 | temperature | -40 to 85 C |
 | sample rate | 16 MS/s (fast = 1, clk 16 MHz) or 2 MS/s (fast = 0, clk 2 MHz); clk 50 % duty, high = track |
-| input | vip, vin: common mode 1.0 V, +-0.45 V each (1.8 Vpp differential), from 200 ohm |
+| input | vip, vin: +-0.45 V each (1.8 Vpp differential) from 200 ohm, common mode 1.0 V nominal, 0.9 to 1.1 V (the window) |
 | output | vop, von: the held value shifted up by the follower (common mode 1.73 V fast, 1.61 V slow at tt, model fit), into 1 pF each |
 | reference | iref: 10 uA into the pin, which sits at 0.70 V (bias_dc, tt) |
 
@@ -49,51 +49,100 @@ schematic), **schematic**, **model** or **logic** (the routed standard cells or 
 
 ## Specification
 
-Every row of the specification, from CI's run of 696dfeb (`bash .ci/run` in a clean clone, `signoff run
+Every row of the specification, from CI's run of 89d943b (`bash .ci/run` in a clean clone, `signoff run
 signoff/sampler.toml`, every corner: tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold:
 ff, 3.6 V, -40 C). Worst figure first, the others in parentheses.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| sfdr_fast, 1.875 MHz full scale, 128 samples | >= 60 dBc | 79.0 dBc (tt 88.6, ss_cold 89.3, ff_cold 97.6) | ss_hot | extracted |
-| sfdr_fast_mismatch, 10 fixed-seed samples | >= 60 dBc | 81.8 dBc (samples 81.8 to 90.6) | tt | extracted |
-| sfdr_slow, 234.375 kHz full scale | >= 62 dBc | 94.7 dBc (tt 100.2, ss_hot 101.9, ss_cold 99.4) | ff_cold | extracted |
-| pedestal, nine levels after a line | <= 0.5 mV | 0.293 mV (tt 0.097, ss_cold 0.012, ff_cold 0.016) | ss_hot | extracted |
-| phase_margin, each OTA, both modes | >= 55 deg | 57.89 deg fast (slow 62.7; tt 61.4 / 66.7) | ff_cold | extracted |
+| sfdr_fast, 1.875 MHz full scale, 128 samples | >= 60 dBc | 89.6 dBc (tt 96.1, ss_hot 103.1, ff_cold 91.3) | ss_cold | extracted |
+| sfdr_fast_mismatch, 10 fixed-seed samples | >= 60 dBc | 95.6 dBc (samples 95.6 to 98.7) | tt | extracted |
+| sfdr_slow, 234.375 kHz full scale | >= 62 dBc | 95.8 dBc (tt 97.6, ss_hot 97.9, ff_cold 95.9) | ss_cold | extracted |
+| pedestal, nine levels after a line | <= 0.5 mV | 0.041 mV (tt 0.006, ss_hot 0.011, ff_cold 0.024) | ss_cold | extracted |
+| phase_margin, each OTA, both modes | >= 55 deg | 57.14 deg fast (slow 61.36; tt 60.54 / 65.61) | ff_cold | extracted |
 | wake, fast, to within 1.76 mV | <= 1000 ns | 197 ns (ff_cold 134) | tt, ss_hot, ss_cold | extracted |
-| pd_current, 85 C, clock running | <= 0.5 uA | 0.0075 uA (tt 0.0034) | ff_cold | extracted |
-| power_fast | <= 4 mW | 2.97 mW | tt | extracted |
-| power_slow | <= 0.8 mW | 0.494 mW | tt | extracted |
-| function_tt, whole circuit | <= 1.76 mV | 0.048 mV | tt | extracted |
-| function, whole circuit | <= 1.76 mV | 0.144 mV (tt 0.048, ss_cold 0.040, ff_cold 0.021) | ss_hot | extracted |
-| model_agreement, fast SFDR, model against transistors | <= 3 dB | 1.01 dB (ss_hot 0.66, ss_cold 0.73, ff_cold 0.28) | tt | model and extracted |
-| logic_bench, failed checks | 0 | 0 (7718 samples checked with ready high) | | logic (Icarus, model fitted at tt) |
+| pd_current, 85 C, clock running | <= 0.5 uA | 0.0093 uA (tt 0.0053) | ff_cold | extracted |
+| power_fast | <= 4 mW | 2.92 mW | tt | extracted |
+| power_slow | <= 0.8 mW | 0.488 mW | tt | extracted |
+| function_tt, whole circuit | <= 1.76 mV | 0.016 mV | tt | extracted |
+| function, whole circuit | <= 1.76 mV | 0.035 mV (tt 0.016, ss_hot 0.017, ff_cold 0.028) | ss_cold | extracted |
+| model_agreement, fast SFDR, model against transistors | <= 3 dB | 1.90 dB (tt 1.04, ss_cold 0.56, ff_cold 0.49) | ss_hot | model and extracted |
+| logic_bench, failed checks | 0 | 0 | | logic (Icarus, model fitted at tt) |
 | logic_reset, unknown outputs | 0 | 0 | | logic (Icarus) |
 | logic_setup_slack, slow and fast corners, 5 % derate | >= 0 ns | 4.001 ns | | logic (routed) |
 | logic_hold_slack | >= 0 ns | 0.106 ns | | logic (routed) |
 | logic_route, routing, antenna and DRC violations | 0 | 0 | | logic (routed) |
-| offset_sigma (stretch), 20 samples | <= 4 mV | 3.72 mV | tt | extracted |
-| noise (stretch), an estimate from .noise in track | <= 250 uVrms | 199.4 uVrms (tt 190.4) | ss_hot | extracted |
+| offset_sigma (stretch), 20 samples | <= 4 mV | 3.43 mV | tt | extracted |
+| noise (stretch), an estimate from .noise in track | <= 250 uVrms | 208.5 uVrms (tt 198.6) | ss_hot | extracted |
 
 Project rows of the same run:
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| model_sfdr, the model's own SFDR (review M2) | >= 60 dBc | 87.6 dBc | tt | model |
-| gate_over_rail, largest gate voltage beyond vdda (review R1) | <= 0.1 V | 0.174 V (ss_hot 0.156, ss_cold 0.142, ff_cold 0.160), clock generator | tt | extracted; **not met**, listed in signoff/pending |
-| ready_wake, worst error of a sample read with ready high | <= 1.76 mV | 0.0007 mV | ss_hot | extracted, seq in d_cosim |
-| ready_wake_slow, eight samples with ready high | <= 1.76 mV | 0.000004 mV | tt | extracted, seq in d_cosim |
-| ready_mode_up | <= 1.76 mV | 0.00005 mV | ss_cold | extracted, seq in d_cosim |
-| ready_mode_down | <= 1.76 mV | 0.56 mV (tt 0.49, the offset between the modes) | ss_hot | extracted, seq in d_cosim |
+| model_sfdr, the model's own SFDR (review M2) | >= 60 dBc | 97.1 dBc | tt | model |
+| gate_over_rail, largest gate voltage beyond vdda (review R1) | <= 0.1 V | 0.173 V (ss_hot 0.156, ss_cold 0.142, ff_cold 0.160), clock generator | tt | extracted; **not met**, listed in signoff/pending |
+| ready_wake, worst error of a sample read with ready high | <= 1.76 mV | 0.0003 mV | ss_hot | extracted, seq in d_cosim |
+| ready_wake_slow, eight samples with ready high | <= 1.76 mV | 0.000006 mV | ss_hot | extracted, seq in d_cosim |
+| ready_mode_up | <= 1.76 mV | 0.000007 mV | ss_cold | extracted, seq in d_cosim |
+| ready_mode_down | <= 1.76 mV | 0.394 mV (ss_hot 0.379, the offset between the modes) | tt | extracted, seq in d_cosim |
 | wake_slow (stretch) | <= 2500 ns | 1009 ns | every corner | extracted |
 | mode_to_fast (stretch), from the first sample held after the edge | <= 1000 ns | 509 ns | every corner | extracted |
 | mode_to_slow (stretch), same | <= 2500 ns | 509 ns | every corner | extracted |
+| sfdr_window_low, common mode 0.9 V, 1.75 MHz, 64 samples (review R7) | >= 60 dBc | 84.6 dBc (ss_cold 92.9) | ss_hot | extracted |
+| sfdr_window_high, common mode 1.1 V, same tone (review R7) | >= 60 dBc | 88.0 dBc | ss_cold | extracted |
+| sfdr_nyquist, 7.25 MHz full scale, 64 samples (review R8) | >= 60 dBc | 88.8 dBc | ss_hot | extracted |
+| phase_margin_window, outputs at 0.45 and 1.55 V, both modes | >= 55 deg | 57.19 deg fast at 0.45 V (slow 61.01) | ff_cold | extracted |
 
 Noise: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
 figure is the track-mode output noise from .noise, integrated from 1 kHz to 1 GHz, standing for the
 held noise. The mode-change rows read one slow period (509 ns) because the first sample held after
 the fast edge is already within 1.76 mV at every corner; the rule of use holds fast one slow period
 before the clock speeds up.
+
+## Input envelope
+
+The locked rows run at the nominal input common mode of 1.0 V. The datasheet promises the same
+sampling over a window of 0.9 to 1.1 V, where each hold node spans 0.45 to 1.55 V. At the low end the
+sop's output cascode and its sink share 0.45 V: the sinks are sized to saturate at about 0.2 V and vbcn
+leaves each device about 0.2 V at ss_hot. At the high end the tail with its switch keeps 0.42 V and the
+follower's current source 0.58 V at ss_cold (operating point of the schematic at 1.55 V out, each
+against a saturation voltage of 0.21 V).
+
+SFDR at both ends of the window on the merged extraction, full scale at 1.75 MHz in 64 samples, every
+corner (`make window` on db5523f, whose circuits and sfdr_tone deck are those of 89d943b; the rows
+sfdr_window_low and sfdr_window_high judge ss_hot and ss_cold in CI, and CI's run of 89d943b read the
+same 84.6, 92.9 and 88.0 dBc):
+
+| corner | common mode 0.9 V | common mode 1.1 V |
+|---|---|---|
+| tt | 96.4 dBc | 94.3 dBc |
+| ss_hot | 84.6 dBc | 91.5 dBc |
+| ss_cold | 92.9 dBc | 88.0 dBc |
+| ff_cold | 94.8 dBc | 91.4 dBc |
+
+Each op-amp's phase margin with its output at 0.45 V and at 1.55 V is 57.2 deg or more in fast mode
+and 61.0 deg or more in slow mode, the worst at ff_cold (row phase_margin_window, CI's run of 89d943b). The loop
+gain at 0.45 V out is 51.4 dB at ss_hot, against 35.5 dB before the sinks were widened.
+
+Near Nyquist, the hold nodes would drift during hold as the floating common source (cs) and folding
+node (f2) of each op-amp couple into them. Each hold node also carries a matched cap from the other
+half's cs and f2, so the drift cancels between the halves. SFDR against input frequency (full scale,
+common mode 1.0 V, 64 samples, cycles x 0.25 MHz; plotted beside the model's curve under "Plots"):
+
+| tone | cycles in 64 samples | tt | ss_hot |
+|---|---|---|---|
+| 0.75 MHz | 3 | 107.6 dBc | 102.8 dBc |
+| 1.75 MHz | 7 | 97.4 dBc | 103.6 dBc |
+| 3.25 MHz | 13 | 87.8 dBc | 93.6 dBc |
+| 4.75 MHz | 19 | 85.4 dBc | 88.6 dBc |
+| 6.25 MHz | 25 | 85.8 dBc | 91.2 dBc |
+| 7.25 MHz | 29 | 85.2 dBc | 88.8 dBc |
+
+These are `make sweep` on the merged extraction (89d943b, whose circuits and sfdr_tone deck are those
+of db5523f; an earlier run on db5523f gave the same figures to 0.1 dB). The row sfdr_nyquist holds 7.25 MHz at
+ss_hot to 60 dBc in CI (88.8 dBc in CI's run of 89d943b). The cancellation depends on the caps matching the couplings they cancel: in the
+size sweep behind them a cap 7 % too large or too small cost about 12 dB at 7.25 MHz (doc/failures.md).
+At ff_cold the 7.25 MHz tone reads 78.4 dBc and at ss_cold 92.6 dBc (`signoff sim`, same netlist).
 
 ## Timing and ready
 
@@ -120,23 +169,24 @@ above and fail as expected.
 ## Model
 
 model/sampler.sv, fitted at each corner by model/extract.py from the corner's own transistor runs
-(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.01 dB at every corner (CI's run of 696dfeb)
-and within 0.08 dB on a 1.125 MHz tone the fit never saw (tt). Model alone, fitted at tt, 4096 samples:
-87.65 dBc at 1.871 MHz (fast) and 96.69 dBc at 233.9 kHz (slow) (make model-spectrum). Above about
-0.16 times the fast sample rate a full-scale tone moves further during hold than the fit records,
-and the model is pessimistic there: at tt the transistors read 72.1 dBc at 3.875 MHz and 59.0 dBc at
-7.125 MHz, the model 66.9 and 47.1 dBc (make model-check, extracted core). Above 2.5 MHz in fast
-mode, use the model for function, not for distortion.
+(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.90 dB at every corner (CI's
+run of 89d943b) and within 0.03 dB on a 1.125 MHz tone the fit never saw (tt, make model-check on
+89d943b). Model alone, fitted at tt, 4096 samples: 97.14 dBc at 1.871 MHz (fast) and 95.55 dBc at
+233.9 kHz (slow) (make model-spectrum on 89d943b). Above about 0.16 times the fast sample rate a
+full-scale tone moves further during hold than the fit records, and the model is pessimistic there: at
+tt the transistors read 86.5 dBc at 3.875 MHz and 82.2 dBc at 7.125 MHz, the model 58.9 and 48.8 dBc
+(make model-check, extracted core). Above 2.5 MHz in fast mode, use the model for function, not for
+distortion.
 
 ## Device stress
 
 The kit rates hv MOS gates at 3.3 V (SG13G2 process specification, sections 2.4 and 2.5); the
 specification's supply range reaches 3.6 V and stands. The func bench prints the largest |VGS| or |VGD|
-of any hv MOS over its run (CI's run of 696dfeb; the devices are named from the stress files of the run of 9ac56ca, which gave the same figures on the same circuits):
+of any hv MOS over its run, and the post names the device (CI's run of 89d943b, 191 hv MOS):
 
 | corner | vdda | largest \|VGS\| or \|VGD\| | excess over vdda | device |
 |---|---|---|---|---|
-| tt | 3.3 V | 3.474 V | 0.174 V | clkgen, starved stage s3 (XMP3) |
+| tt | 3.3 V | 3.473 V | 0.173 V | clkgen, starved stage s3 (XMP3) |
 | ss_hot | 3.0 V | 3.156 V | 0.156 V | clkgen, en_hb inverter (XMPE) |
 | ss_cold | 3.0 V | 3.142 V | 0.142 V | clkgen (XMP2) |
 | ff_cold | 3.6 V | 3.760 V | 0.160 V | clkgen, en_hb inverter (XMPE) |
@@ -151,32 +201,36 @@ stands in signoff/pending.
 
 The bias block mirrors the 10 uA at pin iref into five lines. Iu is 10 uA in fast mode and 10/6 uA in
 slow mode. The sources of vbn, vbp and vbcn are several units strong so that each line recovers from
-the sop's switching within the track phase (review R2). Values at tt are from bias_dc before that change;
-the devices were scaled at equal current density.
+the sop's switching within the track phase (review R2). Values at tt are from bias_dc (`signoff sim`, tt) on db5523f.
 
 | line | set by | value at tt, fast |
 |---|---|---|
-| vbn | XMln, 12 NMOS units (2u/1u) as a diode at 12 Iu | 0.909 V |
+| vbn | XMln, 18 NMOS fingers of 4u/1u as a diode at 12 Iu | 0.785 V |
 | vbp | XMlp, 12 PMOS units (6u/1u) as a diode at 12 Iu, in series with vbn | 2.334 V |
-| vbcn | follower XM1n at 4 Iu, from a 2 Iu chain (unit diode on 0.15 V across R1n) | 1.121 V |
+| vbcn | follower XM1n at 4 Iu, from a 2 Iu chain (unit diode on 0.05 V across R1n) | 0.972 V |
 | vbcp | follower XM1p at 1.5 Iu, from an Iu chain (unit diode under 0.3 V across R1p) | 1.818 V |
 | vbsf | XMsf, half a PMOS unit as a diode at Iu/2 | 2.334 V |
 
-A unit device on vbn or vbp carries Iu; the sop's sinks are 16 NMOS units and its tail 17 PMOS units.
+A unit device on vbp carries Iu, and the sop's tail is 17 PMOS units. Each sink is 24 fingers of 4u/1u on vbn, 4/3 of vbn's diode (16 Iu), three times the width of the 2u units it had before the common-mode window was widened, so that it saturates at 0.2 V.
 
 ## Drawn core
 
 ![layout](plots/sh_core_layout.png)
 
-sh_core measures 156.1 x 97.0 um (15,142 um2, `signoff run signoff/core.toml`). The two halves are
-mirror images about the vertical axis, each input pair is drawn as two rows of two-finger groups in
-common-centroid order, and the ten cap_cmim units below them run D A B B A B A A B D (A on hp, B on
-hn, D dummies on vss). Phase and bias lines run straight across both halves, so each half sees the same
-wiring: the extraction has 75.2 fF on hp and 74.4 fF on hn. signoff/core.toml holds DRC, LVS, the
-core's own track-error row and two of the kit's rules measured on the GDS by layout/rules.py (LU.b tie
-distance 5.9 um against 20 um; no wide-line space below its rule).
+sh_core measures 170.2 x 97.0 um (16,506 um2, `signoff run signoff/core.toml` in CI's run of 89d943b). The two
+halves are mirror images about the vertical axis, each input pair is drawn as two rows of two-finger
+groups in common-centroid order, and the ten cap_cmim units below them run D A B B A B A A B D (A on
+hp, B on hn, D dummies on vss). Phase and bias lines run straight across both halves, so each half sees
+the same wiring. The four cross caps (3.5 um squares) sit at the foot of each half's outer channel,
+their bottom plates on that half's cs and f2, their top plates joined in TopMetal1 and taken down to the
+other half's outermost hold unit, so each pair mirrors its partner. The extraction has 79.4 fF of
+wiring on hp and 78.6 fF on hn; the hold buses, drawn before the cross caps, are not mirror images
+(hp's at 18.2 um, hn's at 19.6 um), and half n's couplings to its own cs and f2 come out 7 to 15 aF
+higher than half p's. signoff/core.toml holds DRC, LVS, the core's own track-error row and two of the
+kit's rules measured on the GDS by layout/rules.py (LU.b tie distance 5.9 um against 20 um; no wide-line
+space below its rule).
 
-Magic extracts one MOS per gate finger (306 against the schematic's 40), which simulated 2.2 times
+Magic extracts one MOS per gate finger (338 against the schematic's 40), which simulated 2.2 times
 slower than the schematic. `make pex` merges each device's fingers back into one instance
 (layout/merge_fingers.py), and signoff/sampler.toml signs off on that netlist (doc/failures.md).
 
@@ -193,5 +247,5 @@ Generated by `make plots` (measure/plots.py) from the run named in each caption.
 | ![](plots/loop_gain.png) | loop gain and phase of a sampling OTA in both modes, tt |
 | ![](plots/wake_ready.png) | wake from en with ready, fast mode, tt |
 | ![](plots/model_spectrum.png) | the model's 4096-sample spectrum, fast mode |
-| ![](plots/sfdr_vs_frequency.png) | SFDR against input frequency: the model, with the transistor points at tt (1.875 MHz from CI's run, the other three from make model-check) |
+| ![](plots/sfdr_vs_frequency.png) | SFDR against input frequency: the model fitted at tt (make model-spectrum), the transistors at tt in 128 samples (1.875 MHz from CI's run, 1.125, 3.875 and 7.125 MHz from make model-check) and make sweep's 64-sample tones at tt and ss_hot, extracted core |
 | ![](plots/sh_core_layout.png) | the drawn core |

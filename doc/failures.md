@@ -21,6 +21,31 @@ pair's n-well on vdda: the change during hold fell to about 2 mV and error_mv to
 run. DR5's concern, a signal-dependent step when the tail opens, is watched by the pedestal bench's
 step_phb_mv.
 
+**Hold-node drift near Nyquist (sfdr_tone at 7.25 MHz).** A full-scale 7.25 MHz tone (29 cycles in
+64 samples) read 58.7 dBc at ss_hot on the merged extraction (HD3), where a bootstrapped-switch
+track-and-hold on the same bench read 82 dBc. Probe runs on the schematic at ss_hot (the tone with the
+core's nodes saved; the same deck at half amplitude; and with the source frozen over each hold phase by a
+PWL, an ideal source outside any row) showed:
+- the differential hold node 1 to 3 ns after the hold edge gives 77.6 to 78.1 dBc, and 60.5 dBc at the
+  sample instant, so the error builds up during hold. It drifts by 17.7 mV at the tone, with 0.44 mV
+  of HD3 and 0.80 mV of HD5;
+- the tracking lag (71 mV differential) carries only 0.05 mV of HD3, so track-mode error is not the cause;
+- the drift fits Delta(hp) = 0.0164 Delta(cs) + 0.0142 Delta(f2) (about 18 and 16 fF into 1.1 pF),
+  leaving 0.21 of 6.37 mV rms. In hold the pair's common source cs and the folding node f2 float and
+  move by hundreds of mV, and reach the hold node through XM2's overlaps (its gate is the hold node);
+- at half amplitude the SFDR falls to 56.5 dBc (HD3 0.67 mV), so it is not the pair's gm compression
+  but the threshold-like motion of the floating nodes; with the source frozen in hold it still reads
+  61.8 dBc, because cs and f2 also settle after phb cuts the source legs.
+Caps from the opposite input could cancel only the input's share. Fix: each hold node gets a cap from the
+other half's cs and f2, so it carries both halves' coupling and the drift cancels in hp - hn. With
+3.5/3.25 um squares (schematic, before the common-mode change) the tone read 70.1 dBc at ss_hot, and
+67.6 dBc with the caps 20 % smaller. On the extraction, where the fb trunk beside the cs trunk adds
+about 9 fF, a sweep of the two sizes at ss_hot (`signoff sim` sfdr_tone, cycles = 29, merged
+extraction with the common-mode change) gave, for the f2 cap at 2.5, 2.75, 3.0, 3.25, 3.5, 3.75, 4.25
+and 5.25 um (cs cap 3.5 um): 65.2, 67.4, 70.7, 76.2, 88.8, 76.4, 66.6 and 58.8 dBc, and for the cs
+cap at 3.25, 3.5 and 3.75 um (f2 cap 3.5 um) 89.3, 88.8 and 87.7 dBc. Taken: both 3.5 um, 88.8 dBc at ss_hot, 85.2 at tt, 92.6 at ss_cold and 78.4 at
+ff_cold. The match is narrow: a size 7 % off loses about 12 dB, still above 70 dBc.
+
 **Finite gain at the lowest output (pedestal, tt).** With vbcn = VGS + 0.3 V the sop's output NMOS
 cascode left too little VDS at an output of 0.55 V (triode at ss_hot), the DC gain there fell to 46 to
 54 dB, and the held error at the ends of the range was +-4.4 mV: pedestal_mv 2.84 at tt. Fix: vbcn =
@@ -196,6 +221,73 @@ The same tone run took 349 to 502 s on this session's machine with eight runs si
 about 954 s each in CI's run of d04f6be, so CI's time depends as much on the machine as on the benches.
 CI's runs of e291589 and 696dfeb took 44.5 and 42.5 min (make test 2671 and 2550 s) on this session's
 machine; the row left the pending list.
+
+**Operating point of the loop-gain decks failed at the window's ends.** With the outputs at 0.45 V,
+pm's settings (1 Tohm shunts and start values on the bias lines) failed every stepping method at tt in
+slow mode, and each later change moved the failure to another corner; with the neutralisation caps the
+nominal pm failed at tt in slow mode too (merged extraction). The last node voltages were all nan.
+Variants tried over the 24 cases (0.45, 1.0 and 1.55 V, both modes, four corners): 10 Gohm shunts with
+start values on the shifted pins and phases (one failure), with KLU and gmin 1e-11 (two), 1 Gohm (one),
+KLU with start values on the hold nodes alone (four of sixteen). Taken for pm and pm_window: 10 Gohm
+shunts, KLU, and start values on the bias lines, the shifted pins and phases and the hold nodes, which
+converged in all 24 cases (`signoff sim`, merged extraction). In CI's run of db5523f one of them,
+pm_window at tt in slow mode with the outputs at 1.55 V, reached its operating point only through
+ngspice's last fallback, the transient operating point, and read 66.0 deg, in line with its neighbours.
+
+**The envelope's rows would have taken CI past 20,000 s of simulator time.** The window's ends and the
+Nyquist tone add four 64-sample tone runs (about 170 to 220 s each) and phase_margin_window sixteen AC
+runs (about 10 s each), about 930 s, against 323 s left under the cap in CI's run of 696dfeb. Savings,
+each deck run old against new with `signoff sim` on the merged extraction at tt and ss_hot (offset also
+at ff_cold and on three mismatch samples), and every printed figure compared:
+- wake, mode_up, mode_down, wake_slow and pedestal: a 1 ns maximum step without interp and only the
+  posts' vectors saved (wake 245.8 to 243.5 s at tt, 208.1 to 184.6 s at ss_hot; mode_up 170.3 to
+  144.2 s at tt). wake_ns unchanged at both corners; ready errors within a few tenths of a uV.
+- pedestal: its levels 500 ns earlier as well (186.7 to 133.2 s at tt); pedestal_mv moved by 12 nV.
+- offset: a 1 ns maximum step and its four samples from 409.5 ns after en, twice the slowest wake
+  (56.6 to 35.3 s at tt); offset moved by under 0.1 uV.
+- func: first sample 400 ns after en as in sfdr_fast, the record 1 us shorter, its 0.25 ns step and
+  interp kept for the stress reading (180.4 to 141.9 s at tt); error_mv 0.0483 to 0.0505 mV (other
+  samples of the tone), vgs_over_rail_v unchanged.
+- sfdr_slow: first sample at 2.0095 us instead of 4.0095 us (540.9 to 517.6 s at tt); sfdr_db and
+  power_mw unchanged to the printed digits.
+Scaled to CI's run counts, about 1,110 s. KLU in the tone deck saved nothing (the devices' load is about
+90 % of a run) and was not taken.
+CI's run of db5523f, with these savings and the new rows, still took 21,174 s: the model bench (6,297
+against 5,706 s in the run of 696dfeb) and sfdr_slow (2,803 against 2,361 s) had grown, and wake, mode
+and pedestal together did not shrink (3,209 against 3,188 s), so the wall times of one CI run spread
+more with the load beside them than the savings above. More savings, each counted in time points, which
+do not depend on the load: the fit records as behavioural sources (next entry); sfdr_slow at a 2 ns
+maximum step (93,494 against 124,172 time points at ss_cold, 749 against 846 s at tt, sfdr_db 95.792
+against 95.786 dBc at ss_cold and 97.583 against 97.579 at tt); sfdr_fast at 2 ns (61,803 against
+64,446 time points at tt; sfdr_db within 0.13 dB at tt, ss_cold and ff_cold and 0.46 dB lower at
+ss_hot, 103.12 against 103.58 dBc). Most of a fast-mode run's points lie within 2.5 ns of a clock edge
+(about 400 of 475 a period at tt), so the maximum step has little left to give. CI's run of 89d943b
+took 36,433 s on this session's machine, whose unchanged benches ran 1.85 times slower than in the run
+of db5523f: about 19,700 s at that speed, an estimate; listed in signoff/pending (ci-time).
+
+**model_agreement missed at ss_cold after the neutralisation (CI's run of db5523f).** The model bench
+read 3.167 dB at ss_cold against 3 dB, the transistors' 89.5 dBc against a model that fitted its records
+as well as before. The fit then took 29 fast-mode terms, even ones among them, although the two halves
+are alike and the differential held value is odd in the input; fitted noise came out as a second
+harmonic as large as the transistors' whole third harmonic, and the staircase's full-scale steps, whose
+settling the step terms fit least well, set the terms that a tone's small steps use. Variants refitted
+from that run's fit records at the four corners, with the model run in Icarus on each: the offset and
+the odd terms alone; the lag window at 5, 15 and 20 ns; the fit without the staircase; and weights
+against the step size s of 1 / (1 + (s / w)^2) with w from 0.05 to 0.2 V. Their figures were printed in
+that work and not kept. Taken: the offset and the odd terms, weighted with w = 0.1 V, which gave 1.00,
+0.14, 1.11 and 0.21 dB at tt, ss_hot, ss_cold and ff_cold on those records, with the model's own SFDR
+94.9 dBc at tt; the fault-circuit-1 records still put the model at 29.4 dBc, so that fault is still
+caught. The tt parameters in model/params were refitted from the same run.
+
+**Each point of the model's fit records was a breakpoint.** The fit records were PWL sources with
+a point every 1 ns (fast) or 4 ns (slow). ngspice makes each PWL point a breakpoint and, after each,
+cuts its step to a tenth of the distance to the next (on an RC test deck, 4.4 time points a
+nanosecond against 1.0), so the 5 us fast record took 47,868 time points
+and 464 s at tt (`signoff sim` model, beside four other runs). Fix: the same points in a behavioural
+source's pwl(time, ...), which sets no breakpoints: 37,840 time points and 357 s at tt beside seven
+other runs, and 8 % fewer points in the slow record. The records are the same piecewise-linear inputs,
+so the fit is unchanged in kind; model_agreement read 1.168 dB at tt (1.003 with PWL sources) and
+0.500 dB at ss_cold (1.11 on CI's records).
 
 **Mode benches broke the datasheet's clock rule.** mode_down lowered fast at 1000 ns and slowed the
 clock at 1009 ns, and mode_up raised fast only 9 ns before the clock sped up, so neither exercised the

@@ -75,49 +75,55 @@ first line; the logic testbench and the model-only targets read it.
 ## Results
 
 Agreement with the transistors, fast mode, 1.8 Vpp differential at 1.875 MHz, 128 samples (row
-model_agreement, at most 3 dB), from CI's run of 696dfeb (extracted core, other blocks schematic; the
-first sample 400 ns after en); CI's run of d04f6be, with the first sample at 1.0095 us, gave the same
-figures within 0.01 dB:
+model_agreement, at most 3 dB), from CI's run of 89d943b (extracted core, other blocks schematic; the
+first sample 400 ns after en):
 
 | corner | transistors, dBc | model, dBc | difference, dB | fit residual, uV rms |
 |---|---|---|---|---|
-| tt | 88.65 | 87.64 | 1.01 | 4.2 |
-| ss_hot | 79.00 | 78.35 | 0.66 | 3.0 |
-| ss_cold | 89.27 | 90.00 | 0.73 | 4.9 |
-| ff_cold | 97.63 | 97.35 | 0.28 | 8.7 |
+| tt | 96.06 | 97.10 | 1.04 | 5.3 |
+| ss_hot | 103.12 | 105.02 | 1.90 | 6.8 |
+| ss_cold | 89.57 | 89.01 | 0.56 | 7.7 |
+| ff_cold | 91.26 | 90.76 | 0.49 | 6.8 |
 
-Checks on tones the fit never saw, at tt (make model-check on the circuits of CI's run of e291589, each
-bench fitted on its own records, 128 samples, extracted core):
+With the earlier fit, which took the even terms as well and weighted every sample alike, CI's run of
+db5523f read 3.17 dB at ss_cold, over the row's limit (doc/failures.md).
+
+Checks on tones the fit never saw, at tt (make model-check on 89d943b, each bench fitted on its own
+records, 128 samples, extracted core):
 
 | tone | cycles in 128 | transistors, dBc | model, dBc | difference, dB |
 |---|---|---|---|---|
-| 1.125 MHz | 9 | 88.00 | 87.92 | 0.08 |
-| 3.875 MHz | 31 | 72.11 | 66.87 | 5.24 |
-| 7.125 MHz | 57 | 59.04 | 47.06 | 11.98 |
+| 1.125 MHz | 9 | 105.46 | 105.44 | 0.03 |
+| 3.875 MHz | 31 | 86.49 | 58.86 | 27.63 |
+| 7.125 MHz | 57 | 82.17 | 48.79 | 33.37 |
 
-At 1.125 MHz both have the third harmonic as their largest spur. The two higher tones move further
-during hold than any fit record, and there the model is pessimistic by 5 and 12 dB: it holds for
-tones up to about 0.16 times the sample rate, the range of the fit records. The transistors
-themselves fall to 59.0 dBc at 7.125 MHz; the specification's rows judge 1.875 MHz only.
+At 1.125 MHz the model agrees to 0.03 dB. The two higher tones move further during hold than any fit
+record, and there the model is pessimistic by 28 and 33 dB: it holds for tones up to about 0.16 times
+the sample rate, the range of the fit records. With the neutralisation of the hold nodes the
+transistors now hold 82.2 dBc at 7.125 MHz (59.0 dBc on the circuits of e291589), so the gap has grown
+from 5 and 12 dB; the specification's rows judge 1.875 MHz only, and the model's range is the next
+piece of work (signoff/pending, model-range).
 
-Model alone, parameters fitted at tt (make model-spectrum, 4096 coherent samples, 479 cycles):
+Model alone, parameters fitted at tt (make model-spectrum on 89d943b, 4096 coherent samples, 479
+cycles):
 
 | mode | tone | SFDR |
 |---|---|---|
-| fast, 16 MS/s | 1.87109 MHz | 87.65 dBc |
-| slow, 2 MS/s | 233.89 kHz | 96.69 dBc |
+| fast, 16 MS/s | 1.87109 MHz | 97.14 dBc |
+| slow, 2 MS/s | 233.89 kHz | 95.55 dBc |
 
-SFDR against input frequency (make model-spectrum, 512 samples, fast mode): 87.3 to 88.1 dBc from 0.05
-to 0.12 times the sample rate. From 0.16 times the sample rate (2.5 MHz) up, a full-scale tone moves
-further during hold than any fit record, d and m are clipped, and the model's figures (83 dBc falling
-to 43 dBc) describe the clipping and the cubic's extrapolation, not the circuit: the transistors
-read 72.1 dBc at 0.24 and 59.0 dBc at 0.45 times the sample rate (the checks above). Listed in
+SFDR against input frequency (make model-spectrum, 512 samples, fast mode): 107.6, 102.6 and 96.0 dBc
+at 0.84, 1.41 and 1.97 MHz. From 0.16 times the sample rate (2.5 MHz) up, a full-scale tone moves
+further during hold than any fit record, d and m are clipped, and the model's figures (89.8 dBc at
+2.53 MHz, falling to 45.5 dBc at 5.34 MHz) describe the clipping and the cubic's extrapolation, not the
+circuit: the transistors read 86.5 dBc at 0.24 and 82.2 dBc at 0.45 times the sample rate (the checks
+above), and 85.2 to 88.8 dBc at 7.25 MHz in make sweep (doc/datasheet.md, "Input envelope"). Listed in
 signoff/pending (model-range).
 
 The planted fault fault-circuit-1 (the bias range switch of the sop's lines on fastb_h, so the OTAs run
-on slow-range currents at 16 MS/s) gave, at tt: transistors 30.69 dBc, model 33.68 dBc, 2.99 dB apart.
-The model follows the faulty circuit, so model_agreement holds; row model_sfdr (at least 60 dBc at tt)
-catches it.
+on slow-range currents at 16 MS/s) gave, at tt in CI's run of 89d943b: transistors 25.08 dBc, model
+29.44 dBc, 4.36 dB apart. The model follows the faulty circuit to within a few dB; row model_sfdr (at
+least 60 dBc at tt) catches it.
 
 ## Bursts
 
