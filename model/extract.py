@@ -134,10 +134,14 @@ def slow_record(seed):
     return rec
 
 
+def input_sources(rec):
+    """The record on the harness's ideal inputs sp and sn, about the 1.0 V common mode."""
+    return rec.source("sp", 1.0, 1) + "\n" + rec.source("sn", 1.0, -1) + "\n"
+
+
 def fast_deck(rec):
-    src = (rec.source("sp", "sp", 1.0, 1) + "\n" + rec.source("sn", "sn", 1.0, -1) + "\n"
-           + SOURCES.format(clock="Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)",
-                            fast="{vddd}"))
+    src = input_sources(rec) + SOURCES.format(
+        clock="Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)", fast="{vddd}")
     run = RUN.format(stop=f"{rec.end():.4e}", max_step="1n", out="fit_fast.txt")
     return frame("model fit: fast-mode record", src + run)
 
@@ -152,8 +156,7 @@ def slow_deck(rec):
     fast = (f"PWL(0 0 {ns(T_FAST_UP)} 0 {ns(T_FAST_UP + 0.1e-9)} {{vddd}} {ns(T_FAST_DOWN)} {{vddd}} "
             f"{ns(T_FAST_DOWN + 0.1e-9)} 0)")
     # the clock multiplexer switches only while both clocks are low, so the pin sees no glitch
-    src = (rec.source("sp", "sp", 1.0, 1) + "\n" + rec.source("sn", "sn", 1.0, -1) + "\n"
-           + SOURCES.format(clock=clocks, fast=fast))
+    src = input_sources(rec) + SOURCES.format(clock=clocks, fast=fast)
     run = RUN.format(stop=f"{SLOW_STOP:.4e}", max_step="2n", out="fit_slow.txt")
     return frame("model fit: slow-mode record and mode changes", src + run)
 
@@ -199,8 +202,9 @@ def fit_mode(terms, steps, rec, t_fall, t_sample, y, y_prev, ap_range):
     def solve(ap):
         x = rec.at(t_fall + ap)
         d, m = hold_change(rec, t_fall + ap, t_sample)
-        a = features(terms, steps, x, m, d, x - y_prev, x - rec.at(t_fall + ap - LAG))
-        w = 1 / np.sqrt(1 + ((x - y_prev) / S_WEIGHT) ** 2)
+        s = x - y_prev
+        a = features(terms, steps, x, m, d, s, x - rec.at(t_fall + ap - LAG))
+        w = 1 / np.sqrt(1 + (s / S_WEIGHT) ** 2)
         coef, *_ = linalg.lstsq(a * w[:, None], y * w)
         return coef, float(np.sqrt(np.mean((a @ coef - y) ** 2)))
 
@@ -338,7 +342,8 @@ def main(argv=None):
     freq = a.cycles / TONE["n"] * 16e6
 
     if not a.no_sim:
-        # the fit records (about 460 and 260 s at tt) one after the other, beside the tone (about 670 s)
+        # the fit records one after the other (464 and 261 s at tt), beside the tone (666 s; signoff sim
+        # model --corner tt on eb662c6, beside four other runs)
         simulate(dir_, [{"fit_fast": fast_deck(fast_record(SEED_FAST)),
                          "fit_slow": slow_deck(slow_record(SEED_SLOW))},
                         {"sfdr_fast": tone_deck(freq)}])

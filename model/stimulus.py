@@ -65,11 +65,11 @@ class Record:
     def at(self, times):
         return np.interp(times, self.t, self.v)
 
-    def source(self, name, node, common, sign):
+    def source(self, node, common, sign):
         """A behavioural source for one side: common mode plus sign * half the difference, linear
         between the record's points. A PWL source would make each point a breakpoint, after which
         ngspice cuts its step to a tenth of the distance to the next; the 1 ns points then cost about
         four time points a nanosecond (4.4 against 1.0 on an RC test deck)."""
         pairs = [f"{t:.5e}, {common + sign * v / 2:.6f}" for t, v in zip(self.t, self.v)]
         lines = [", ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-        return f"B{name} {node} 0 V = pwl(time, " + ",\n+ ".join(lines) + ")"
+        return f"B{node} {node} 0 V = pwl(time, " + ",\n+ ".join(lines) + ")"
