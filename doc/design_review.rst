@@ -214,7 +214,8 @@ Review of the third landing and of the plan beyond the specification
        times as wide (VDS(sat) 0.20 V at ss_hot) and vbcn sits 0.05 V instead of 0.15 V above its
        diode, so both the sink and XMc2 stay saturated at 0.45 V out (three recorded attempts,
        doc/failures.md). The high end has room at ss_cold: at 1.55 V out the tail keeps 0.42 V of VDS
-       (VDS(sat) 0.21 V) and the follower's current source 0.58 V (0.21 V).
+       (VDS(sat) 0.21 V) and the follower's current source 0.58 V (0.21 V), operating points of the
+       schematic on the circuits of 8121323.
      - Project rows sfdr_window_low (0.9 V at ss_hot and ss_cold), sfdr_window_high (1.1 V at ss_cold),
        both 1.75 MHz in 64 samples, and phase_margin_window (outputs at 0.45 and 1.55 V, both modes,
        every corner). CI's run of 89d943b: sfdr_window_low 84.6 dBc at ss_hot and 92.9 dBc at

@@ -10,7 +10,7 @@ and Harjani, "CMOS Switched-Op-Amp-Based Sample-and-Hold Circuit"). Small cross-
 half's floating inner nodes to the other half's hold node cancel the drift of the held value near
 Nyquist. A PMOS source follower drives each output into the ADC's 1 pF. The input common mode may lie
 anywhere from 0.9 to 1.1 V. The headline figure is 60 dBc SFDR in fast mode on the extracted core at
-the worst corner; it reaches 89.6 dBc (ss_cold).
+the worst corner; it reaches 89.6 dBc at ss_cold (CI's run of 89d943b, extracted).
 
 ```
  pins on vddd (1.2 V)          blocks on vdda (3.3 V)

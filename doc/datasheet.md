@@ -105,8 +105,9 @@ The locked rows run at the nominal input common mode of 1.0 V. The datasheet pro
 sampling over a window of 0.9 to 1.1 V, where each hold node spans 0.45 to 1.55 V. At the low end the
 sop's output cascode and its sink share 0.45 V: the sinks are sized to saturate at about 0.2 V and vbcn
 leaves each device about 0.2 V at ss_hot. At the high end the tail with its switch keeps 0.42 V and the
-follower's current source 0.58 V at ss_cold (operating point of the schematic at 1.55 V out, each
-against a saturation voltage of 0.21 V).
+follower's current source 0.58 V at ss_cold, each against a saturation voltage of 0.21 V (operating
+points of the schematic at 0.45 and 1.55 V out, from the window's work on the circuits of 8121323; the
+neutralisation caps added since carry no DC, and these points were not run again).
 
 SFDR at both ends of the window on the merged extraction, full scale at 1.75 MHz in 64 samples, every
 corner (`make window` on db5523f, whose circuits and sfdr_tone deck are those of 89d943b; the rows
@@ -122,7 +123,8 @@ same 84.6, 92.9 and 88.0 dBc):
 
 Each op-amp's phase margin with its output at 0.45 V and at 1.55 V is 57.2 deg or more in fast mode
 and 61.0 deg or more in slow mode, the worst at ff_cold (row phase_margin_window, CI's run of 89d943b). The loop
-gain at 0.45 V out is 51.4 dB at ss_hot, against 35.5 dB before the sinks were widened.
+gain at 0.45 V out is 51.42 dB at ss_hot in fast mode (pm_window in CI's run of 89d943b, extracted),
+against 35.5 dB before the sinks were widened (`signoff sim` on 76e92e4, extracted).
 
 Near Nyquist, the hold nodes would drift during hold as the floating common source (cs) and folding
 node (f2) of each op-amp couple into them. Each hold node also carries a matched cap from the other
@@ -142,7 +144,8 @@ These are `make sweep` on the merged extraction (89d943b, whose circuits and sfd
 of db5523f; an earlier run on db5523f gave the same figures to 0.1 dB). The row sfdr_nyquist holds 7.25 MHz at
 ss_hot to 60 dBc in CI (88.8 dBc in CI's run of 89d943b). The cancellation depends on the caps matching the couplings they cancel: in the
 size sweep behind them a cap 7 % too large or too small cost about 12 dB at 7.25 MHz (doc/failures.md).
-At ff_cold the 7.25 MHz tone reads 78.4 dBc and at ss_cold 92.6 dBc (`signoff sim`, same netlist).
+At ff_cold the 7.25 MHz tone reads 78.4 dBc and at ss_cold 92.6 dBc (`signoff sim` sfdr_tone at 29
+cycles on the merged extraction of the circuits of db5523f).
 
 ## Timing and ready
 

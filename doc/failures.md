@@ -256,7 +256,8 @@ CI's run of db5523f, with these savings and the new rows, still took 21,174 s: t
 against 5,706 s in the run of 696dfeb) and sfdr_slow (2,803 against 2,361 s) had grown, and wake, mode
 and pedestal together did not shrink (3,209 against 3,188 s), so the wall times of one CI run spread
 more with the load beside them than the savings above. More savings, each counted in time points, which
-do not depend on the load: the fit records as behavioural sources (next entry); sfdr_slow at a 2 ns
+do not depend on the load (`signoff sim` on eb662c6, merged extraction; sfdr_fast's 1 ns figures are
+CI's run of db5523f, its 1 ns time points those of the model bench's tone deck): the fit records as behavioural sources (next entry); sfdr_slow at a 2 ns
 maximum step (93,494 against 124,172 time points at ss_cold, 749 against 846 s at tt, sfdr_db 95.792
 against 95.786 dBc at ss_cold and 97.583 against 97.579 at tt); sfdr_fast at 2 ns (61,803 against
 64,446 time points at tt; sfdr_db within 0.13 dB at tt, ss_cold and ff_cold and 0.46 dB lower at
@@ -283,11 +284,12 @@ caught. The tt parameters in model/params were refitted from the same run.
 a point every 1 ns (fast) or 4 ns (slow). ngspice makes each PWL point a breakpoint and, after each,
 cuts its step to a tenth of the distance to the next (on an RC test deck, 4.4 time points a
 nanosecond against 1.0), so the 5 us fast record took 47,868 time points
-and 464 s at tt (`signoff sim` model, beside four other runs). Fix: the same points in a behavioural
+and 464 s at tt (`signoff sim` model on eb662c6, merged extraction, beside four other runs). Fix: the same points in a behavioural
 source's pwl(time, ...), which sets no breakpoints: 37,840 time points and 357 s at tt beside seven
 other runs, and 8 % fewer points in the slow record. The records are the same piecewise-linear inputs,
 so the fit is unchanged in kind; model_agreement read 1.168 dB at tt (1.003 with PWL sources) and
-0.500 dB at ss_cold (1.11 on CI's records).
+0.500 dB at ss_cold (1.11 on CI's records), with the tone deck still at 1 ns steps; CI's run of 89d943b,
+with 2 ns, read 1.04 and 0.56 dB.
 
 **Mode benches broke the datasheet's clock rule.** mode_down lowered fast at 1000 ns and slowed the
 clock at 1009 ns, and mode_up raised fast only 9 ns before the clock sped up, so neither exercised the

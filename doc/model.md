@@ -61,7 +61,7 @@ The coefficients come from a weighted linear least-squares fit (scipy) of the 68
 samples whose track phase lies in the moving records (20 fast terms). Each sample is weighted by
 1 / (1 + (s / 0.1 V)^2), so the staircase's full-scale steps, whose settling the step terms fit least
 well, do not set the terms that a tone's smaller steps use; the residual printed is unweighted. The
-aperture delay is the one that minimises the weighted residual. Slow mode fits fewer terms (x to the third, d, m and s), since its settling error is far
+aperture delay is the one that minimises that unweighted residual. Slow mode fits fewer terms (x to the third, d, m and s), since its settling error is far
 smaller. The
 fit never sees the comparison tone. The bench then writes the parameters, runs the model in Icarus on
 the sfdr_fast tone (model/tone_tb.sv) and prints sfdr_db (the model's), transistor_sfdr_db and
