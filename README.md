@@ -106,7 +106,8 @@ signoff/pending (ci-time). This machine is slower: the ten benches whose decks a
 same as in CI's run of db5523f (func, offset, wake, mode_up, mode_down, pedestal, wake_slow, sfdr_tone,
 pm_window, pm) took 1.85 times as long as there (1.56 to 2.21 bench by bench). Divided by 1.85, an
 estimate and not a run, this run comes to 19,687 s and 43 min, against 21,174 s and about 42 min for
-db5523f on the earlier machine. Shares of the 36,433 s:
+db5523f on the earlier machine. A second clean-clone CI run, of abd4b0d (decks byte-identical), gave every
+figure the same, in 78 min (make test 4693 s) and 35,883 s. Shares of the 36,433 s:
 
 | bench | runs | share |
 |---|---|---|
