@@ -31,10 +31,12 @@ CHECK_RUN ?= build/signoff/model-check
 
 all: spectrum
 
-spectrum:
+# the core from its merged extraction (make pex), the other blocks from their schematics
+spectrum: pex
+	@echo "make: sfdr_fast at tt, extracted core (build/pex/sh_core.spice) with the other blocks' schematics"
 	$(SIGNOFF) sim signoff/sampler.toml sfdr_fast --corner tt --samples 0
 	$(PYTHON) -m measure.plot_spectrum $(FAST_RUN)/held.txt doc/plots/spectrum_fast.png \
-	  --title "sfdr_fast, tt, schematic (make): 1.875 MHz, 16 MS/s, 128 samples"
+	  --title "sfdr_fast, tt, extracted core (make): 1.875 MHz, 16 MS/s, 128 samples"
 
 test: pytest pex cosim signoff pending
 
