@@ -16,17 +16,25 @@ module logic_tb;
   localparam int FAST_PULSE = 3;
   localparam int CASES = 4;
 
+  // ok's rise after en_h and vdda are up (vok); it falls with vdda, so the analog side is taken to fail
+  // when ok falls (the transistors' dip bench covers the time between)
+  localparam real OK_RISE_NS = 20.0;
+
   real vip = CM, vin = CM;
-  logic clk = 1'b0, en = 1'b0, fast = 1'b0;
+  logic clk = 1'b0, en = 1'b0, fast = 1'b0, vdda_up = 1'b1;
   real vop, von, settled;
-  logic valid, clock_error, ready;
+  logic valid, clock_error, ready, ok, mode, analog_on;
+
+  // the model is the analog macro: it runs on seq's mode, and vdda's absence acts on it as power-down
+  assign analog_on = en && vdda_up;
+  assign #(OK_RISE_NS, 0) ok = analog_on;
 
   sampler_model model (
-      .vip(vip), .vin(vin), .clk(clk), .en(en), .fast(fast),
+      .vip(vip), .vin(vin), .clk(clk), .en(analog_on), .fast(mode),
       .vop(vop), .von(von), .valid(valid), .settled(settled), .clock_error(clock_error)
   );
 
-  seq dut (.clk(clk), .en(en), .fast(fast), .ready(ready));
+  seq dut (.clk(clk), .en(en), .fast(fast), .ok(ok), .mode(mode), .ready(ready));
 
   integer seed = 1, bursts = 40, trials = 8;
   integer stim_state, input_state;
@@ -41,10 +49,10 @@ module logic_tb;
   int false_flags = 0;
   bit rule_power_up = 0;
   int rule_power_ups = 0, rule_checked = 0, rule_failed = 0;
-  int wakes = 0, wakes_checked = 0, changes = 0, changes_checked = 0;
-  bit await_wake = 0, await_change = 0;
-  real t_wake, t_change;
-  real first_after_wake[2], first_after_change[2];
+  int wakes = 0, wakes_checked = 0, changes = 0, changes_checked = 0, dips = 0, dips_checked = 0;
+  bit await_wake = 0, await_change = 0, await_dip = 0;
+  real t_wake, t_change, t_dip;
+  real first_after_wake[2], first_after_change[2], first_after_dip;
 
   // random numbers
   function real stim(input real low, input real high);
@@ -157,6 +165,11 @@ module logic_tb;
           if ($realtime - t_change < first_after_change[fast])
             first_after_change[fast] = $realtime - t_change;
         end
+        if (await_dip) begin
+          dips_checked++;
+          await_dip = 0;
+          if ($realtime - t_dip < first_after_dip) first_after_dip = $realtime - t_dip;
+        end
       end else begin
         listed_checked[scenario]++;
         if (!good) begin
@@ -175,32 +188,37 @@ module logic_tb;
                $realtime, what, ready, valid, clock_error, fast, error * 1.0e3);
   endtask
 
+  // While mode still lags a rise of the fast pin, the clock may already run at 16 MHz on the slow range:
+  // those samples are invalid and ready is low, so only a flag with mode equal to the pin is false.
   always @(posedge clock_error)
-    if (scenario != FAST_CLOCK) begin
+    if (scenario != FAST_CLOCK && mode == fast) begin
       false_flags++;
       $display("logic_tb: %0.3f ns clock_error with the clock rule kept", $realtime);
     end
 
   // power-up: seq's registers start anywhere while vddd ramps
-  logic [1:0] random_en_sync, random_fast_sync;
-  logic random_mode, random_done;
+  logic [1:0] random_on_sync, random_fast_sync;
+  logic random_mode, random_held, random_done;
   logic [31:0] random_count;
 
   task scramble();
-    random_en_sync = $random(stim_state);
+    random_on_sync = $random(stim_state);
     random_fast_sync = $random(stim_state);
     random_mode = $random(stim_state);
+    random_held = $random(stim_state);
     random_done = $random(stim_state);
     random_count = $random(stim_state);
-    force dut.en_sync = random_en_sync;
+    force dut.on_sync = random_on_sync;
     force dut.fast_sync = random_fast_sync;
-    force dut.mode = random_mode;
+    force dut.mode_reg = random_mode;
+    force dut.held = random_held;
     force dut.done = random_done;
     force dut.count = random_count;
     #0.001;
-    release dut.en_sync;
+    release dut.on_sync;
     release dut.fast_sync;
-    release dut.mode;
+    release dut.mode_reg;
+    release dut.held;
     release dut.done;
     release dut.count;
   endtask
@@ -222,6 +240,23 @@ module logic_tb;
     en = 1'b0;
     await_wake = 0;
     await_change = 0;
+    await_dip = 0;
+  endtask
+
+  // vdda collapses with en high and returns: seq must wait for a whole wake after ok rises again
+  task vdda_dip(input real low, input real high);
+    wait_until(aligned($realtime));
+    vdda_up = 1'b0;
+    await_wake = 0;
+    await_change = 0;
+    await_dip = 0;
+    wait_for(low, high);
+    vdda_up = 1'b1;
+    if (en && scenario == COUNTED) begin
+      dips++;
+      await_dip = 1;
+      t_dip = $realtime;
+    end
   endtask
 
   // mode change under the clock rule: fast rises before the clock speeds up and falls only after
@@ -267,7 +302,8 @@ module logic_tb;
       n = $unsigned($random(stim_state)) % 4;
       repeat (n) begin
         wait_for(4000.0, 15000.0);
-        change_mode();
+        if (stim(0.0, 1.0) < 0.25) vdda_dip(10.0, 3000.0);
+        else change_mode();
       end
       wait_for(4000.0, 15000.0);
     end
@@ -302,10 +338,13 @@ module logic_tb;
     $fdisplay(fd, "wakes %0d, first sample after the wake checked in %0d", wakes, wakes_checked);
     $fdisplay(fd, "mode changes %0d, first sample after the change checked in %0d", changes,
               changes_checked);
+    $fdisplay(fd, "vdda dips with en high %0d, first sample after vdda's return checked in %0d", dips,
+              dips_checked);
     $fdisplay(fd, "earliest checked sample after en rises: %0.1f ns fast, %0.1f ns slow",
               first_after_wake[1], first_after_wake[0]);
     $fdisplay(fd, "earliest checked sample after a mode change: %0.1f ns to fast, %0.1f ns to slow",
               first_after_change[1], first_after_change[0]);
+    $fdisplay(fd, "earliest checked sample after vdda's return: %0.1f ns", first_after_dip);
     $fdisplay(fd, "power-ups with en low for two clk periods: %0d, %0d checks, %0d failed", rule_power_ups,
               rule_checked, rule_failed);
     $fdisplay(fd, "clock rule broken: %0d windows, %0d flagged by clock_error, %0d too-fast samples, %0d of them marked valid",
@@ -340,6 +379,7 @@ module logic_tb;
     first_after_wake[1] = 1.0e9;
     first_after_change[0] = 1.0e9;
     first_after_change[1] = 1.0e9;
+    first_after_dip = 1.0e9;
 
     // power-up with en low, the datasheet's rule: at least two clk periods before en rises
     fast = stim(0.0, 1.0) < 0.5;

@@ -4,64 +4,70 @@
 module reset_tb;
 
   logic clk = 1'b0, en = 1'b0, fast = 1'b0;
-  logic ready;
+  logic ok, mode, ready;
+
+  // ok rises 20 ns after en (vok's delay) and falls with it
+  assign #(20.0, 0) ok = en;
   real half = 31.25;
   bit watching = 0;
   int samples = 0, unknowns = 0, registers_unknown = 0;
 
-  seq dut (.clk(clk), .en(en), .fast(fast), .ready(ready));
+  seq dut (.clk(clk), .en(en), .fast(fast), .ok(ok), .mode(mode), .ready(ready));
 
   always begin
     #(half) clk = 1'b1;
     #(half) clk = 1'b0;
   end
 
-  // ready sampled every ns and at each change
+  // ready and mode sampled every ns and at each change
   always begin
     #1.0;
     if (watching) begin
       samples++;
-      if ($isunknown(ready)) unknowns++;
+      if ($isunknown({ready, mode})) unknowns++;
     end
   end
 
-  always @(ready)
-    if (watching && $isunknown(ready)) begin
+  always @(ready, mode)
+    if (watching && $isunknown({ready, mode})) begin
       unknowns++;
-      $display("reset_tb: %0.3f ns ready %b", $realtime, ready);
+      $display("reset_tb: %0.3f ns ready %b mode %b", $realtime, ready, mode);
     end
 
   function int unknown_bits();
-    unknown_bits = $countbits(dut.en_sync, 1'bx, 1'bz) + $countbits(dut.fast_sync, 1'bx, 1'bz)
-                 + $countbits(dut.mode, 1'bx, 1'bz) + $countbits(dut.done, 1'bx, 1'bz)
+    unknown_bits = $countbits(dut.on_sync, 1'bx, 1'bz) + $countbits(dut.fast_sync, 1'bx, 1'bz)
+                 + $countbits(dut.mode_reg, 1'bx, 1'bz) + $countbits(dut.held, 1'bx, 1'bz)
+                 + $countbits(dut.done, 1'bx, 1'bz)
                  + $countbits(dut.count, 1'bx, 1'bz);
   endfunction
 
   // Icarus starts the registers at X, but en's first fall may clear them, so they are forced back to X
   // while en is already low and only the clk edges with en low can clear them.
   task unknown_start();
-    force dut.en_sync = 'x;
+    force dut.on_sync = 'x;
     force dut.fast_sync = 'x;
-    force dut.mode = 'x;
+    force dut.mode_reg = 'x;
+    force dut.held = 'x;
     force dut.done = 'x;
     force dut.count = 'x;
     #0.001;
-    release dut.en_sync;
+    release dut.on_sync;
     release dut.fast_sync;
-    release dut.mode;
+    release dut.mode_reg;
+    release dut.held;
     release dut.done;
     release dut.count;
-    if (unknown_bits() != $bits(dut.en_sync) + $bits(dut.fast_sync) + 2 + $bits(dut.count)) begin
+    if (unknown_bits() != $bits(dut.on_sync) + $bits(dut.fast_sync) + 3 + $bits(dut.count)) begin
       $display("reset_tb: the registers did not start unknown");
       $fatal(1);
     end
   endtask
 
-  task power_up(input logic mode);
+  task power_up(input logic start_fast);
     en = 1'b0;
     watching = 0;
-    fast = mode;
-    half = mode ? 31.25 : 250.0;
+    fast = start_fast;
+    half = start_fast ? 31.25 : 250.0;
     @(negedge clk);
     unknown_start();
     repeat (2) @(posedge clk);
@@ -73,8 +79,8 @@ module reset_tb;
     #(20 * half + 0.37);
     en = 1'b1;
     #(40 * half);
-    fast = !mode;
-    half = mode ? 250.0 : 31.25;
+    fast = !start_fast;
+    half = start_fast ? 250.0 : 31.25;
     #(40 * half);
   endtask
 
@@ -82,7 +88,7 @@ module reset_tb;
     power_up(1'b1);
     power_up(1'b0);
     watching = 0;
-    $display("reset_tb: %0d samples of ready after the two periods, %0d register bits still unknown then",
+    $display("reset_tb: %0d samples of ready and mode after the two periods, %0d register bits still unknown then",
              samples, registers_unknown);
     if (samples == 0) begin
       $display("reset_tb: nothing was sampled");
