@@ -20,8 +20,8 @@ Rsp1 sp vip1 200
 Rsn1 sn vin1 200
 Rsp2 sp vip2 200
 Rsn2 sn vin2 200
-Xdut vip1 vin1 vop1 von1 clk en hi iref1 vdda vddd 0 sampler
-Xref vip2 vin2 vop2 von2 hi  en hi iref2 vdda vddd 0 sampler
+Xdut vip1 vin1 vop1 von1 clk en hi iref1 ok1 vdda vddd 0 sampler
+Xref vip2 vin2 vop2 von2 hi  en hi iref2 ok2 vdda vddd 0 sampler
 XC1 vop1 0 cap_cmim w=25.82u l=25.82u
 XC2 von1 0 cap_cmim w=25.82u l=25.82u
 XC3 vop2 0 cap_cmim w=25.82u l=25.82u

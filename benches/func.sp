@@ -6,9 +6,9 @@ Vsp sp 0 SIN(1.0 0.45 1.875meg)
 Vsn sn 0 SIN(1.0 -0.45 1.875meg)
 Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)
 Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
-Vfast fast_s 0 {vddd}
+Vmode mode_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 .option method=gear reltol=1e-4 interp
 * Samples from 0.5095 us, 400 ns after en, as in sfdr_fast.
 .tran 0.25n 2.46u

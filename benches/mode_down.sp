@@ -14,7 +14,7 @@ Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
 * fast falls 990 ns after the clock has slowed and 10 ns before a slow clk rise, the shortest way to ready
 Vfast fast_s 0 PWL(0 {vddd} 2000n {vddd} 2000.1n 0)
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * Max step 1 ns without interp, which mishandles long steps; the posts interpolate the raw points.
 .option method=gear reltol=1e-4
 .tran 0.5n 6.02u 0 1n

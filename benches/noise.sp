@@ -9,9 +9,9 @@ Vsp sp 0 1.0 ac 1
 Vsn sn 0 1.0
 Vclk clk_s 0 {vddd}
 Ven en_s 0 {vddd}
-Vfast fast_s 0 {vddd}
+Vmode mode_s 0 {vddd}
 Iref 0 iref 10u
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * rshunt: 1 Tohm from every node to ground, so that the operating point converges with the level
 * shifters' latches and the switched op-amps' inner nodes (it failed at ss_cold without it); its
 * current and noise are negligible here

@@ -6,9 +6,9 @@ Vsp sp 0 1.0
 Vsn sn 0 1.0
 Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)
 Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
-Vfast fast_s 0 {vddd}
+Vmode mode_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * Samples from 409.5 ns after en, twice the slowest wake: against samples from 634.5 ns the offset
 * moved by under 0.1 uV (three mismatch samples at tt, ss_hot and ff_cold).
 .option method=gear reltol=1e-4

@@ -14,9 +14,9 @@ Vsn sn 0 PWL(0 1.4500 {tl0+1*tlev} 1.4500 {tl0+1*tlev+1n} 1.3375 {tl0+2*tlev} 1.
 + {tl0+7*tlev} 0.7750 {tl0+7*tlev+1n} 0.6625 {tl0+8*tlev} 0.6625 {tl0+8*tlev+1n} 0.5500)
 Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)
 Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
-Vfast fast_s 0 {vddd}
+Vmode mode_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * Max step 1 ns without interp, which mishandles long steps; the posts interpolate the raw points.
 .option method=gear reltol=1e-4
 .tran 0.25n 2.762u 0 1n

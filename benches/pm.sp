@@ -9,9 +9,9 @@ Vsp sp 0 1.0
 Vsn sn 0 1.0
 Vclk clk_s 0 {vddd}
 Ven en_s 0 {vddd}
-Vfast fast_s 0 {fast*vddd}
+Vmode mode_s 0 {fast*vddd}
 Iref 0 iref 10u
-Xdut vip vin fbp fbn hp hn vop von clk en fast iref vdda vddd 0 sampler_ol
+Xdut vip vin fbp fbn hp hn vop von clk en mode iref ok vdda vddd 0 sampler_ol
 Vz_p jp hp 0 ac 0
 Vy_p jp fbp 0
 Ii_p 0 jp 0 ac 0

@@ -6,9 +6,9 @@ Vsp sp 0 SIN(1.0 0.45 1.875meg)
 Vsn sn 0 SIN(1.0 -0.45 1.875meg)
 Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)
 Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
-Vfast fast_s 0 {vddd}
+Vmode mode_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * Max step 2 ns: against 1 ns (CI's run of db5523f, merged extraction) sfdr_db read 96.06 against 95.93
 * dBc at tt, 103.12 against 103.58 at ss_hot, 89.57 against 89.51 at ss_cold and 91.26 against 91.23 at
 * ff_cold, power_mw 2.9221 against 2.922 at tt, with 4 % fewer time points: most points sit within

@@ -6,9 +6,9 @@ Vsp sp 0 SIN(1.0 0.45 234.375k)
 Vsn sn 0 SIN(1.0 -0.45 234.375k)
 Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 249.9n 500n)
 Ven en_s 0 PWL(0 0 100n 0 100.1n {vddd})
-Vfast fast_s 0 0
+Vmode mode_s 0 0
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * Max step 2 ns, no interp: sfdr_db 97.583 against 97.579 dBc at tt and 95.792 against 95.786 at
 * ss_cold with 1 ns steps, power_mw within 0.001 %, and 11 % faster at tt (merged extraction). The
 * steps at the clock edges set most of the run's time.

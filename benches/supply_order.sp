@@ -9,10 +9,10 @@ Vsp sp 0 1.0
 Vsn sn 0 1.0
 Xbclk  clk  clk_s  vddd 0 sg13g2_buf_2
 Xben   en   vddd   vddd 0 sg13g2_buf_2
-Xbfast fast vddd   vddd 0 sg13g2_buf_2
+Xbmode mode vddd   vddd 0 sg13g2_buf_2
 Vclk clk_s 0 PULSE(0 1.32 10n 100p 100p 31.15n 62.5n)
 Iref 0 iref 10u
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 XCop vop 0 cap_cmim w=25.82u l=25.82u
 XCon von 0 cap_cmim w=25.82u l=25.82u
 .option method=gear reltol=1e-4

@@ -9,7 +9,7 @@ Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)
 Ven en_s 0 PWL(0 0 500n 0 500.1n {vddd})
 Vfast fast_s 0 {vddd}
 Iref 0 iref PWL(0 0 500n 0 500.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * Max step 1 ns without interp, which mishandles long steps; the posts interpolate the raw points.
 .option method=gear reltol=1e-4
 .tran 0.25n 2.89u 0 1n
