@@ -244,9 +244,9 @@ Review of the third landing and of the plan beyond the specification
        new at two corners, doc/failures.md); then, when CI's run of db5523f still read 21,174 s, the
        model's fit records as behavioural sources without breakpoints and 2 ns maximum steps in
        sfdr_slow and sfdr_fast, counted in time points. No row, corner or sample dropped.
-     - measure.ci_time in CI's run of 89d943b: 36,433 s and 79 min on this session's machine, whose
-       unchanged benches ran 1.85 times slower than in the run of db5523f; about 19,700 s at that
-       speed, an estimate. Listed in signoff/pending (ci-time).
+     - measure.ci_time in CI's run of 89d943b: 36,433 s and 79 min on a machine of speed factor 2.2,
+       about 16,600 s at the reference speed; the clean-clone run of 99bf9ab on the reference machine
+       read 16,720 s and 38.8 min.
    * - P4
      - 1.875 MHz in 64 samples is 7.5 cycles, not coherent; the spectrum post takes whole cycles and no
        window.

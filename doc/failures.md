@@ -217,10 +217,10 @@ Attempts, each against the held samples of that cut:
 - The tone's first sample moved from 1.0095 us to 0.5095 us (400 ns after en; the slowest wake is
   197 ns): read from the same runs, SFDR moved by 0.006 dB at tt, 0.012 at ss_hot, 0.001 at ss_cold and
   0.011 at ff_cold. Taken: 5.6 % less of every tone run (`signoff sim` sfdr_fast at the four corners).
-The same tone run took 349 to 502 s on this session's machine with eight runs side by side, against
-about 954 s each in CI's run of d04f6be, so CI's time depends as much on the machine as on the benches.
-CI's runs of e291589 and 696dfeb took 44.5 and 42.5 min (make test 2671 and 2550 s) on this session's
-machine; the row left the pending list.
+The same tone run took 349 to 502 s on the machine of CI's runs of e291589 and 696dfeb with eight runs
+side by side, against about 954 s each in CI's run of d04f6be on another machine, so CI's time depends as
+much on the machine as on the benches. CI's runs of e291589 and 696dfeb took 44.5 and 42.5 min (make test
+2671 and 2550 s) there; the row left the pending list.
 
 **Operating point of the loop-gain decks failed at the window's ends.** With the outputs at 0.45 V,
 pm's settings (1 Tohm shunts and start values on the bias lines) failed every stepping method at tt in
@@ -263,8 +263,9 @@ against 95.786 dBc at ss_cold and 97.583 against 97.579 at tt); sfdr_fast at 2 n
 64,446 time points at tt; sfdr_db within 0.13 dB at tt, ss_cold and ff_cold and 0.46 dB lower at
 ss_hot, 103.12 against 103.58 dBc). Most of a fast-mode run's points lie within 2.5 ns of a clock edge
 (about 400 of 475 a period at tt), so the maximum step has little left to give. CI's run of 89d943b
-took 36,433 s on this session's machine, whose unchanged benches ran 1.85 times slower than in the run
-of db5523f: about 19,700 s at that speed, an estimate; listed in signoff/pending (ci-time).
+took 36,433 s on its machine (8 cores, speed factor 2.2 by the reference deck of the project's CI-time
+budget), whose unchanged benches ran 1.85 times slower than in CI's run of db5523f: about 19,700 s at that
+speed, an estimate. The clean-clone run of 99bf9ab on the reference machine (factor 1.0) read 16,720 s.
 
 **model_agreement missed at ss_cold after the neutralisation (CI's run of db5523f).** The model bench
 read 3.167 dB at ss_cold against 3 dB, the transistors' 89.5 dBc against a model that fitted its records
@@ -324,6 +325,44 @@ predriver stacks reordered (0.238 V, dt and db then kicked past the rails); the 
 stacks and a wider pcb pull-down (0.089 V at tt and 0.086 V at ff_cold, but the hold edge's
 true/complement skew rose from 14.7 to 50.4 ps at tt and 72.1 ps at ss_hot against 50 ps, and td_fall
 grew by 0.22 ns at ss_hot). None was merged; the row stays in signoff/pending.
+
+## Supply and ready
+
+**The sample in flight when vdda collapses within a sample period (vdda_dip, first cut).** The first
+dip deck dropped vdda from 3.3 V to 0 V in 100 ns. At tt the sample read 9.5 ns into the fall, with
+vdda still at 2.99 V, was already 1.525 mV off with ready high (`signoff sim` vdda_dip at tt on the
+merged extraction, with a scratch stand-in for vok that tripped at once at 2.4 V; seq in d_cosim). At
+33 V/us the supply's slope moves the followers' outputs before any detector without a reference can
+trip, so no power-good can cover the sample in flight. Fix: none in the circuit. The bench drops vdda
+over 1 us, the slope of the late arrival, and the datasheet's rules of use state the limit.
+
+**Samples read off below 2.6 V at the slow corners (vdda_dip with the stand-in).** With the 1 us fall
+and the stand-in tripping at 2.4 V, the samples read with ready high as vdda fell were -0.78, -1.47 and
+-7.8 mV off at 2.78, 2.60 and 2.41 V at ss_cold, and -0.79, -1.37 and -4.38 mV at ss_hot (the stand-in
+at 1.9 V). About 0.65 mV of each is the slope, since the return ramp reads the opposite sign; the rest
+grows below about 2.65 V, where the follower on the high side (vop at 2.14 V at ss_hot and 2.25 V at
+ss_cold for the 0.81 V input) runs out of headroom. Fix: vok's falling trip at 2.62 V or more at both
+slow corners (next note).
+
+**vok's first trip drifted with temperature (vok_tr).** The first vok divided vdda with rhigh alone, so
+its trip followed the detector's threshold: 2.69 V rising and 2.40 V falling at ss_cold against 2.24 and
+1.94 V at ss_hot, about -3.6 mV/K, while the followers need about the same vdda at both temperatures.
+No fixed ratio could then trip above 2.62 V at ss_hot and below 3.0 V at ss_cold. Fix: the divider's
+upper leg in rppd (+170 ppm/K) over a lower leg in rhigh (-2300 ppm/K), so the ratio falls with
+temperature as the threshold does. The trip then moved by 25 to 50 mV between ss_cold and ss_hot, and
+changed little with process, since the ratio also follows the resistors' corner.
+
+**ok fell 0.45 V late on a 1 us fall (vdda_dip on the whole circuit, then vok alone).** With the
+compensated divider at about 1.3 uA, ok stayed high down to 0.91 V of vdda in the whole-circuit dip at
+ss_hot, and alone fell at 2.23 V against a slow-ramp trip of 2.70 V. Three causes, each read from the
+nodes of vok alone under the same fall: the long rppd leg and the detector's gate made the tap lag its
+static value by 0.08 to 0.13 V, the detector's load of a quarter of the divider's current slewed det at
+about 11 V/us up to an inverter threshold near 1.1 V, and the down-shifter's weak pull-up took 30 to
+45 ns into its 19 fF. Fix: the divider at a third of its resistance (about 4 uA), the load at half the
+divider's current with a detector twice as wide, a stronger inverter NMOS and a pull-up of twice the
+current: ok then fell 90 ns after the trip (2.42 V on a 3 V/us fall, ss_hot). A capacitor across the
+upper leg moved the fall by only 30 mV and was not kept. The dip bench falls at 1 V/us, at which those
+90 ns cost about 90 mV, and the datasheet gives that slope as the limit.
 
 ## Logic
 
