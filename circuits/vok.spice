@@ -1,0 +1,38 @@
+* vok: vdda power-good for the ready logic, ok on vddd
+.subckt vok en_h ok vddd vdda vss
+* enable
+XMPi enb en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMNi enb en_h vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMd pg pg vdda vdda sg13_hv_pmos w=2u l=2u ng=1              ; divider current sets the load's mirror
+XMPe top enb pg vdda sg13_hv_pmos w=1u l=0.5u ng=1         ; divider off in power-down, tap then held at vss by XRb
+XMpu det en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1    ; det high in power-down and before en_h is up
+
+* divider, about 5 Mohm
+XRh top hys vss rhigh w=0.5u l=24.6u b=1                   ; 50 um of 1700: about 3 % of hysteresis
+XRt hys tap vss rhigh w=0.5u l=49u b=19                    ; 992 um
+XRb tap vss vss rhigh w=0.5u l=65.2u b=9                   ; 658 um: tap = 0.39 (vdda - VSG of XMd)
+XMh hys det top vdda sg13_hv_pmos w=0.5u l=0.5u ng=1       ; shorts XRh while ok, so the tap steps up
+
+* detector: XM1 beats its load near its threshold
+XM1 det tap vss vss sg13_hv_nmos w=2u l=2u ng=1
+* A quarter of the divider's current as the load, from a short device: a long PMOS with its gate on vss
+* dragged det low through its channel charge as vdda came up, and ok rose at 1 V.
+XMl det pg vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+XCup vdda det cap_cmim w=4u l=4u                           ; 24 fF: det rides up with vdda on a ramp, so ok stays low while XMd is still off
+XMPx okh det vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMNx okh det vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+* down-shifter on vddd
+* Ratioed, with okh's threshold near 1 V: okh can be left at 0.5 to 0.7 V above a collapsed vdda
+* (XMPx's drain diode), where a CMOS inverter on 1.08 V with hv devices has both sides off, and ok then
+* fell 110 ns after vdda reached 0 V at ss_cold. The threshold also keeps ok low below 1 V of vdda.
+XMPy okb vss vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1        ; 0.25 to 0.9 uA from vddd while ok is high
+XMNy okb okh vss vss sg13_hv_nmos w=0.5u l=12u ng=1         ; weak beside XMPy up to okh near 1 V
+XMPo ok okb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XMNo ok okb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* estimated wire loads, a few um of Metal1 each
+XCw_enb enb vss cparasitic c=1f
+XCw_okh okh vss cparasitic c=2f
+XCw_okb okb vss cparasitic c=1f
+.ends vok
