@@ -27,9 +27,6 @@ Xw_ok ok 0 cparasitic c=10f
 Xff q qn 0 ok vddd vddd 0 sg13g2_dfrbp_1
 
 .option method=gear reltol=1e-4
-* The cell runs on 0.1 to 1 uA: with the default 1 pA abstol its snap at the trip stopped on "timestep
-* too small" at ss_hot and ff_cold.
-.option abstol=1e-13
 * 10 ns steps at most: 1 mV of vdda on the slow ramps
 .tran 1n 91u 0 10n
 .control

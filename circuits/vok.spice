@@ -8,10 +8,10 @@ XMPe top enb pg vdda sg13_hv_pmos w=1u l=0.5u ng=1         ; divider off in powe
 XMpu det en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1    ; det high in power-down and before en_h is up
 
 * divider, about 5 Mohm
-XRh top hys vss rhigh w=0.5u l=24.6u b=1                   ; 50 um of 1700: about 3 % of hysteresis
-XRt hys tap vss rhigh w=0.5u l=49u b=19                    ; 992 um
+XRt top hys vss rhigh w=0.5u l=48.05u b=19                 ; 974 um
+XRs hys tap vss rhigh w=0.5u l=33.66u b=1                  ; 68 um, 4 % of 1700: the hysteresis
 XRb tap vss vss rhigh w=0.5u l=65.2u b=9                   ; 658 um: tap = 0.39 (vdda - VSG of XMd)
-XMh hys det top vdda sg13_hv_pmos w=0.5u l=0.5u ng=1       ; shorts XRh while ok, so the tap steps up
+XMh hys okh tap vss sg13_hv_nmos w=0.5u l=0.6u ng=1        ; shorts XRs while ok, so the tap steps up
 
 * detector: XM1 beats its load near its threshold
 XM1 det tap vss vss sg13_hv_nmos w=2u l=2u ng=1

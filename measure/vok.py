@@ -18,6 +18,8 @@ EDGES = [
     ("fall", "dip", 90.0e-6, 91.0e-6),
 ]
 FALL_STARTS = {4.0e-6, 90.0e-6}
+RAMP_STARTS = {1.0e-6, 5.1e-6}
+EN_FALL = 83.0e-6
 # ok means nothing while vddd itself ramps (its first 20 ns); edges before this are not read
 SETTLED = 0.5e-6
 ON_WINDOW = (82.0e-6, 83.0e-6)
@@ -76,6 +78,10 @@ def figures(d):
     out["late_rise_v"] = min(v for e, v in zip(EDGES, vdda_at) if e[:2] == ("rise", "late"))
     delays = [tt - e[2] for e, tt in zip(EDGES, edge_times) if e[2] in FALL_STARTS]
     out["collapse_delay_ns"] = max(delays) * 1e9
+    waits = [tt - e[2] for e, tt in zip(EDGES, edge_times) if e[0] == "rise" and e[2] in RAMP_STARTS]
+    out["late_rise_us"] = max(waits) * 1e6
+    en_fall = next(tt for e, tt in zip(EDGES, edge_times) if e[:2] == ("fall", "enable"))
+    out["en_off_ns"] = (en_fall - EN_FALL) * 1e9
     out["ok_glitches"] = extra
 
     def current(window):
