@@ -30,10 +30,10 @@ Xff q qn 0 ok vddd vddd 0 sg13g2_dfrbp_1
 * 10 ns steps at most: 1 mV of vdda on the slow ramps
 .tran 1n 91u 0 10n
 .control
-save v(vdda) v(ok) v(vddd) i(Vma) i(Vmd)
 set wr_singlescale
 set wr_vecnames
 run
 wrdata out.txt v(vdda) v(ok) v(vddd) i(Vma) i(Vmd)
+write stress.raw
 .endc
 .end

@@ -4,6 +4,7 @@
 XMPi enb en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 XMNi enb en_h vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMd pg pg vdda vdda sg13_hv_pmos w=2u l=2u ng=1              ; divider current sets the load's mirror
+XCenb enb vss cap_cmim w=2.6u l=2.6u                        ; 10 fF: en_h's edge kicked enb 0.13 V above vdda through the inverter's overlaps (ff_cold)
 XMPe top enb pg vdda sg13_hv_pmos w=1u l=0.5u ng=1         ; divider off in power-down, tap then held at vss by XRb
 XMpu det en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1    ; det high in power-down and before en_h is up
 
@@ -32,7 +33,6 @@ XMPo ok okb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 XMNo ok okb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * estimated wire loads, a few um of Metal1 each
-XCw_enb enb vss cparasitic c=1f
 XCw_okh okh vss cparasitic c=2f
 XCw_okb okb vss cparasitic c=1f
 .ends vok
