@@ -27,10 +27,10 @@ XMNx okh det vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 * Ratioed, with okh's threshold near 1 V: okh can be left at 0.5 to 0.7 V above a collapsed vdda
 * (XMPx's drain diode), where a CMOS inverter on 1.08 V with hv devices has both sides off, and ok then
 * fell 110 ns after vdda reached 0 V at ss_cold. The threshold also keeps ok low below 1 V of vdda.
-XMPy okb vss vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1        ; 0.25 to 0.9 uA from vddd while ok is high
+XMPy okb vss vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1        ; 0.25 to 1.2 uA from vddd while ok is high
 XMNy okb okh vss vss sg13_hv_nmos w=0.5u l=12u ng=1         ; weak beside XMPy up to okh near 1 V
-XMPo ok okb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-XMNo ok okb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPo ok okb vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1       ; long: 1.6 nA of leakage at ff, 85 C, against 4.4 nA at 1/0.13 um
+XMNo ok okb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * estimated wire loads, a few um of Metal1 each
 XCw_okh okh vss cparasitic c=2f

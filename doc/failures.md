@@ -160,6 +160,35 @@ predrivers: skew <= 35 ps at every corner.
 its 770 kohm resistor for about 100 ns, and the measurement caught that tail. Fix: a PMOS on en_h pulls
 the node to vdda at once; 0.6 to 0.9 nA.
 
+## vok
+
+**ok rose at 1.0 V of vdda on the late ramp (vok_tr, tt, first cut).** The detector's load was a
+0.5/100 um hv PMOS with its gate on vss. As vdda came up through its threshold, the charge of that long
+channel was drawn from det, which fell to 0.33 V while vdda rose to 1 V, and the inverter behind it
+passed vdda on to the down-shifter. A stronger detector (4/1 um) against a 200 um load did the same on
+the slow ramp at 0.6 to 1.0 V, since its leakage beat the load there. Fix: the load is a 0.5/2 um PMOS
+that mirrors a quarter of the divider's current (XMd, XMl), 24 fF of cap_cmim from vdda to det keeps
+det up on a ramp, and a PMOS on en_h holds det at vdda until en_h is up. ok now rises only past the trip
+point at every corner and crossing (9897c64).
+
+**ok fell 110 ns after vdda reached 0 V (vok_tr, ss_cold).** After a fast collapse okh stays 0.5 to
+0.7 V above vss, clamped by XMPx's drain diode, and a CMOS down-shifter on 1.08 V built from hv devices
+has both devices nearly off there (210 ns from the start of the fall). A keeper from okb to okh made it
+309 ns, because okb never left the middle. Fix: a ratioed down-shifter (XMPy with its gate on vss and a
+weak XMNy), whose threshold on okh is near 1 V: 94 ns at ss_cold, and ok cannot rise while vdda is below
+about 1 V. The cost is 0.25 to 1.2 uA from vddd while ok is high.
+
+**"Timestep too small" at the trip (vok_tr, ss_hot and ff_cold).** The hysteresis came from a PMOS
+across the top of the divider, whose source sits a VSG below vdda, so it barely turned on. det crossed
+the inverter's threshold slowly, the down-shifter snapped on its own, and ngspice stopped at ss_hot
+(71.9 us) and ff_cold (4.07 us). An abstol of 0.1 pA got through, but the sampler's benches run with the
+default. Fix: an NMOS across a 4 % segment just above the tap, switched by okh, so the whole loop
+regenerates. Every corner and crossing now runs with the default abstol (9705a66).
+
+**enb 0.13 V above vdda (vok_tr with measure.stress, ff_cold).** en_h's edge coupled through the enable
+inverter's overlaps into its small output node, and XMPe saw 3.73 V. Fix: 10 fF of cap_cmim on enb. The
+worst vok device is now 0.075 V over vdda (7156c7f).
+
 ## sh_core layout
 
 **NMOS bodies on an untied substrate (LVS, first cut).** 18 NMOS came out with their bulk on a floating
