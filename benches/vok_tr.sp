@@ -3,16 +3,16 @@ vok_tr: vdda power-good, trip points, delay after a collapse, on and power-down 
 .include circuits/lvlsh.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies: vddd and en come up first, vdda is absent for 1 us
-Vddd vddd 0 PWL(0 0 20n {vddd})
-Vdrv vdrv 0 PWL(0 0 20n {vddd})
+* supplies: vddd (100 ns ramp) and en come up first, vdda is absent for 1 us
+Vddd vddd 0 PWL(0 0 100n {vddd})
+Vdrv vdrv 0 PWL(0 0 100n {vddd})
 
 * vdda (us): late ramp 1-2, dip 4-4.1 and back 5.1-6.1, slow fall 8-44, slow rise 45-81, collapse 90-90.1
 Vdda vdda 0 PWL(0 0 1u 0 2u {vdd} 4u {vdd} 4.1u 0 5.1u 0 6.1u {vdd} 8u {vdd} 44u 0 45u 0 81u {vdd}
 + 90u {vdd} 90.1u 0 91u 0)
 
 * en low (power-down) from 83 to 87 us
-Ven en_s 0 PWL(0 0 0.1u 0 0.1001u {vddd} 83u {vddd} 83.0001u 0 87u 0 87.0001u {vddd})
+Ven en_s 0 PWL(0 0 0.2u 0 0.2001u {vddd} 83u {vddd} 83.0001u 0 87u 0 87.0001u {vddd})
 Xben en en_s vdrv 0 sg13g2_buf_2
 
 * en shifter as in the sampler, its wire, and vok with its own supply meters

@@ -15,12 +15,12 @@ EDGES = [
     ("rise", "slow", 45.0e-6, 83.0e-6),
     ("fall", "enable", 83.0e-6, 87.0e-6),
     ("rise", "enable", 87.0e-6, 90.0e-6),
-    ("fall", "dip", 90.0e-6, 91.0e-6),
+    ("fall", "collapse", 90.0e-6, 91.0e-6),
 ]
 FALL_STARTS = {4.0e-6, 90.0e-6}
 RAMP_STARTS = {1.0e-6, 5.1e-6}
 EN_FALL = 83.0e-6
-# ok means nothing while vddd itself ramps (its first 20 ns); edges before this are not read
+# ok means nothing while vddd itself ramps (its first 100 ns); edges before this are not read
 SETTLED = 0.5e-6
 ON_WINDOW = (82.0e-6, 83.0e-6)
 PD_WINDOW = (85.0e-6, 87.0e-6)
