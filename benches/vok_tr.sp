@@ -27,13 +27,16 @@ Xw_ok ok 0 cparasitic c=10f
 Xff q qn 0 ok vddd vddd 0 sg13g2_dfrbp_1
 
 .option method=gear reltol=1e-4
+* The cell runs on 0.02 to 1 uA, and with the default 1 pA abstol ngspice stopped on "timestep too small"
+* at one edge or another (en's fall at sf_cross, a collapse at ff_cold), with every node moving cleanly.
+.option abstol=1e-13
 * 10 ns steps at most: 1 mV of vdda on the slow ramps
 .tran 1n 91u 0 10n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(vdda) v(ok) v(vddd) i(Vma) i(Vmd)
+wrdata out.txt v(vdda) v(ok) v(vddd) i(Vma) i(Vmd) v(xdut.okb)
 write stress.raw
 .endc
 .end

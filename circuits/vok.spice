@@ -24,15 +24,18 @@ XMPx okh det vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 XMNx okh det vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * down-shifter on vddd
-* Ratioed, with okh's threshold near 1 V: okh can be left at 0.5 to 0.7 V above a collapsed vdda
-* (XMPx's drain diode), where a CMOS inverter on 1.08 V with hv devices has both sides off, and ok then
-* fell 110 ns after vdda reached 0 V at ss_cold. The threshold also keeps ok low below 1 V of vdda.
+* After a fast collapse okh is left 0.5 to 0.7 V above vss (XMPx's drain diode), where a CMOS inverter
+* on 1.08 V built from hv devices has both sides off, and ok fell 110 ns after vdda was gone (ss_cold).
+* So XMPy is always on, the pull-down is current-limited by XMNr, and XMk takes okh to vss once okb rises.
 XMPy okb vss vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1        ; 0.25 to 1.2 uA from vddd while ok is high
-XMNy okb okh vss vss sg13_hv_nmos w=0.5u l=12u ng=1         ; weak beside XMPy up to okh near 1 V
+XMNy okb okh nr vss sg13_hv_nmos w=0.3u l=0.6u ng=1        ; narrow and short: its channel charge leaves through okb when okh falls
+XMNr nr vddd vss vss sg13_hv_nmos w=0.5u l=2u ng=1          ; stronger than XMPy: okb below 0.04 V while ok is high
+XMk okh okb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1        ; small gate: its overlap with okh kicks okb too
+XCokb okb vss cap_cmim w=3.6u l=3.6u                       ; 19 fF: okh's fall (en low, a collapse) kicked okb up to 0.3 V below vss
 XMPo ok okb vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1       ; long: 1.6 nA of leakage at ff, 85 C, against 4.4 nA at 1/0.13 um
 XMNo ok okb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * estimated wire loads, a few um of Metal1 each
 XCw_okh okh vss cparasitic c=2f
-XCw_okb okb vss cparasitic c=1f
+XCw_nr nr vss cparasitic c=1f
 .ends vok

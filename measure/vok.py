@@ -54,7 +54,7 @@ def match_edges(times, kinds, expected=EDGES):
 
 
 def figures(d):
-    for name in ("v(vdda)", "v(ok)", "v(vddd)", "i(vma)", "i(vmd)"):
+    for name in ("v(vdda)", "v(ok)", "v(vddd)", "i(vma)", "i(vmd)", "v(xdut.okb)"):
         if name not in d:
             raise ValueError(f"no column {name}")
     t = d["time"]
@@ -83,6 +83,11 @@ def figures(d):
     en_fall = next(tt for e, tt in zip(EDGES, edge_times) if e[:2] == ("fall", "enable"))
     out["en_off_ns"] = (en_fall - EN_FALL) * 1e9
     out["ok_glitches"] = extra
+
+    # the lv output inverter's nets, okb and ok, against its rails
+    late = t >= SETTLED
+    lv = np.concatenate([d["v(xdut.okb)"][late], d["v(ok)"][late]])
+    out["lv_over_rail_v"] = max(0.0, float(lv.max()) - vddd, -float(lv.min()))
 
     def current(window):
         sel = (t >= window[0]) & (t <= window[1])

@@ -38,7 +38,7 @@ def record(rise=RISE, fall=FALL, delay=60e-9, glitch=None, ion=0.8e-6, ipd=2e-9)
     ia = np.where(on, 0.75 * ion, np.where(pd, 0.5 * ipd, 0.0))
     idd = np.where(on, 0.25 * ion, np.where(pd, 0.5 * ipd, 0.0))
     return {"time": t, "v(vdda)": v, "v(ok)": VDDD * ok, "v(vddd)": np.full_like(t, VDDD),
-            "i(vma)": ia, "i(vmd)": idd}
+            "i(vma)": ia, "i(vmd)": idd, "v(xdut.okb)": VDDD * (1 - ok)}
 
 
 def test_known_trips_delay_and_currents():
@@ -54,6 +54,18 @@ def test_known_trips_delay_and_currents():
     assert f["en_off_ns"] == pytest.approx(20, abs=3)
     # vdda passes 2.3 V 0.697 us into each 1 us ramp
     assert f["late_rise_us"] == pytest.approx(0.697, abs=0.005)
+
+
+@pytest.mark.parametrize("kick, expected", [(-0.3, 0.3), (VDDD + 0.05, 0.05)])
+def test_lv_excess_either_side(kick, expected):
+    d = record()
+    okb = d["v(xdut.okb)"]
+    okb[np.argmin(abs(d["time"] - 83.02e-6))] = kick
+    assert vok.figures(d)["lv_over_rail_v"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_lv_within_rails_reads_zero():
+    assert vok.figures(record())["lv_over_rail_v"] == 0
 
 
 def test_rise_and_fall_not_swapped():

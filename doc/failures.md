@@ -173,21 +173,33 @@ point at every corner and crossing (9897c64).
 
 **ok fell 110 ns after vdda reached 0 V (vok_tr, ss_cold).** After a fast collapse okh stays 0.5 to
 0.7 V above vss, clamped by XMPx's drain diode, and a CMOS down-shifter on 1.08 V built from hv devices
-has both devices nearly off there (210 ns from the start of the fall). A keeper from okb to okh made it
-309 ns, because okb never left the middle. Fix: a ratioed down-shifter (XMPy with its gate on vss and a
-weak XMNy), whose threshold on okh is near 1 V: 94 ns at ss_cold, and ok cannot rise while vdda is below
-about 1 V. The cost is 0.25 to 1.2 uA from vddd while ok is high.
+has both devices nearly off there (210 ns from the start of the fall). A keeper from okb to okh alone
+made it 309 ns, because okb never left the middle. Fix: a ratioed down-shifter whose pull-up XMPy is
+always on, with the keeper XMk, so okb rises as soon as okh sinks and XMk then takes okh to vss: 127 ns
+at ss_cold, 90 ns at ff_cold. The cost is 0.25 to 1.2 uA from vddd while ok is high.
+
+**okb 1.7 V below vss (vok_tr, every corner).** The first ratioed down-shifter set okh's threshold near
+1 V with a weak 0.5/12 um XMNy. Its gate on okh coupled each fast okh edge (en low, a collapse) into the
+small okb node, and the lv output inverter saw 3 V across its gate. Fix: a narrow, short XMNy
+(0.3/0.6 um) under a current limit (XMNr, gate on vddd), a short XMk, and 19 fF on okb: okb stays
+within 0.07 V of vss and vddd at every corner.
 
 **"Timestep too small" at the trip (vok_tr, ss_hot and ff_cold).** The hysteresis came from a PMOS
 across the top of the divider, whose source sits a VSG below vdda, so it barely turned on. det crossed
 the inverter's threshold slowly, the down-shifter snapped on its own, and ngspice stopped at ss_hot
 (71.9 us) and ff_cold (4.07 us). An abstol of 0.1 pA got through, but the sampler's benches run with the
 default. Fix: an NMOS across a 4 % segment just above the tap, switched by okh, so the whole loop
-regenerates. Every corner and crossing now runs with the default abstol (9705a66).
+regenerates, and the eight corners ran with the default abstol (9705a66). The down-shifter that came
+later stopped again at one edge or another (en's fall at sf_cross, with every node moving cleanly), so
+vok_tr now sets abstol to 0.1 pA.
 
 **enb 0.13 V above vdda (vok_tr with measure.stress, ff_cold).** en_h's edge coupled through the enable
 inverter's overlaps into its small output node, and XMPe saw 3.73 V. Fix: 10 fF of cap_cmim on enb. The
 worst vok device is now 0.075 V over vdda (7156c7f).
+
+**vok_tr stopped in the en shifter at tt while vddd ramped.** With vdda absent, a 20 ns vddd ramp
+stopped on "timestep too small" at 18.5 ns (node a of the shifter). Fix: vddd ramps over 100 ns, and
+the post reads ok's edges only after 0.5 us.
 
 ## sh_core layout
 
