@@ -31,7 +31,7 @@ XMPy okb vss vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1        ; 0.25 to 1.2 uA fro
 XMNy okb okh nr vss sg13_hv_nmos w=0.3u l=0.6u ng=1        ; narrow and short: its channel charge leaves through okb when okh falls
 XMNr nr vddd vss vss sg13_hv_nmos w=0.5u l=2u ng=1          ; stronger than XMPy: okb below 0.04 V while ok is high
 XMk okh okb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1        ; small gate: its overlap with okh kicks okb too
-XCokb okb vss cap_cmim w=3.6u l=3.6u                       ; 19 fF: okh's fall (en low, a collapse) kicked okb up to 0.3 V below vss
+XCokb vddd okb cap_cmim w=3.6u l=3.6u                      ; 19 fF: okh's fall (en low, a collapse) kicked okb up to 0.3 V below vss; on vddd, so okb (and ok low) follow vddd up
 XMPo ok okb vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1       ; long: 1.6 nA of leakage at ff, 85 C, against 4.4 nA at 1/0.13 um
 XMNo ok okb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 

@@ -20,8 +20,6 @@ EDGES = [
 FALL_STARTS = {4.0e-6, 90.0e-6}
 RAMP_STARTS = {1.0e-6, 5.1e-6}
 EN_FALL = 83.0e-6
-# ok means nothing while vddd itself ramps (its first 100 ns); edges before this are not read
-SETTLED = 0.5e-6
 ON_WINDOW = (82.0e-6, 83.0e-6)
 PD_WINDOW = (85.0e-6, 87.0e-6)
 
@@ -62,8 +60,6 @@ def figures(d):
     if not vddd > 0.5:
         raise ValueError("vddd is not up at the end of the record")
     times, kinds = crossings(t, d["v(ok)"], vddd / 2)
-    keep = times >= SETTLED
-    times, kinds = times[keep], kinds[keep]
     edge_times, extra = match_edges(times, kinds)
     vdda_at = np.interp(edge_times, t, d["v(vdda)"])
     # every rise of ok, a stray one included, and the fall on the slow ramp
@@ -85,8 +81,7 @@ def figures(d):
     out["ok_glitches"] = extra
 
     # the lv output inverter's nets, okb and ok, against its rails
-    late = t >= SETTLED
-    lv = np.concatenate([d["v(xdut.okb)"][late], d["v(ok)"][late]])
+    lv = np.concatenate([d["v(xdut.okb)"], d["v(ok)"]])
     out["lv_over_rail_v"] = max(0.0, float(lv.max()) - vddd, -float(lv.min()))
 
     def current(window):

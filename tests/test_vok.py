@@ -85,8 +85,9 @@ def test_worst_delay_of_both_falls(first, second):
     assert vok.figures(d)["collapse_delay_ns"] == pytest.approx(120, abs=3)
 
 
-def test_glitch_while_vdda_absent_is_counted_and_lowers_trip_low():
-    f = vok.figures(record(glitch=(0.6e-6, 0.7e-6)))
+@pytest.mark.parametrize("glitch", [(0.02e-6, 0.05e-6), (0.6e-6, 0.7e-6)])
+def test_glitch_while_vdda_absent_is_counted_and_lowers_trip_low(glitch):
+    f = vok.figures(record(glitch=glitch))
     assert f["ok_glitches"] == 2
     assert f["trip_low_v"] == pytest.approx(0.0, abs=0.01)
 

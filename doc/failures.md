@@ -198,8 +198,12 @@ inverter's overlaps into its small output node, and XMPe saw 3.73 V. Fix: 10 fF 
 worst vok device is now 0.075 V over vdda (7156c7f).
 
 **vok_tr stopped in the en shifter at tt while vddd ramped.** With vdda absent, a 20 ns vddd ramp
-stopped on "timestep too small" at 18.5 ns (node a of the shifter). Fix: vddd ramps over 100 ns, and
-the post reads ok's edges only after 0.5 us.
+stopped on "timestep too small" at 18.5 ns (node a of the shifter). Fix: vddd ramps over 100 ns.
+
+**ok high for 42 ns at power-up with en low (wake with vok added to a copy of the sampler, ss_hot).**
+The 19 fF on okb went to vss, so okb lagged while vddd ramped and the output inverter followed vddd up
+(13 to 55 ns at ss_hot, 10 to 27 ns at ff_cold). vok_tr had hidden it, since its post skipped the first
+0.5 us. Fix: the capacitor goes from okb to vddd, and the post reads ok from t = 0.
 
 ## sh_core layout
 
