@@ -20,6 +20,7 @@ EDGES = [
 FALL_STARTS = {4.0e-6, 90.0e-6}
 RAMP_STARTS = {1.0e-6, 5.1e-6}
 EN_FALL = 83.0e-6
+EN_RISE = 87.0e-6
 ON_WINDOW = (82.0e-6, 83.0e-6)
 PD_WINDOW = (85.0e-6, 87.0e-6)
 
@@ -78,6 +79,8 @@ def figures(d):
     out["late_rise_us"] = max(waits) * 1e6
     en_fall = next(tt for e, tt in zip(EDGES, edge_times) if e[:2] == ("fall", "enable"))
     out["en_off_ns"] = (en_fall - EN_FALL) * 1e9
+    en_rise = next(tt for e, tt in zip(EDGES, edge_times) if e[:2] == ("rise", "enable"))
+    out["en_on_ns"] = (en_rise - EN_RISE) * 1e9
     out["ok_glitches"] = extra
 
     # the lv output inverter's nets, okb and ok, against its rails

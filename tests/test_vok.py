@@ -52,6 +52,7 @@ def test_known_trips_delay_and_currents():
     assert f["ipd_na"] == pytest.approx(2.0, rel=0.01)
     assert f["ok_glitches"] == 0
     assert f["en_off_ns"] == pytest.approx(20, abs=3)
+    assert f["en_on_ns"] == pytest.approx(20, abs=3)
     # vdda passes 2.3 V 0.697 us into each 1 us ramp
     assert f["late_rise_us"] == pytest.approx(0.697, abs=0.005)
 
