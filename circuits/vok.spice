@@ -35,7 +35,7 @@ XCokb vddd okb cap_cmim w=3.6u l=3.6u                      ; 19 fF: okh's fall (
 XMPo ok okb vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1       ; long: 1.6 nA of leakage at ff, 85 C, against 4.4 nA at 1/0.13 um
 XMNo ok okb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
-* estimated wire loads, a few um of Metal1 each
-XCw_okh okh vss cparasitic c=2f
+* estimated wire loads: okh runs about 50 um from the vdda part to the down-shifter, nr a few um
+XCw_okh okh vss cparasitic c=5f
 XCw_nr nr vss cparasitic c=1f
 .ends vok
