@@ -191,7 +191,9 @@ the inverter's threshold slowly, the down-shifter snapped on its own, and ngspic
 default. Fix: an NMOS across a 4 % segment just above the tap, switched by okh, so the whole loop
 regenerates, and the eight corners ran with the default abstol (9705a66). The down-shifter that came
 later stopped again at one edge or another (en's fall at sf_cross, with every node moving cleanly), so
-vok_tr now sets abstol to 0.1 pA.
+vok_tr now sets abstol to 0.1 pA. Even so, one of ten mismatch samples at tt (cb8cd85) stopped at the
+falling trip on det. okh's estimated wire load, 2 fF at first, is now 5 fF for the 50 um that it runs
+to the down-shifter, and that sample then ran.
 
 **enb 0.13 V above vdda (vok_tr with measure.stress, ff_cold).** en_h's edge coupled through the enable
 inverter's overlaps into its small output node, and XMPe saw 3.73 V. Fix: 10 fF of cap_cmim on enb. The
