@@ -160,6 +160,53 @@ predrivers: skew <= 35 ps at every corner.
 its 770 kohm resistor for about 100 ns, and the measurement caught that tail. Fix: a PMOS on en_h pulls
 the node to vdda at once; 0.6 to 0.9 nA.
 
+## vok
+
+**ok rose at 1.0 V of vdda on the late ramp (vok_tr, tt, first cut).** The detector's load was a
+0.5/100 um hv PMOS with its gate on vss. As vdda came up through its threshold, the charge of that long
+channel was drawn from det, which fell to 0.33 V while vdda rose to 1 V, and the inverter behind it
+passed vdda on to the down-shifter. A stronger detector (4/1 um) against a 200 um load did the same on
+the slow ramp at 0.6 to 1.0 V, since its leakage beat the load there. Fix: the load is a 0.5/2 um PMOS
+that mirrors a quarter of the divider's current (XMd, XMl), 24 fF of cap_cmim from vdda to det keeps
+det up on a ramp, and a PMOS on en_h holds det at vdda until en_h is up. ok now rises only past the trip
+point at every corner and crossing (9897c64).
+
+**ok fell 110 ns after vdda reached 0 V (vok_tr, ss_cold).** After a fast collapse okh stays 0.5 to
+0.7 V above vss, clamped by XMPx's drain diode, and a CMOS down-shifter on 1.08 V built from hv devices
+has both devices nearly off there (210 ns from the start of the fall). A keeper from okb to okh alone
+made it 309 ns, because okb never left the middle. Fix: a ratioed down-shifter whose pull-up XMPy is
+always on, with the keeper XMk, so okb rises as soon as okh sinks and XMk then takes okh to vss: 127 ns
+at ss_cold, 90 ns at ff_cold. The cost is 0.25 to 1.2 uA from vddd while ok is high.
+
+**okb 1.7 V below vss (vok_tr, every corner).** The first ratioed down-shifter set okh's threshold near
+1 V with a weak 0.5/12 um XMNy. Its gate on okh coupled each fast okh edge (en low, a collapse) into the
+small okb node, and the lv output inverter saw 3 V across its gate. Fix: a narrow, short XMNy
+(0.3/0.6 um) under a current limit (XMNr, gate on vddd), a short XMk, and 19 fF on okb: okb stays
+within 0.07 V of vss and vddd at every corner.
+
+**"Timestep too small" at the trip (vok_tr, ss_hot and ff_cold).** The hysteresis came from a PMOS
+across the top of the divider, whose source sits a VSG below vdda, so it barely turned on. det crossed
+the inverter's threshold slowly, the down-shifter snapped on its own, and ngspice stopped at ss_hot
+(71.9 us) and ff_cold (4.07 us). An abstol of 0.1 pA got through, but the sampler's benches run with the
+default. Fix: an NMOS across a 4 % segment just above the tap, switched by okh, so the whole loop
+regenerates, and the eight corners ran with the default abstol (9705a66). The down-shifter that came
+later stopped again at one edge or another (en's fall at sf_cross, with every node moving cleanly), so
+vok_tr now sets abstol to 0.1 pA. Even so, one of ten mismatch samples at tt (cb8cd85) stopped at the
+falling trip on det. okh's estimated wire load, 2 fF at first, is now 5 fF for the 50 um that it runs
+to the down-shifter, and that sample then ran.
+
+**enb 0.13 V above vdda (vok_tr with measure.stress, ff_cold).** en_h's edge coupled through the enable
+inverter's overlaps into its small output node, and XMPe saw 3.73 V. Fix: 10 fF of cap_cmim on enb. The
+worst vok device is now 0.075 V over vdda (7156c7f).
+
+**vok_tr stopped in the en shifter at tt while vddd ramped.** With vdda absent, a 20 ns vddd ramp
+stopped on "timestep too small" at 18.5 ns (node a of the shifter). Fix: vddd ramps over 100 ns.
+
+**ok high for 42 ns at power-up with en low (wake with vok added to a copy of the sampler, ss_hot).**
+The 19 fF on okb went to vss, so okb lagged while vddd ramped and the output inverter followed vddd up
+(13 to 55 ns at ss_hot, 10 to 27 ns at ff_cold). vok_tr had hidden it, since its post skipped the first
+0.5 us. Fix: the capacitor goes from okb to vddd, and the post reads ok from t = 0.
+
 ## sh_core layout
 
 **NMOS bodies on an untied substrate (LVS, first cut).** 18 NMOS came out with their bulk on a floating
