@@ -3,31 +3,33 @@
 * enable
 XMPi enb en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 XMNi enb en_h vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-XMd pg pg vdda vdda sg13_hv_pmos w=2u l=2u ng=1              ; divider current sets the load's mirror
+XMd pg pg vdda vdda sg13_hv_pmos w=6u l=2u ng=1              ; divider current sets the load's mirror
 XCenb enb vss cap_cmim w=2.6u l=2.6u                        ; 10 fF: en_h's edge kicked enb 0.13 V above vdda through the inverter's overlaps (ff_cold)
 XMPe top enb pg vdda sg13_hv_pmos w=1u l=0.5u ng=1         ; divider off in power-down, tap then held at vss by XRb
 XMpu det en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1    ; det high in power-down and before en_h is up
 
-* divider, about 5 Mohm
-XRt top hys vss rhigh w=0.5u l=48.05u b=19                 ; 974 um
-XRs hys tap vss rhigh w=0.5u l=33.66u b=1                  ; 68 um, 4 % of 1700: the hysteresis
-XRb tap vss vss rhigh w=0.5u l=65.2u b=9                   ; 658 um: tap = 0.39 (vdda - VSG of XMd)
+* Divider, about 0.45 Mohm. The upper leg is rppd (+170 ppm/K) and the lower rhigh (-2300 ppm/K), so
+* the ratio falls with temperature as XM1's threshold does and the trip moves little between -40 and
+* 85 C. About 4 uA keeps the legs' own capacitance from delaying the tap on a falling vdda.
+XRt top hys vss rppd w=0.5u l=28.3u b=19                   ; 566 um
+XRs hys tap vss rppd w=0.5u l=6.3u b=1                     ; 13 um: the hysteresis
+XRb tap vss vss rhigh w=0.5u l=10.3u b=4                   ; 52 um: tap = 0.32 (vdda - VSG of XMd)
 XMh hys okh tap vss sg13_hv_nmos w=0.5u l=0.6u ng=1        ; shorts XRs while ok, so the tap steps up
 
 * detector: XM1 beats its load near its threshold
-XM1 det tap vss vss sg13_hv_nmos w=2u l=2u ng=1
-* A quarter of the divider's current as the load, from a short device: a long PMOS with its gate on vss
-* dragged det low through its channel charge as vdda came up, and ok rose at 1 V.
-XMl det pg vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+XM1 det tap vss vss sg13_hv_nmos w=12u l=2u ng=1
+* Half the divider's current as the load, so det slews fast once vdda passes the trip. A long PMOS with
+* its gate on vss dragged det low through its channel charge as vdda came up, and ok rose at 1 V.
+XMl det pg vdda vdda sg13_hv_pmos w=3u l=2u ng=1
 XCup vdda det cap_cmim w=4u l=4u                           ; 24 fF: det rides up with vdda on a ramp, so ok stays low while XMd is still off
 XMPx okh det vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
-XMNx okh det vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMNx okh det vss vss sg13_hv_nmos w=2u l=0.6u ng=1         ; low threshold: okh falls early as det rises
 
 * down-shifter on vddd
 * After a fast collapse okh is left 0.5 to 0.7 V above vss (XMPx's drain diode), where a CMOS inverter
 * on 1.08 V built from hv devices has both sides off, and ok fell 110 ns after vdda was gone (ss_cold).
 * So XMPy is always on, the pull-down is current-limited by XMNr, and XMk takes okh to vss once okb rises.
-XMPy okb vss vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1        ; 0.25 to 1.2 uA from vddd while ok is high
+XMPy okb vss vddd vddd sg13_hv_pmos w=0.5u l=2u ng=1        ; 0.5 to 2.4 uA from vddd while ok is high: okb rises fast after okh falls
 XMNy okb okh nr vss sg13_hv_nmos w=0.3u l=0.6u ng=1        ; narrow and short: its channel charge leaves through okb when okh falls
 XMNr nr vddd vss vss sg13_hv_nmos w=0.5u l=2u ng=1          ; stronger than XMPy: okb below 0.04 V while ok is high
 XMk okh okb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1        ; small gate: its overlap with okh kicks okb too
