@@ -51,13 +51,13 @@ pending:
 	@echo "== signoff/pending (every figure not yet met, every part not yet built)"
 	@cat signoff/pending
 
-BLOCK_BENCHES := sop_dc sop_step bufsf_dc bufsf_step bias_dc bias_wake bias_ripple lvlsh_tr lvlsh_order clkgen_tr supply_order
+BLOCK_BENCHES := sop_dc sop_step bufsf_dc bufsf_step bias_dc bias_wake bias_ripple lvlsh_tr lvlsh_order clkgen_tr supply_order vok_tr
 blocks:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/sampler.toml $$b --corner tt || exit 1; done
 
 # each block's shortest bench at the crossings the specification's ranges allow (crossings/crossings.toml)
 CROSS_CORNERS := sf_cross ff_hot_low ss_cap_bcs ff_cap_wcs
-CROSS_BENCHES := lvlsh_tr clkgen_tr bias_dc sop_step bufsf_step func
+CROSS_BENCHES := lvlsh_tr clkgen_tr bias_dc sop_step bufsf_step vok_tr func
 # one corner at a time: a bench's runs share one folder, which each signoff sim empties first
 crossings: pex
 	@mkdir -p build/crossings; for c in $(CROSS_CORNERS); do \

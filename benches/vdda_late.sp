@@ -15,7 +15,9 @@ Vfast fast_s 0 {vddd}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
 Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 * Max step 1 ns without interp, which mishandles long steps; the posts interpolate the raw points.
-.option method=gear reltol=1e-4
+* reltol 1e-3: at 1e-4 ngspice stopped at ff_cold where a clk edge met vdda at 1.7 to 1.9 V in the clk
+* shifter; at ss_hot both read the same worst ready error to four digits.
+.option method=gear reltol=1e-3
 .tran 0.25n 3.02u 0 1n
 .control
 save v(vop) v(von) v(ready) v(ok) v(vdda)

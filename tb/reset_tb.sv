@@ -6,8 +6,8 @@ module reset_tb;
   logic clk = 1'b0, en = 1'b0, fast = 1'b0;
   logic ok, mode, ready;
 
-  // ok rises 20 ns after en (vok's delay) and falls with it
-  assign #(20.0, 0) ok = en;
+  // ok rises 80 ns after en (vok's worst delay) and falls with it
+  assign #(80.0, 0) ok = en;
   real half = 31.25;
   bit watching = 0;
   int samples = 0, unknowns = 0, registers_unknown = 0;
