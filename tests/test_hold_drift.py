@@ -49,3 +49,38 @@ def test_twice_the_drift_is_6db_worse():
 def test_no_hold_edge_fails():
     with pytest.raises(ValueError):
         hold_drift.drift(t, record(lambda h, dt: 0 * h), np.full(len(t), 3.3), ts, 3e-9, CYC)
+
+
+# The track reading falls on a moving record, so its edge must not jitter with the time grid: phc
+# ramps down over the last 0.2 ns of track and crosses half level exactly 0.1 ns before each fall.
+ramped = 3.3 * np.where(in_hold, 0.0, np.clip((PERIOD - (t - FALL) % PERIOD) / 0.2e-9, 0, 1))
+
+
+def test_track_error_and_edge_step_known_answers():
+    # a cubic error while tracking (0.002 x^3) and a step at the edge of 0.004 h^3 in the held value
+    track = lambda tt: x(tt) + 0.002 * x(tt) ** 3
+    held = track(hold_start)
+    rec = np.where(in_hold, held + 0.004 * held ** 3, track(t))
+    out = hold_drift.drift(t, rec, ramped, ts, 3e-9, CYC)
+    third = 0.002 * 0.9 ** 3 / 4
+    fund = 0.9 + 0.75 * 0.002 * 0.9 ** 3
+    assert out["sfdr_track_db"] == pytest.approx(20 * np.log10(fund / third), abs=0.3)
+    # the step's third harmonic, with the track error's small share of the held amplitude
+    assert out["step_spur_mv"] == pytest.approx(0.004 * fund ** 3 / 4 * 1e3, rel=0.03)
+    assert out["sfdr_edge_db"] < out["sfdr_track_db"] - 3
+
+
+def test_step_sign_shows_in_edge_sfdr():
+    # a step that cancels the track error leaves the edge reading cleaner than the track reading
+    track = lambda tt: x(tt) + 0.002 * x(tt) ** 3
+    held = track(hold_start)
+    rec = np.where(in_hold, held - 0.002 * held ** 3, track(t))
+    out = hold_drift.drift(t, rec, ramped, ts, 3e-9, CYC)
+    assert out["sfdr_edge_db"] > out["sfdr_track_db"] + 20
+
+
+def test_garbled_record_fails(tmp_path):
+    bad = tmp_path / "out.txt"
+    bad.write_text("time v(xdut.hp) v(xdut.hn) v(xdut.xol.phc)\n0 1 1\n")
+    with pytest.raises(ValueError):
+        hold_drift.main(["--file", str(bad), "--t0", "0.5095e-6", "--period", "62.5e-9", "--cycles", "29"])
