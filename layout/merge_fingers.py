@@ -3,8 +3,8 @@
 Magic writes one device per gate finger, so the extracted core simulates several times slower than the
 schematic. Fingers with the same model, gate, bulk, length and drain/source pair (in either order)
 become one instance with the summed width, ng = the finger count, and the summed junction areas and
-perimeters on each of its two nets. Every other line (capacitors, the hold capacitors, shorted dummies)
-is kept as written.
+perimeters on each of its two nets (all on the drain where both are one net, as in the neutralisation
+dummies). Every other line (capacitors, the hold capacitors) is kept as written.
 """
 import argparse
 import re
@@ -67,8 +67,6 @@ def merge(text):
         if mos is None:
             continue
         name, drain, gate, source, bulk, model, params = mos
-        if drain == source:
-            continue
         extra = tuple(sorted((k, v) for k, v in params.items()
                              if k not in ("w", "l", "ad", "as", "pd", "ps", "ng")))
         key = (model, gate, bulk, frozenset((drain, source)), value(params["l"]), extra)
@@ -91,10 +89,13 @@ def merge(text):
             junction[d][1] += value(p.get("pd", "0"))
             junction[s][0] += value(p.get("as", "0"))
             junction[s][1] += value(p.get("ps", "0"))
+        if drain == source:
+            areas = [f"ad={junction[drain][0]:.6g}", f"pd={junction[drain][1]:.6g}", "as=0", "ps=0"]
+        else:
+            areas = [f"ad={junction[drain][0]:.6g}", f"pd={junction[drain][1]:.6g}",
+                     f"as={junction[source][0]:.6g}", f"ps={junction[source][1]:.6g}"]
         words = [name, drain, gate, source, bulk, model,
-                 f"w={width:.6g}", f"l={params['l']}", f"ng={fingers_total}",
-                 f"ad={junction[drain][0]:.6g}", f"pd={junction[drain][1]:.6g}",
-                 f"as={junction[source][0]:.6g}", f"ps={junction[source][1]:.6g}"]
+                 f"w={width:.6g}", f"l={params['l']}", f"ng={fingers_total}"] + areas
         words += [f"{k}={v}" for k, v in key[5]]
         replaced[first_index] = " ".join(words)
         for other_index, _ in fingers[1:]:

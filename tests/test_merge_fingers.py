@@ -24,7 +24,7 @@ def merged_case():
 
 def test_fingers_merge_with_summed_width_and_junctions():
     text, fingers, count, found = merged_case()
-    assert (fingers, count) == (7, 3)
+    assert (fingers, count) == (10, 5)
     d, g, s, b, model, p = found["X0"]
     assert (d, g, s, b, model) == ("a", "g", "m", "vss", "sg13_hv_nmos")
     assert p["w"] == pytest.approx(8e-6)
@@ -39,11 +39,21 @@ def test_fingers_merge_with_summed_width_and_junctions():
 
 def test_other_lengths_models_and_dummies_stay_apart():
     text, fingers, count, found = merged_case()
-    assert set(found) == {"X0", "X4", "X6", "X7"}
+    assert set(found) == {"X0", "X4", "X6", "X7", "X9"}
     assert found["X4"][5]["w"] == pytest.approx(12e-6)
     assert found["X4"][5]["ng"] == 2
     assert found["X6"][5]["w"] == pytest.approx(2e-6)
     assert found["X7"][:4] == ("vss", "vss", "vss", "vss")
+
+
+def test_fingers_on_one_net_merge_with_all_junctions_on_it():
+    found = merged_case()[3]
+    d, g, s, b, model, p = found["X9"]
+    assert (d, g, s, b) == ("b", "m", "b", "vdda")
+    assert p["w"] == pytest.approx(8e-6) and p["ng"] == 2
+    assert p["ad"] == pytest.approx(1e-12 + 2e-12 + 0.5e-12)
+    assert p["pd"] == pytest.approx(4e-6 + 6e-6 + 3e-6)
+    assert p["as"] == 0 and p["ps"] == 0
 
 
 def test_capacitors_are_kept():
