@@ -5,9 +5,9 @@ drc off
 set out_gds build/gds/sh_core.gds
 file mkdir [file dirname $out_gds]
 
-# cross caps from each hold node to the other half's cs and f2: side of the square, um
-set cross_cs_size 3.5
-set cross_f2_size 3.5
+# neutralisation dummy: fingers of the reversed PMOS from each hold node to the other half's cs
+set dummy_w 4
+set dummy_nf 8
 
 # ---- one sop half, drawn for half p left of the axis ----
 # Each device: name kind w(one finger) l nf contacts(left to right) gates body.
@@ -37,17 +37,17 @@ lassign [pair_row ABBAABBA] pair_a_contacts pair_a_gates
 lassign [pair_row BAABBAAB] pair_b_contacts pair_b_gates
 
 set devices [list \
-    [list Mswt  p 10  0.5 16 [alt 16 ts vdda]   phbb  vdda] \
-    [list Mt    p  6  1   17 [alt 17 cs ts]     vbp   vdda] \
-    [list M12a  p 10  0.6 16 $pair_a_contacts   $pair_a_gates vdda] \
-    [list M12b  p 10  0.6 16 $pair_b_contacts   $pair_b_gates vdda] \
-    [list Ms1   n  4  1   24 [alt 24 f1 ns]     vbn   vss] \
-    [list Ms2   n  4  1   24 [alt 24 f2 ns]     vbn   vss] \
+    [list Mswt  p 10  0.5 16 [alt 16 ts vdda]   phcb  vdda] \
+    [list Mt    p  6  1   25 [alt 25 cs ts]     vbp   vdda] \
+    [list M12a  p  4  0.6 16 $pair_a_contacts   $pair_a_gates vdda] \
+    [list M12b  p  4  0.6 16 $pair_b_contacts   $pair_b_gates vdda] \
+    [list Ms1   n  4  1   30 [alt 30 f1 vss]    vbn   vss] \
+    [list Ms2   n  4  1   30 [alt 30 f2 vss]    vbn   vss] \
+    [list Md    p  $dummy_w 0.6 $dummy_nf [alt $dummy_nf xo xo] cs vdda] \
     [list Mgns  n  4  0.6  1 {vbcn gcn}         phc   vss] \
     [list Mgnc  n  2  0.6  1 {gcn vss}          phcb  vss] \
-    [list Mswn  n 15  0.6  8 [alt 8 ns vss]     phb   vss] \
-    [list Mcl1  n  4  1    1 {f1 ns}            f1    vss] \
-    [list Mcl2  n  4  1    1 {f2 ns}            f2    vss] \
+    [list Mcl1  n  4  1    1 {f1 vss}           f1    vss] \
+    [list Mcl2  n  4  1    1 {f2 vss}           f2    vss] \
     [list Mc1   n 12  1    8 [alt 8 x1 f1]      vbcn  vss] \
     [list Mc2   n 12  1    8 [alt 8 out f2]     gcn   vss] \
     [list Mgpc  p  4  0.5  1 {gcp vdda}         phc   vdda] \
@@ -62,27 +62,29 @@ set devices [list \
 # Stacks of devices (top to bottom), each strapped in Metal3 to the channel on one side. col1
 # feeds ch1a; col2's left stack feeds ch1b and its right stack ch2 (the channel next to the axis).
 set stacks {
-    {col1  right ch1a {Mswt Mt M12a M12b Ms1 Ms2}}
-    {col2l left  ch1b {Mgns Mgnc Mswn Mcl1 Mcl2 Mc1 Mc2}}
+    {col1  right ch1a {Mswt Mt M12a M12b Ms1 Ms2 Md}}
+    {col2l left  ch1b {Mgns Mgnc Mcl1 Mcl2 Mc1 Mc2}}
     {col2r right ch2  {Mgpc Mgps Mswp Mm1 Mm2 Mpc1 Mpc2}}
 }
 
 # Channel trunks (Metal4), left to right; "-" leaves a track empty. out keeps off the phase trunks
 # and, by one empty track, off x1: side by side they coupled 14 fF from the output into the mirror.
+# vdda runs between fb and cs: the cs trunk beside fb coupled 8.7 fF into the hold node, 3.4 fF with
+# vdda between them (merged extraction). xo is the other half's hold node, for the dummy.
 set channels {
-    {ch1a {inp fb cs ts vbp vdda f1 f2 ns vbn vss phbb}}
-    {ch1b {phb phc phcb gcn vbcn ns f1 f2 x1 vss - out}}
+    {ch1a {inp fb vdda cs ts vbp xo f1 f2 vbn vss phcb}}
+    {ch1b {phc phcb gcn vbcn f1 f2 x1 vss - out}}
     {ch2  {ms p1 p2 x1 - out - vdda vbcp gcp phcb phc phbb}}
 }
 
 # Metal5 lines across the block, top to bottom: the ports' lines (top cell) and the half's own
 # (x1 and the folding nodes, whose trunks sit in two channels)
-set lines {phc phcb phb phbb vbcp vbcn vbp vbn vdda inp fb x1 f1 f2 ns vss out}
+set lines {phc phcb phb phbb vbcp vbcn vbp vbn vdda inp fb x1 f1 f2 vss out}
 set half_ports {inp fb out}
 set shared {vdda vss vbn vbp vbcn vbcp phc phcb phb phbb}
 set port_names {
-    p {inp inp fb fbp out hp}
-    n {inp inn fb fbn out hn}
+    p {inp inp fb fbp out hp xo hn}
+    n {inp inn fb fbn out hn xo hp}
 }
 
 # ---- geometry ----
@@ -341,7 +343,11 @@ proc draw_half {plan side prefix line_y extra} {
             set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
             set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.6)}]
             rect m4 $drawn [expr {[sx $side $tx] - 0.15}] $y1 [expr {[sx $side $tx] + 0.15}] $y2
-            dict lappend ::trunk_xs $drawn [sx $side $tx]
+            if {$net eq "xo"} {
+                dict lappend ::trunk_xs "xo.$drawn" [sx $side $tx]
+            } else {
+                dict lappend ::trunk_xs $drawn [sx $side $tx]
+            }
         }
     }
 }
@@ -412,58 +418,18 @@ foreach net $lines {
     set y [expr {$y - $line_pitch}]
 }
 
-# cross caps at the foot of ch1a, below Ms2: the cs and f2 trunks run on down to
-# vias in the bottom plates' top margins
-set cross_top 29.8
-set cross_gap 0.4
-set cross_via_y [expr {$cross_top - 0.3}]
-
+# the dummy's trunk (the other half's hold node) runs down to that node's bus
 set trunk_xs {}
-foreach side {-1 1} prefix {p n} hold {A B} {
+foreach side {-1 1} prefix {p n} hold {A B} other {B A} {
     draw_half $plan $side $prefix $line_y [dict create "ch2 out" [list [dict get $bus_y $hold] 3] \
-        "ch1a vss" [list 13.6 4] "ch1a cs" [list $cross_via_y 4] "ch1a f2" [list $cross_via_y 4]]
+        "ch1a vss" [list 13.6 4] "ch1a xo" [list [dict get $bus_y $other] 3]]
 }
 
-# ---- cross caps ----
-# Each side's pair has its bottom plates on that half's cs and f2 and its top plates on the other
-# half's hold node, which rises to them in TopMetal1 from its outermost hold unit on that side; the
-# row mirrors into itself, A for B, so the two risers are mirror images. The generator's Metal5
-# reaches 0.6 um past the MIM and its TopMetal1 stops 0.2 um inside it.
-set cross_cells {}
-foreach size [list $cross_cs_size $cross_f2_size] {
-    lappend cross_cells [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
-}
-load sh_core
-set cs_half [expr {$cross_cs_size / 2.0 + 0.6}]
-set f2_half [expr {$cross_f2_size / 2.0 + 0.6}]
-set cs_right [expr {[dict get $plan trunk_x ch1a cs] + 0.5}]
-set cross_x [list [expr {$cs_right - $cs_half}] [expr {$cs_right + $cross_gap + $f2_half}]]
-set cross_y [list [expr {$cross_top - $cs_half}] [expr {$cross_top - $f2_half}]]
-
-# riser at the outer edge of the outermost hn unit left of the axis
-set riser_unit 0.0
-for {set i 0} {$i < $ncap} {incr i} {
-    set x [expr {$cap_x0 + $i * $cap_pitch}]
-    if {[lindex $cap_order $i] eq "B" && $x < $riser_unit} { set riser_unit $x }
-}
-set riser_x1 [expr {$riser_unit - ($cap_unit / 2.0 - 0.2)}]
-set riser_x2 [expr {$riser_x1 + 1.8}]
-
-foreach side {-1 1} net {hn hp} {
-    foreach cell $cross_cells x $cross_x y $cross_y {
-        getcell $cell child 0 0 parent [f [sx $side $x]]um [f $y]um
-    }
-
-    # top plates joined, riser down to the unit
-    rect m6 $net [sx $side [lindex $cross_x 0]] [expr {$cross_top - 2.6}] [sx $side $riser_x2] [expr {$cross_top - 0.8}]
-    rect m6 $net [sx $side $riser_x1] [expr {$cap_y + 4.0}] [sx $side $riser_x2] [expr {$cross_top - 0.8}]
-}
-
-# hold buses: each from its outermost unit to its half's out trunk; the shield between them
-# spans both and lands on the vss trunks that run down to the plane
+# hold buses: each from its outermost unit to its half's out trunk and the other half's dummy
+# trunk; the shield between them spans both and lands on the vss trunks that run down to the plane
 set all_xs {}
 foreach kind {A B} net {hp hn} {
-    set xs [concat [dict get $bus_ends $kind] [dict get $trunk_xs $net]]
+    set xs [concat [dict get $bus_ends $kind] [dict get $trunk_xs $net] [dict get $trunk_xs xo.$net]]
     set by [dict get $bus_y $kind]
     rect m3 $net [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$by - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$by + 0.15}]
