@@ -46,6 +46,71 @@ and 5.25 um (cs cap 3.5 um): 65.2, 67.4, 70.7, 76.2, 88.8, 76.4, 66.6 and 58.8 d
 cap at 3.25, 3.5 and 3.75 um (f2 cap 3.5 um) 89.3, 88.8 and 87.7 dBc. Taken: both 3.5 um, 88.8 dBc at ss_hot, 85.2 at tt, 92.6 at ss_cold and 78.4 at
 ff_cold. The match is narrow: a size 7 % off loses about 12 dB, still above 70 dBc.
 
+**Errors at the hold edge near Nyquist, and a neutralisation sized at one corner (hold_probe, review
+R16).** With the caps above, the 7.25 MHz tone read 78.4 dBc at ff_cold against 88.8 at ss_hot. The
+hold_probe bench reads hp - hn 0.3 ns before each hold edge (still tracking), 3 ns after it and at the
+sample. On the merged extraction of 99bf9ab (`signoff sim` hold_probe, cycles = 29, this 8-core
+machine):
+
+| corner | before the edge | 3 ns after | at the sample | step spur | drift spur |
+|---|---|---|---|---|---|
+| ff_cold | 84.9 dBc | 74.0 dBc | 78.8 dBc | 0.130 mV | 0.083 mV |
+| tt | 80.8 dBc | 76.4 dBc | 86.7 dBc | 0.056 mV | 0.096 mV |
+| ss_hot | 78.6 dBc | 77.0 dBc | 88.7 dBc | 0.024 mV | 0.126 mV |
+
+Probe decks outside any row separated the errors (the deck with the input at the core, cs and f2 saved;
+the clock held high, so the core tracks throughout; the source frozen by a behavioural pwl from each
+hold edge to the next track phase, an ideal source in the bench only):
+- Tracking lag. With the clock held high the loop's error at 7.25 MHz is 79.5 mV differential with
+  0.111 mV of HD3 at ss_hot (78.3 dBc), the same as just before the hold edge in the clocked run. At
+  3.75 MHz it falls to 0.021 mV, about f^2.5: mostly the input pair's compression, since a 7.25 MHz
+  tone asks the pair for 26 uA into 1.25 pF, 16 % of its 162 uA tail. At ff_cold it is 0.054 mV.
+- The turn-off steps themselves are clean. With the source frozen at the hold edge, the step to 3 ns
+  after it carries 0.005 mV of HD3 and the drift to the sample 0.004 mV at ff_cold, and the sample reads
+  84.0 dBc, the tracking error alone.
+- The input after the hold edge. With the tone running on, the held difference gains 0.26 mV of HD3
+  at ff_cold (0.17 mV at ss_hot) within 4 ns after phb: the pair still conducts from the hold edge
+  until the tail is cut td later and its common source has collapsed, the moving input steers it, and
+  f2 (20 mV of HD3) and cs reach the hold node through XM2. The drift over the rest of the hold then
+  cancels part of this at ff_cold and more than the tracking error at ss_hot, where the MIM caps
+  overshoot the coupling. The caps are MIM (10 % up at wcs, 10 % down at bcs, as the hold capacitor),
+  while the coupling is XM2's overlaps (4 %) and wiring (fixed), so the balance moves with the corner.
+Attempts, each on the merged extraction of 99bf9ab edited for the change, with the schematic to match
+(`signoff sim` hold_probe at the sample, this 8-core machine):
+1. The sinks' source-leg switch held on (gate on vdda), so f1 and f2 stay pinned near vss in hold:
+   81.6 dBc at ff_cold, 77.4 at tt and 78.0 at ss_hot. The step spur fell to 0.096 mV at ff_cold, but
+   at tt and ss_hot the tracking error (about 80 dBc) was left with nothing to cancel it. Without the
+   f2 caps, 81.9 dBc at ff_cold, so f2 no longer needs them.
+2. As 1, with the tail cut by phcb at the hold edge: 83.7, 79.9 and 78.3 dBc; step spur 0.043 mV at
+   ff_cold. The tracking error now sets the figure.
+3. As 2, with a tail half as large again and a narrower pair (25 units and 112u): 88.4 dBc
+   before the edge at tt, but 54.67 deg of phase margin at ff_cold in fast mode (`signoff sim` pm,
+   --at fast=1), below 55. With 21 units and an 80u pair, 60.5 deg and 84.0 dBc before the edge at tt;
+   with 25 units, 30 sink fingers and a 64u pair, 60.3 deg, and 86.0 and 84.9 dBc before the edge at tt
+   and ss_hot. The sample read 76.4 and 73.7 dBc there, the MIM caps now far above the smaller pair's
+   coupling (drift spur 0.13 and 0.16 mV).
+Fix, taken from 3: the tail on phcb, no sinks' switch, 25 tail units with 30 sink fingers and a 64u
+pair, a vdda trunk between the fb and cs trunks (8.7 fF from cs to fb, now 3.4 fF), and in place of
+the MIM caps a reversed PMOS (8 fingers of 4u/0.6u, gate on the other half's cs, drain and source on
+the hold node, so it never conducts) whose overlaps and wiring give each hold node the other half's
+coupling. f2 needs no neutraliser once the sinks pin it. On the merged extraction of 6af9050
+(`signoff sim` hold_probe, this 8-core machine):
+
+| corner | before the edge | 3 ns after | at the sample | step spur | drift spur |
+|---|---|---|---|---|---|
+| ff_cold | 92.9 dBc | 86.0 dBc | 86.7 dBc | 0.025 mV | 0.028 mV |
+| tt | 91.1 dBc | 89.4 dBc | 88.6 dBc | 0.013 mV | 0.024 mV |
+| ss_hot | 87.5 dBc | 91.5 dBc | 85.1 dBc | 0.023 mV | 0.033 mV |
+
+At the followers' outputs the tone (`signoff sim` sfdr_tone, cycles = 29, same extraction) reads
+86.9, 82.7, 82.7 and 85.8 dBc at tt, ss_hot, ss_cold and ff_cold (85.2, 88.8, 92.6 and 78.4 before),
+so the row no longer rests on one corner's balance and its worst figure rose by 4.3 dB. The followers
+take 2.4 dB of it at ss_hot. The price is power: 3.194 mW in fast mode and 0.528 mW in slow mode at tt (2.92 and
+0.488 before). The other figures of the same runs stay well inside their rows: sfdr_fast 98.6 dBc at
+tt and 86.3 at ss_cold (96.1 and 89.6 before), the window's ends 82.0 dBc (0.9 V, ss_hot) and 82.4 dBc
+(1.1 V, ss_cold), pedestal 0.052 mV at ss_hot and 0.035 mV at ff_cold, sfdr_slow 96.7 dBc at tt,
+phase margin 62.8 deg at ff_cold in fast mode.
+
 **Finite gain at the lowest output (pedestal, tt).** With vbcn = VGS + 0.3 V the sop's output NMOS
 cascode left too little VDS at an output of 0.55 V (triode at ss_hot), the DC gain there fell to 46 to
 54 dB, and the held error at the ends of the range was +-4.4 mV: pedestal_mv 2.84 at tt. Fix: vbcn =
@@ -87,6 +152,13 @@ ff_cold in fast mode fell from 57.9 to 56.6 deg, the sinks' extra capacitance lo
 node's pole. None of these reaches the sop's 80 dB DC gain budget (sop_dc at the worst level: 58.0 dB
 at tt and 56.6 dB at ss_hot, from 56.4 and 52.7): the hv NMOS cascode's gm ro is about 90 at
 L = 1 um, so 80 dB needs gain boosting. The budget stays in signoff/pending.
+
+**The pair's compression set the tracking error near Nyquist (hold_probe, review R16).** A
+full-scale 7.25 MHz tone asks each OTA for about 26 uA into its hold node, 16 % of the 162 uA tail,
+and the pair's compression left 0.11 mV of HD3 in the tracking error at ss_hot. Fix: 25 tail units
+with 30 sink fingers, and the pair narrowed to 64u, which keeps GBW at 103.6 MHz at ff_cold in fast
+mode with a phase margin of 62.8 deg (57.1 before; `signoff sim` pm, merged extraction). The tail is now cut by phc and the sinks have no
+switch; the entry "Errors at the hold edge near Nyquist" has the runs.
 
 **PMOS cascode left the mirror 0.04 V of VSD.** Cause: with its well on vdda, body effect raised the
 cascode's VSG to 1.23 V against the 1.27 V that vbcp leaves. Fix: the PMOS cascodes' wells on their own
@@ -177,6 +249,15 @@ minimum area. Fix: pads and trunk ends enlarged.
 the mirror, and the hp and hn buses coupled 11.5 fF to each other. Fix: an empty track beside each out
 trunk and a vss line between the buses: 2.6 and 4.1 fF. Phase margin at tt moved from 61.71 to 61.5 deg
 (extracted, `signoff sim` pm at tt).
+
+**The cs trunk beside fb coupled 8.7 fF into the hold node.** In ch1a the fb trunk (the hold node)
+ran beside the pair's common source, which floats in hold. Fix: the vdda trunk between them (3.4 fF).
+The neutralisation dummy of each half sits at the foot of its pair's stack, and its drain trunk runs
+down to the other half's hold bus, so the dummy's own wiring to cs (3.6 fF) matches what remains.
+
+**The dummies' fingers stayed unmerged.** layout/merge_fingers.py skipped devices with drain and source
+on one net, so each dummy simulated as eight devices. Fix: such fingers merge too, with all their
+junction area and perimeter on that net.
 
 **Extraction simulated 2.2 times slower than the schematic.** Magic writes one MOS per finger (306
 against the schematic's 40). On a 2 us cut of sfdr_fast at tt (`signoff sim`, 1 ns max step) the raw
