@@ -67,6 +67,7 @@ XMgnc gcn phcb vss vss sg13_hv_nmos w=2u l=0.6u
 * clamp gcn -> vss in hold: turns XMc2 off in saturation
 XMgps gcp phcb vbcp vdda sg13_hv_pmos w=8u l=0.5u
 * series switch vbcp -> gcp, closed in track; rail-to-rail gate, L = 0.5 um
-XMgpc gcp phc vdda vdda sg13_hv_pmos w=4u l=0.5u
-* clamp gcp -> vdda in hold: turns XMpc2 off in saturation
+XMgpc gcp phc vdda vdda sg13_hv_pmos w=12u l=0.5u
+* clamp gcp -> vdda in hold: turns XMpc2 off in saturation. 12u, since the mirror now runs on for td
+* after the tail is cut and drives p2 up, whose kick through XMpc2 took gcp 0.22 V over vdda at 4u
 .ends sop
