@@ -67,7 +67,8 @@ XMgnc gcn phcb vss vss sg13_hv_nmos w=2u l=0.6u
 * clamp gcn -> vss in hold: turns XMc2 off in saturation
 XMgps gcp phcb vbcp vdda sg13_hv_pmos w=8u l=0.5u
 * series switch vbcp -> gcp, closed in track; rail-to-rail gate, L = 0.5 um
-XMgpc gcp phc vdda vdda sg13_hv_pmos w=12u l=0.5u
+XMgpc gcp phc vdda vdda sg13_hv_pmos w=12u l=0.5u ng=3
 * clamp gcp -> vdda in hold: turns XMpc2 off in saturation. 12u, since the mirror now runs on for td
-* after the tail is cut and drives p2 up, whose kick through XMpc2 took gcp 0.22 V over vdda at 4u
+* after the tail is cut and drives p2 up, whose kick through XMpc2 took gcp 0.22 V over vdda at 4u;
+* three 4u fingers, so that the stack keeps its height and p2 stays clear of the hold buses
 .ends sop

@@ -50,7 +50,7 @@ set devices [list \
     [list Mcl2  n  4  1    1 {f2 vss}           f2    vss] \
     [list Mc1   n 12  1    8 [alt 8 x1 f1]      vbcn  vss] \
     [list Mc2   n 12  1    8 [alt 8 out f2]     gcn   vss] \
-    [list Mgpc  p 12  0.5  1 {gcp vdda}         phc   vdda] \
+    [list Mgpc  p  4  0.5  3 [alt 3 gcp vdda]   phc   vdda] \
     [list Mgps  p  8  0.5  1 {gcp vbcp}         phcb  vdda] \
     [list Mswp  p 12  0.5  6 [alt 6 ms vdda]    phbb  vdda] \
     [list Mm1   p  6  0.5  4 [alt 4 p1 ms]      x1    vdda] \

@@ -160,6 +160,15 @@ with 30 sink fingers, and the pair narrowed to 64u, which keeps GBW at 103.6 MHz
 mode with a phase margin of 62.8 deg (57.1 before; `signoff sim` pm, merged extraction). The tail is now cut by phc and the sinks have no
 switch; the entry "Errors at the hold edge near Nyquist" has the runs.
 
+**gcp kicked over vdda after the tail moved to phc (func, tt).** With the tail cut at the hold edge,
+the mirror still runs for td and drives p2 up, and the kick through XMpc2 took gcp 0.216 V over vdda
+past the 4u clamp XMgpc, above the clock generator's 0.173 V in gate_over_rail (`signoff sim` func at
+tt, merged extraction of 6af9050). Fix: XMgpc 12u, which left 0.173 V, the clock generator's again
+(same run on the extraction edited to match). Drawn as one 12u finger, it made the stack 8 um taller and
+brought half p's p2 within reach of the hn bus (1.86 fF against 0.21 fF mirrored), and func read an
+offset of 1.202 mV; as three 4u fingers the couplings are mirror images again, and func at tt reads an
+offset of 0.049 mV, error 0.0155 mV and 0.171 V over the rail (merged extraction of the fix).
+
 **PMOS cascode left the mirror 0.04 V of VSD.** Cause: with its well on vdda, body effect raised the
 cascode's VSG to 1.23 V against the 1.27 V that vbcp leaves. Fix: the PMOS cascodes' wells on their own
 sources.
