@@ -93,19 +93,20 @@ Fix, taken from 3: the tail on phcb, no sinks' switch, 25 tail units with 30 sin
 pair, a vdda trunk between the fb and cs trunks (8.7 fF from cs to fb, now 3.4 fF), and in place of
 the MIM caps a reversed PMOS (8 fingers of 4u/0.6u, gate on the other half's cs, drain and source on
 the hold node, so it never conducts) whose overlaps and wiring give each hold node the other half's
-coupling. f2 needs no neutraliser once the sinks pin it. On the merged extraction of 6af9050
-(`signoff sim` hold_probe, this 8-core machine):
+coupling. f2 needs no neutraliser once the sinks pin it. With the gcp clamp below added, on the merged
+extraction of 230c435 (`signoff sim` hold_probe, this 8-core machine):
 
 | corner | before the edge | 3 ns after | at the sample | step spur | drift spur |
 |---|---|---|---|---|---|
-| ff_cold | 92.9 dBc | 86.0 dBc | 86.7 dBc | 0.025 mV | 0.028 mV |
-| tt | 91.1 dBc | 89.4 dBc | 88.6 dBc | 0.013 mV | 0.024 mV |
-| ss_hot | 87.5 dBc | 91.5 dBc | 85.1 dBc | 0.023 mV | 0.033 mV |
+| ff_cold | 93.0 dBc | 86.2 dBc | 86.8 dBc | 0.024 mV | 0.029 mV |
+| tt | 90.2 dBc | 89.2 dBc | 88.4 dBc | 0.010 mV | 0.027 mV |
+| ss_hot | 87.8 dBc | 91.1 dBc | 84.7 dBc | 0.011 mV | 0.027 mV |
 
-At the followers' outputs the tone (`signoff sim` sfdr_tone, cycles = 29, same extraction) reads
-86.9, 82.7, 82.7 and 85.8 dBc at tt, ss_hot, ss_cold and ff_cold (85.2, 88.8, 92.6 and 78.4 before),
-so the row no longer rests on one corner's balance and its worst figure rose by 4.3 dB. The followers
-take 2.4 dB of it at ss_hot. The price is power: 3.194 mW in fast mode and 0.528 mW in slow mode at tt (2.92 and
+At the followers' outputs the tone (`signoff sim` sfdr_tone, cycles = 29) reads 86.9 and 85.8 dBc at
+tt and ff_cold (merged extraction of 6af9050) and 82.4 and 82.5 dBc at ss_hot and ss_cold (230c435),
+against 85.2, 78.4, 88.8 and 92.6 before, so the row no longer rests on one corner's balance and its
+worst figure rose by 4.0 dB. The followers take 2.3 dB of it at ss_hot. The figures below are from
+6af9050 unless named; pedestal at ss_hot read 0.0565 mV on 230c435. The price is power: 3.194 mW in fast mode and 0.528 mW in slow mode at tt (2.92 and
 0.488 before). The other figures of the same runs stay well inside their rows: sfdr_fast 98.6 dBc at
 tt and 86.3 at ss_cold (96.1 and 89.6 before), the window's ends 82.0 dBc (0.9 V, ss_hot) and 82.4 dBc
 (1.1 V, ss_cold), pedestal 0.052 mV at ss_hot and 0.035 mV at ff_cold, sfdr_slow 96.7 dBc at tt,
