@@ -8,16 +8,14 @@ XCenb enb vss cap_cmim w=2.6u l=2.6u                        ; 10 fF: en_h's edge
 XMPe top enb pg vdda sg13_hv_pmos w=1u l=0.5u ng=1         ; divider off in power-down, tap then held at vss by XRb
 XMpu det en_h vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1    ; det high in power-down and before en_h is up
 
-* Divider, about 0.45 Mohm. The upper leg is rppd (+170 ppm/K) and the lower rhigh (-2300 ppm/K), so
-* the ratio falls with temperature as XM1's threshold does and the trip moves little between -40 and
-* 85 C. About 4 uA keeps the legs' own capacitance from delaying the tap on a falling vdda.
-XRt top hys vss rppd w=0.5u l=28.3u b=19                   ; 566 um
-XRs hys tap vss rppd w=0.5u l=6.3u b=1                     ; 13 um: the hysteresis
-XRb tap vss vss rhigh w=0.5u l=10.3u b=4                   ; 52 um: tap = 0.32 (vdda - VSG of XMd)
+* Divider, about 0.45 Mohm, all rhigh so that its ratio does not move with the resistors' corner.
+XRt top hys vss rhigh w=0.5u l=21.3u b=3                  ; 85 um
+XRs hys tap vss rhigh w=0.5u l=0.5u b=0                   ; 0.5 um: with the loop's own, about 60 mV of hysteresis
+XRb tap vss vss rhigh w=0.5u l=18.9u b=3                  ; 76 um
 XMh hys okh tap vss sg13_hv_nmos w=0.5u l=0.6u ng=1        ; shorts XRs while ok, so the tap steps up
 
 * detector: XM1 beats its load near its threshold
-XM1 det tap vss vss sg13_hv_nmos w=12u l=2u ng=1
+XM1 det tap vss vss sg13_hv_nmos w=2u l=2u ng=1          ; high overdrive: its VGS rises with the load current as rhigh falls with temperature
 * Half the divider's current as the load, so det slews fast once vdda passes the trip. A long PMOS with
 * its gate on vss dragged det low through its channel charge as vdda came up, and ok rose at 1 V.
 XMl det pg vdda vdda sg13_hv_pmos w=3u l=2u ng=1

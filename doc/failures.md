@@ -485,10 +485,10 @@ slow corners (next note).
 **vok's first trip drifted with temperature (vok_tr).** The first vok divided vdda with rhigh alone, so
 its trip followed the detector's threshold: 2.69 V rising and 2.40 V falling at ss_cold against 2.24 and
 1.94 V at ss_hot, about -3.6 mV/K, while the followers need about the same vdda at both temperatures.
-No fixed ratio could then trip above 2.62 V at ss_hot and below 3.0 V at ss_cold. Fix: the divider's
-upper leg in rppd (+170 ppm/K) over a lower leg in rhigh (-2300 ppm/K), so the ratio falls with
-temperature as the threshold does. The trip then moved by 25 to 50 mV between ss_cold and ss_hot, and
-changed little with process, since the ratio also follows the resistors' corner.
+No fixed ratio could then trip above 2.62 V at ss_hot and below 3.0 V at ss_cold. First fix, later
+withdrawn (two notes below): the divider's upper leg in rppd (+170 ppm/K) over a lower leg in rhigh
+(-2300 ppm/K), so the ratio falls with temperature as the threshold does. The trip then moved by 25 to
+50 mV between ss_cold and ss_hot, and little between the four corners.
 
 **ok fell 0.45 V late on a 1 us fall (vdda_dip on the whole circuit, then vok alone).** With the
 compensated divider at about 1.3 uA, ok stayed high down to 0.91 V of vdda in the whole-circuit dip at
@@ -501,6 +501,29 @@ divider's current with a detector twice as wide, a stronger inverter NMOS and a 
 current: ok then fell 90 ns after the trip (2.42 V on a 3 V/us fall, ss_hot). A capacitor across the
 upper leg moved the fall by only 30 mV and was not kept. The dip bench falls at 1 V/us, at which those
 90 ns cost about 90 mV, and the datasheet gives that slope as the limit.
+
+**The compensated divider failed at the crossings (vok_tr at the crossing corners).** With rppd over
+rhigh the whole-circuit dip at 1 V/us met its row at the four corners (0.72 mV at tt, 1.19 at ss_hot,
+1.46 at ss_cold, 0.51 at ff_cold, `signoff sim` on the core of 99bf9ab). But the two resistor types move
+differently between the kit's resistor corners (rhigh by 25 %, rppd by 10 %), and the locked corners
+pair slow devices with high resistors, where the two effects cancel. At the crossings they add: ok rose
+at 3.37 V at ss_cap_bcs (vdda set to 3.6 V to find it), so at 3.0 V it would never rise, and at 2.36 V
+at ff_cap_wcs. Fix: the divider back to rhigh alone, whose ratio no corner moves, with a detector at a
+higher overdrive (2/2 um at half the divider's current), whose VGS grows with the load current as
+rhigh falls with temperature: about 1.3 mV/K of drift left. The trips are 2.60 to 2.78 V rising and
+2.56 to 2.73 V falling at the four corners. vok_trip_low had been raised to at least 2.6 V with the
+compensated divider, which was never landed; with the divider withdrawn it holds at least 2.5 V.
+
+**The dip row missed at the slow corners (ready_vdda_dip, three attempts).** The 100 ns collapse (first
+note above), the compensated divider (previous note) and the rhigh divider are the three. With the
+rhigh divider, ss_hot read 1.905 mV on the core of 99bf9ab (ok fell at about 2.48 V), and on the core
+with the Nyquist repair 7.875 mV at ss_hot and 1.993 mV at ss_cold: the repaired core holds a sample
+1 mV off already at 2.74 V (ss_hot), since its tail is cut with the cascodes and its sinks stay on in
+hold. Meeting the row would take a falling trip near 2.75 V at ss_hot, so a rising trip near 2.95 V at
+ss_cold, and 3.1 V or more at ss_cap_bcs, where ok would then never rise at 3.0 V. Without an on-chip
+reference the trip cannot be held that close to 3.0 V, so the row stays in signoff/pending with its
+figures, and the datasheet states that a brown-out below about 2.8 V may leave samples a few mV off
+before ready drops.
 
 ## Logic
 
