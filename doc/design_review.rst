@@ -255,3 +255,102 @@ Review of the third landing and of the plan beyond the specification
        one deck, sfdr_tone, whose frequency is cycles x 0.25 MHz, and whose post takes the same
        cycles, so the record is coherent by construction.
      - The rows themselves; tests/test_spectrum.py checks that a non-whole cycle count is refused.
+   * - R9
+     - ready rose five clk periods after en whatever vdda did: seq had only clk, en and fast as inputs.
+     - high
+     - The cell vok returns ok on vddd, low while vdda is absent or below its trip and in power-down;
+       seq treats ok low as en low. The datasheet asks for en low until vdda is in range and promises
+       ready for vdda within 3.0 to 3.6 V.
+     - Rows ready_vdda_late (vdda ramping up 1 us late with en high) and ready_vdda_dip (vdda falling to
+       0 V at 1 V/us and back), seq in d_cosim, every corner; vok's rows vok_trip_high and
+       vok_trip_low on its block bench. ready_vdda_dip is listed (doc/failures.md, three attempts).
+       Figures: CIRUN.
+   * - R10
+     - The bias took fast straight from the pin, so a fast edge just before the sample instant could
+       leave ready high on a sample whose bias had started to change.
+     - medium
+     - seq's mode register drives the macro's pin mode (the bias range), which changes only at a clk
+       rise once the sampler is awake; ready keeps fast == mode.
+     - Logic testbench (make logic) with the model on seq's mode; wake, wake_slow, mode_up and mode_down
+       with seq in d_cosim driving mode. The short fast pulses of listed miss (c) now pass (0 of 8).
+   * - R11
+     - The model's fast fit was ill-conditioned (condition number 2.6e4, m and d correlated at 0.988)
+       and spread widely between refits.
+     - medium
+     - The model written as named terms with a two-stage fit (doc/model.md); change terms clipped
+       together; fit records up to a 7.25 MHz slope.
+     - Row model_condition (at most 1e3, every corner); make model-check and make model-seeds.
+       Figures: CIRUN.
+   * - R12
+     - The model's input history was kept by count and ran out silently at fine input steps.
+     - low
+     - History kept by time; a request beyond it stops the model.
+     - tests/test_model_sv.py with 0.01 ns input updates.
+   * - R13
+     - valid stayed 1 for the rest of a hold in which fast changed.
+     - low
+     - valid falls at any edge of fast.
+     - tests/test_model_sv.py.
+   * - P1
+     - With the bias on seq's mode and ready's fast == mode term removed, mode_up would sample at
+       16 MS/s on the slow range with ready high.
+     - high
+     - ready keeps fast == mode.
+     - fault-logic (ready without the term) stays caught by logic_bench; mode_up with seq in d_cosim.
+   * - P2
+     - A mode register cleared to 0 by en low would start every wake on the slow range.
+     - medium
+     - While the synchronisers fill after en (and ok) rise, mode follows the fast pin, so each wake
+       starts on the range it runs in; mode_reg takes over at the third clk rise with the same value.
+     - wake, wake_slow, mode_up and mode_down with seq driving mode; N_FAST = 5 and N_SLOW = 2 kept
+       (doc/logic.md). Figures: CIRUN.
+   * - P5
+     - With no on-chip reference a vdda trip spreads far more than the 150 mV between the signal
+       path's need and 3.0 V, so ok cannot prove that vdda is in range.
+     - medium
+     - ok is a power-good for an absent or collapsed vdda with its trip range stated (2.56 to 2.78 V
+       over the four corners, 2.36 to 2.93 V with the crossings, schematic).
+     - vok_tr at every corner (rows vok_trip_high, vok_trip_low) and at the crossings (doc/crossings.md,
+       three crossing misses listed).
+
+Review of the envelope work
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R16
+     - sfdr_nyquist bound only ss_hot, its best corner; 7.25 MHz read 78.4 dBc at ff_cold, and the
+       figure rested on neutralisation caps overshooting the hold coupling and cancelling an error
+       already there at the hold edge.
+     - high
+     - The row at every corner. Probes separated the edge error into the input pair's tracking lag and
+       the input's feedthrough in the 4 ns before the tail was cut; the tail is now cut by phcb with
+       the cascodes, the sinks stay on in hold, the pair is narrower on a larger tail, and the MIM cross
+       caps are replaced by reversed dummy PMOS matched to XM2's overlap (doc/failures.md).
+     - sfdr_nyquist at every corner (CIRUN); hold_probe at ff_cold, tt and ss_hot, before and after, in
+       doc/failures.md.
+   * - R17
+     - The README, failure notes, review table and pending list named the machine by the work that ran
+       on it and a bound as an issue's.
+     - low
+     - Runs named by commit and machine, budgets as the project's.
+     - Read in this change.
+   * - R18
+     - CI time was judged in wall seconds, which depend on the machine.
+     - medium
+     - The README states CI's figures as measured and at the reference speed (the machine's factor from
+       the reference deck).
+     - CIRUN.
+   * - R19
+     - `make`, the README's main job, stopped on a fresh clone: it ran the tone on the extracted core
+       without building it, and its plot called the run schematic.
+     - low
+     - The main job builds the merged extraction first and names the extracted core.
+     - `make` on a fresh clone: CIRUN.

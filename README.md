@@ -5,31 +5,36 @@ IHP SG13G2 with sg13_hv MOS: vdda 3.0 to 3.6 V, -40 to 85 C, 16 MS/s or 2 MS/s s
 power-down pin for the gaps between receive bursts, and a ready output that tells the ADC when samples
 are valid. Each half is a switched op-amp: a slew-enhanced PMOS-input folded cascode in unity-gain
 feedback onto its own 1 pF cap_cmim hold capacitor, whose output cascodes are shut off still in
-saturation by phc, with the tail, sinks and mirror cut td later in their source legs by phb (after Dai
-and Harjani, "CMOS Switched-Op-Amp-Based Sample-and-Hold Circuit"). Small cross-coupled caps from each
-half's floating inner nodes to the other half's hold node cancel the drift of the held value near
-Nyquist. A PMOS source follower drives each output into the ADC's 1 pF. The input common mode may lie
+saturation by phc, with the tail cut in its source leg at the same edge and the mirror td later (after
+Dai and Harjani, "CMOS Switched-Op-Amp-Based Sample-and-Hold Circuit"). A reversed dummy PMOS from each
+half's floating common source to the other half's hold node, matched to the input device's overlap,
+cancels the drift of the held value near Nyquist. A PMOS source follower drives each output into the ADC's 1 pF. The input common mode may lie
 anywhere from 0.9 to 1.1 V. The headline figure is 60 dBc SFDR in fast mode on the extracted core at
 the worst corner; it reaches 89.6 dBc at ss_cold (CI's run of 89d943b, extracted).
 
 ```
  pins on vddd (1.2 V)          blocks on vdda (3.3 V)
- en ───┬──> lvlsh ──────── en_h ──> bias, clkgen (power-down; bufsf through vbsf)
- fast ─┼──> lvlsh ──────── fast_h ─> bias (range)
+ en ───┬──> lvlsh ──────── en_h ──> bias, clkgen, vok (power-down; bufsf through vbsf)
  clk ──┼──> lvlsh (en) ─── clk_h ──> clkgen ── phc phcb phb phbb ──┐
  iref ─┼──────────────────────────> bias ── vbn vbp vbcn vbcp ─────┤
-       │                                       vbsf ──────────┐    v
+       │   mode ──> lvlsh ── fast_h ──> bias (range)   vbsf ──┐    v
  vip, vin (200 ohm) ──────────────────────────> sh_core: 2 x (sop + 1 pF cap_cmim)
        │                                                      v    │ hp, hn
-       v                                    vop, von <── 2 x bufsf <┘ ──> ADC, 1 pF each
-      seq (logic on vddd) ──> ready                    one ground: vss (substrate)
+       │                                    vop, von <── 2 x bufsf <┘ ──> ADC, 1 pF each
+       │   ok <── vok (vdda present, on vddd)
+       v
+ seq (logic on vddd): clk, en, fast, ok ──> mode, ready       one ground: vss (substrate)
 ```
 
-The blocks are hand-written SPICE under circuits/ (sop, sh_core, bufsf, bias, clkgen, lvlsh and the
-level above, sampler.spice). The core (sh_core) is drawn in layout/sh_core.tcl with the kit's Magic
-generators and every sampler bench simulates its extraction. The ready logic is rtl/seq.sv, taken
-through the kit's OpenROAD flow by flow/run.sh. model/sampler.sv is the real-number model that system
-simulations use, fitted at each corner by model/extract.py. The datasheet is doc/datasheet.md.
+The blocks are hand-written SPICE under circuits/ (sop, sh_core, bufsf, bias, clkgen, lvlsh, vok and
+the level above, sampler.spice). The core (sh_core) is drawn in layout/sh_core.tcl with the kit's Magic
+generators and every sampler bench simulates its extraction. The ready logic is rtl/seq.sv: it
+synchronises en, ok and fast, holds the bias range in its mode register (the macro's pin mode, changed
+only at a clk rise once the sampler is awake) and raises ready a fixed count of clk periods after a
+wake or a change of range. vok tells seq whether vdda is present. seq is taken through the kit's
+OpenROAD flow by flow/run.sh. model/sampler.sv is the real-number model that system simulations use,
+written as its equations and fitted at each corner by model/extract.py. The datasheet is
+doc/datasheet.md.
 
 ## Results
 

@@ -49,29 +49,30 @@ ff_cap_wcs (vdda 3.6 V), the same overstress that review R1 found at ff_cold.
 
 The vdda power-good (circuits/vok.spice) ran its block bench, vok_tr, at the four crossing corners with
 `signoff sim crossings/crossings.toml vok_tr --corner C`, and at the four locked corners with `signoff
-sim signoff/sampler.toml vok_tr --corner C` for comparison. These are schematic runs of commit 5564437
-on this 8-core machine. The bench drives vok from one real en shifter, ramps vdda up and down over
-36 us for the trip points, brings vdda up late in 1 us, dips it to 0 V and back, and collapses it in
-100 ns. The collapse delay runs from the start of the fall to ok at vddd/2, the late wait from the start
-of a 1 us ramp to ok's rise, and en to ok from the en pin's rise (vdda up) to ok's rise. The currents
-are vok's own, with ok high (on) and with en low (power-down, at the corner's temperature).
+sim signoff/sampler.toml vok_tr --corner C` for comparison. These are schematic runs of the cell of
+commit 916d628 on this 8-core machine. The bench drives vok from one real en shifter, ramps vdda up and
+down over 36 us for the trip points, brings vdda up late in 1 us, dips it to 0 V and back, and collapses
+it in 100 ns. The collapse delay runs from the start of the fall to ok at vddd/2, the late wait from the
+start of a 1 us ramp to ok's rise, and en to ok from the en pin's rise (vdda up) to ok's rise. The
+currents are vok's own from vdda and vddd together, with ok high (on) and with en low (power-down, at the
+corner's temperature); glitches count rises of ok with vdda below the falling trip.
 
-| corner | rise / fall trip (V) | collapse delay (ns) | late wait (us) | en to ok (ns) | on, vdda / vddd (uA) | power-down (nA) |
-|---|---|---|---|---|---|---|
-| sf_cross | 2.585 / 2.305 | 109 | 0.99 | 238 | 0.60 / 0.41 | 0.034 |
-| ff_hot_low | 1.969 / 1.744 | 100 | 0.89 | 151 | 0.83 / 0.50 | 0.65 |
-| ss_cap_bcs | 2.349 / 2.116 | 112 | 1.02 | 212 | 0.79 / 0.30 | 0.044 |
-| ff_cap_wcs | 2.353 / 2.036 | 92 | 0.96 | 241 | 0.49 / 1.17 | 0.55 |
-| tt | 2.335 / 2.057 | 100 | 0.98 | 219 | 0.61 / 0.59 | 0.15 |
-| ss_hot | 2.245 / 1.937 | 118 | 1.07 | 293 | 0.49 / 0.30 | 0.049 |
-| ss_cold | 2.695 / 2.400 | 127 | 1.32 | 533 | 0.37 / 0.25 | 0.030 |
-| ff_cold | 2.404 / 2.162 | 90 | 0.89 | 161 | 0.79 / 1.17 | 0.53 |
+| corner | rise / fall trip (V) | collapse delay (ns) | late wait (us) | en to ok (ns) | on (uA) | power-down (nA) | glitches |
+|---|---|---|---|---|---|---|---|
+| sf_cross | 2.711 / 2.656 | 91 | 0.82 | 22 | 7.24 | 0.024 | 0 |
+| ff_hot_low | 2.507 / 2.467 | 85 | 0.91 | 27 | 9.72 | 0.653 | 0 |
+| ss_cap_bcs | 2.931 / 2.889 | 90 | 1.08 | 105 | 8.71 | 0.043 | 0 |
+| ff_cap_wcs | 2.426 / 2.361 | 82 | 0.74 | 17 | 7.69 | 0.531 | 0 |
+| tt | 2.614 / 2.561 | 85 | 0.86 | 24 | 7.73 | 0.147 | 0 |
+| ss_hot | 2.625 / 2.566 | 93 | 0.97 | 48 | 5.81 | 0.043 | 0 |
+| ss_cold | 2.783 / 2.725 | 97 | 1.01 | 61 | 4.40 | 0.012 | 0 |
+| ff_cold | 2.603 / 2.556 | 82 | 0.78 | 14 | 10.89 | 0.531 | 0 |
 
-vok meets its rows at every crossing corner (vok_trip_high at most 2.8 V, vok_trip_low at least
-1.6 V), and ok never rose while vdda was below the falling trip (no stray edge, the vddd ramp
-included). The crossings widen the trip range at its low end only: ff_hot_low, with fast devices at
-85 C, trips at 1.97 V rising and 1.74 V falling, against 2.25 and 1.94 V at ss_hot. The highest trip
-stays at ss_cold (2.69 V). No hv device of the bench goes more than 0.082 V past vdda (the en shifter's
-XMP2 at ss_cap_bcs; vok's own worst is its enable inverter, 0.075 V at ff_cold), and the lv output
-inverter's nets stay within 0.067 V of their rails (sf_cross). Each run took 9 to 16 s of simulator
-time, 53 s at tt beside a mismatch run.
+ok rises below 3.0 V at every crossing, so the sampler is released at the specification's lowest
+supply everywhere, and ok never rose while vdda was below the falling trip. vok misses its own rows at
+three crossings, listed in signoff/pending: vok_trip_high at ss_cap_bcs (2.931 V against at most 2.8 V)
+and vok_trip_low at ff_cap_wcs (2.361 V) and ff_hot_low (2.467 V) against at least 2.5 V. The divider is
+rhigh alone, so its ratio does not move with the resistor corner, but the detector's load current does:
+slow devices with low resistors (ss_cap_bcs) trip highest and fast devices with high resistors lowest. A
+divider of rppd over rhigh, tried first, held the four locked corners within 0.1 V but rose at 3.37 V
+at ss_cap_bcs (vdda raised to 3.6 V to find it), where ok would never rise at 3.0 V (doc/failures.md).

@@ -21,31 +21,40 @@ schematic), **schematic**, **model** or **logic** (the routed standard cells or 
 
 ## Pins
 
+The IP is the analog macro (circuits/sampler.spice) and the ready logic seq (rtl/seq.sv), which sits on
+vddd beside it and joins it by mode and ok.
+
 | pin | dir | level | meaning |
 |---|---|---|---|
 | vip, vin | in | analog | input |
 | vop, von | out | analog | held output, to the ADC; the ADC samples at the end of the hold phase (clk low) |
 | clk | in | vddd | high: track; low: hold; the hold instant is the falling edge |
 | en | in | vddd | 1: on; 0: power-down; clk is gated with en on the vddd side |
-| fast | in | vddd | 1: 16 MS/s range; 0: 2 MS/s range |
-| ready | out | vddd | 1: the sample read at the end of this hold phase is valid |
+| fast | in | vddd | to seq: 1 asks for the 16 MS/s range, 0 for the 2 MS/s range |
+| ready | out | vddd | from seq: 1 when the sample read at the end of this hold phase is valid |
+| mode | macro in | vddd | from seq: the bias range, changed only at a clk rise once the sampler is awake |
+| ok | macro out | vddd | to seq: vdda present (cell vok); low in power-down |
 | iref | in | about 0.7 V | 10 uA bias reference, sunk by a diode that stays connected in power-down |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 | one ground, the substrate |
 
 ## Rules of use
 
+- Hold en low until vdda is within 3.0 to 3.6 V, and while vddd ramps and for two clk periods after.
+  seq has no reset pin of its own; with en high while vddd ramps, its registers start anywhere and
+  ready can be high early.
+- Samples read with ready high are valid for vdda within 3.0 to 3.6 V. ok (cell vok) drops ready when
+  vdda falls below its trip, 2.56 to 2.73 V falling and 2.60 to 2.78 V rising over the four corners
+  (vok_tr, schematic). It tells a present vdda from an absent or collapsed one, not 3.0 V from 2.8 V:
+  while vdda falls through 3.0 V towards the trip, samples can be a few mV off with ready high (vdda_dip,
+  listed in signoff/pending), and a vdda collapsing within a sample period corrupts the sample in
+  flight. When vdda returns, ready rises again after a full wake.
 - The clock and the fast pin must agree, because ready counts clk periods: raise fast before clk speeds
-  up to 16 MHz, and lower it only after clk has slowed to 2 MHz. clk changes rate without glitches.
-  The model flags a clock faster than 95 % of its mode's rate (clock_error) and marks those samples
-  invalid.
-- Hold en low while vddd ramps and for two clk periods after. seq has no reset pin; with en high at
-  power-up its registers start anywhere and ready can be high early.
-- Keep fast at each level for at least three clk periods. A shorter pulse can leave ready high on a
-  sample taken while the bias is still changing range.
-- ready rises N_FAST = 5 (fast) or N_SLOW = 2 (slow) clk periods after the synchronised en rises or
-  fast changes, and drops at once while the fast pin differs from the mode the count ran for. After en
-  rises, the first sample with ready high comes at least 499.5 ns (fast) or 1999.5 ns (slow) later
-  (doc/logic.md).
+  up to 16 MHz, and lower it only after clk has slowed to 2 MHz. clk changes rate without glitches. seq
+  switches the bias range at the third clk rise after the pin, so the clock may run at 16 MHz on the
+  slow range for up to two periods; those samples are invalid and ready is low. The model flags a clock
+  faster than 95 % of its range's rate (clock_error) and marks those samples invalid.
+- ready rises N_FAST = 5 (fast) or N_SLOW = 2 (slow) clk periods after the range settles in seq, and
+  drops at once while the fast pin differs from mode (doc/logic.md).
 
 ## Specification
 
