@@ -11,6 +11,7 @@
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
 #   make model-check  the model fitted at tt against the transistors on tones the fit never saw
+#   make model-seeds  the model refitted at tt from three pairs of fit records, the spread of its SFDR
 #   make model-spectrum  the model alone: 4096-sample spectra in both modes, SFDR against frequency
 #   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)
 #   make model-burst  a longer run of that testbench with another seed, summary in build/model-burst/
@@ -27,7 +28,7 @@ FAST_RUN := build/signoff/sampler.sim.sfdr_fast/spec/sfdr_fast/tt
 CHECK_RUN ?= build/signoff/model-check
 
 .PHONY: all spectrum test pytest signoff pending blocks crossings window sweep layout layout-plot pex clean \
-  model-check model-spectrum logic model-burst flow cosim plots
+  model-check model-seeds model-spectrum logic model-burst flow cosim plots
 
 all: spectrum
 
@@ -96,7 +97,11 @@ build/pex/sh_core.spice: build/gds/sh_core.gds layout/merge_fingers.py circuits/
 	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
 
 model-check: pex
-	$(SIGNOFF) sim signoff/sampler.toml model_check model_check_mid model_check_high --corner tt --out $(CHECK_RUN)
+	$(SIGNOFF) sim signoff/sampler.toml model_check --corner tt --out $(CHECK_RUN)
+
+SEEDS_RUN ?= build/signoff/model-seeds
+model-seeds: pex
+	$(SIGNOFF) sim signoff/sampler.toml model_check_seeds --corner tt --out $(SEEDS_RUN)
 
 model-spectrum:
 	$(PYTHON) -m model.spectra --params model/params/tt.txt --out build/model

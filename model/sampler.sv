@@ -1,10 +1,8 @@
-// Real-number model of the sampler. The differential held value is a cubic in the input x at the
-// hold instant, the input's change d since then and its mean change m over the hold so far, plus
-// step terms in s = x - p, the move from the previous held value p; d and m carry the hold-mode
-// coupling and the follower's settling, which read the input's path during hold; both are clipped to
-// the largest change in the fit records (d_max). Coefficients,
-// aperture delay, output common mode, wake and mode-change times come per mode from a parameter file
-// that model/extract.py fits to transistor runs at one corner.
+// Real-number model of the sampler. At each hold edge the model takes the differential input x at the
+// aperture instant and adds named terms to it: gain error, the pedestal polynomial in x, settling from
+// the previous held value and tracking lag in the input's slope. While it holds, the hold feedthrough of
+// the input's change since the hold instant is added as well. model/extract.py fits every term per mode
+// at one corner and writes them, with the wake and mode-change times, to the parameter file.
 `timescale 1ns / 1ps
 
 module sampler_model (
@@ -23,77 +21,127 @@ module sampler_model (
   localparam real MIN_PERIOD_SLOW_NS = 0.95 * 500.0;
   localparam real MIN_PERIOD_FAST_NS = 0.95 * 62.5;
   localparam real INVALID_V = 0.1;
-  localparam int HISTORY = 256;
+  // Input history is kept for this long. The model stops with an error if it is asked for an older
+  // input, so a parameter file whose lag and aperture reach further back is refused when read.
+  localparam real HISTORY_NS = 100.0;
 
-  // per mode (index fast): c[i][j][k] multiplies x^i m^j d^k, i + j + k <= 3, and x^4, x^5 alone
-  real c[2][6][4][4];
-  real ks1[2], kxs[2], ks3[2], kv1[2], kxv[2], kxxv[2], kv3[2];
-  real aperture_ns[2], cm[2], wake_ns[2], change_ns[2], d_max[2], lag_ns[2];
+  // terms per mode, index 1 fast and 0 slow
+  real offset[2], gain_error[2], pedestal3[2], pedestal5[2];
+  real feedthrough1[2], feedthrough_xxd[2], feedthrough_xdd[2], feedthrough3[2];
+  real settling1[2], settling3[2], lag_xxv[2], lag3[2];
+  real aperture_ns[2], lag_ns[2], d_max[2], v_max[2], cm[2], wake_ns[2], change_ns[2];
 
-  real x, p, s, v, offset;
-  real e[4][4];                       // held value as a cubic in m and d once x and s are known
-  real m_sum, t_sum, u_sum;           // running integral of the change since the hold instant
-  real hist_t[HISTORY], hist_u[HISTORY];
-  int head;
-  real t_en, t_fast, t_rise, t_hold, t_ok;
-  logic holding, mode, pending;
+  real hist_t[$], hist_u[$];
+  bit history_cut;
+
+  real x, p, s, v;
+  real t_rise, t_hold, t_ok;
+  logic holding, held_mode, pending;
+  int taken;
   event recheck;
 
-  // input at time t from the history, linear between updates
+  // named terms
+  function real gain_term(input int m, input real x);
+    return gain_error[m] * x;
+  endfunction
+
+  function real pedestal_term(input int m, input real x);
+    return offset[m] + pedestal3[m] * x ** 3 + pedestal5[m] * x ** 5;
+  endfunction
+
+  function real feedthrough_term(input int m, input real x, input real d);
+    return feedthrough1[m] * d + feedthrough_xxd[m] * x * x * d + feedthrough_xdd[m] * x * d * d
+         + feedthrough3[m] * d ** 3;
+  endfunction
+
+  function real settling_term(input int m, input real s);
+    return settling1[m] * s + settling3[m] * s ** 3;
+  endfunction
+
+  function real lag_term(input int m, input real x, input real v);
+    return lag_xxv[m] * x * x * v + lag3[m] * v ** 3;
+  endfunction
+
+  // The change terms hold only as far as the fit records reached; d and v are scaled down by one
+  // factor, so that their ratio, and the balance of the terms fitted on them, stays as it was.
+  function real change_scale(input real change, input real reach, input real scale);
+    real size;
+    size = change < 0.0 ? -change : change;
+    return size * scale > reach ? reach / size : scale;
+  endfunction
+
+  function real held_value(input int m, input real d);
+    real k;
+    k = change_scale(v, v_max[m], change_scale(d, d_max[m], 1.0));
+    return x + gain_term(m, x) + pedestal_term(m, x) + settling_term(m, s) + lag_term(m, x, k * v)
+         + feedthrough_term(m, x, k * d);
+  endfunction
+
+  // input at time t, linear between updates
   function real input_at(input real t);
-    int k, next;
-    for (int n = 0; n < HISTORY - 1; n++) begin
-      k = (head - n + HISTORY) % HISTORY;
-      next = (k + 1) % HISTORY;
-      if (hist_t[k] <= t)
-        return (n == 0 || hist_t[next] <= hist_t[k]) ? hist_u[k]
-             : hist_u[k] + (hist_u[next] - hist_u[k]) * (t - hist_t[k]) / (hist_t[next] - hist_t[k]);
+    int n;
+    n = hist_t.size();
+    if (n == 0) return 0.0;
+    if (t < hist_t[0]) begin
+      if (history_cut) begin
+        $display("sampler_model: input at %0.3f ns asked for, history kept from %0.3f ns", t, hist_t[0]);
+        $fatal(1);
+      end
+      return hist_u[0];
     end
-    return hist_u[(head + 1) % HISTORY];
+    for (int k = n - 1; k >= 0; k--)
+      if (hist_t[k] <= t)
+        return k == n - 1 ? hist_u[k]
+             : hist_u[k] + (hist_u[k + 1] - hist_u[k]) * (t - hist_t[k]) / (hist_t[k + 1] - hist_t[k]);
+    return hist_u[0];
   endfunction
 
   function real min_period(input logic fast_mode);
     return fast_mode ? MIN_PERIOD_FAST_NS : MIN_PERIOD_SLOW_NS;
   endfunction
 
-  function real clip(input real v, input real limit);
-    return v > limit ? limit : (v < -limit ? -limit : v);
-  endfunction
-
   task take_x(input real xv);
     x = xv;
     s = x - p;
-    v = x - input_at(t_hold - lag_ns[mode]);
-    for (int j = 0; j <= 3; j++)
-      for (int k = 0; k <= 3 - j; k++) begin
-        e[j][k] = 0.0;
-        for (int i = 0; i <= 3 - j - k; i++) e[j][k] += c[mode][i][j][k] * x ** i;
-      end
-    e[0][0] += c[mode][4][0][0] * x ** 4 + c[mode][5][0][0] * x ** 5;
-    e[0][0] += ks1[mode] * s + kxs[mode] * x * s + ks3[mode] * s ** 3;
-    e[0][0] += kv1[mode] * v + kxv[mode] * x * v + kxxv[mode] * x * x * v + kv3[mode] * v ** 3;
-    m_sum = 0.0;
-    t_sum = t_hold;
-    u_sum = x;
+    v = x - input_at(t_hold - lag_ns[held_mode]);
+    taken++;
+  endtask
+
+  task drive_output();
+    if (!en) begin
+      vop = 0.0;
+      von = 0.0;
+    end else if (holding) begin
+      settled = held_value(held_mode, vip - vin - x);
+      vop = cm[held_mode] + (settled + (valid ? 0.0 : INVALID_V)) / 2.0;
+      von = cm[held_mode] - (settled + (valid ? 0.0 : INVALID_V)) / 2.0;
+    end else begin
+      vop = cm[fast] + (vip - vin) / 2.0;
+      von = cm[fast] - (vip - vin) / 2.0;
+    end
   endtask
 
   // parameter file: "f.NAME value" (fast) and "s.NAME value" (slow) lines, # comments
   initial begin
-    string path, name, digits, line;
+    string path, name, line;
     real value;
-    int fd, mi, n;
-    logic [5:0] seen[2];
+    int fd, mi;
+    logic [6:0] seen[2];
     seen[0] = '0;
     seen[1] = '0;
-    foreach (c[a, b, d, f]) c[a][b][d][f] = 0.0;
-    foreach (ks1[a]) begin
-      ks1[a] = 0.0;
-      kxs[a] = 0.0;
-      ks3[a] = 0.0;
-      kv1[a] = 0.0;
-      kxv[a] = 0.0;
-      kxxv[a] = 0.0;
-      kv3[a] = 0.0;
+    for (int k = 0; k < 2; k++) begin
+      offset[k] = 0.0;
+      gain_error[k] = 0.0;
+      pedestal3[k] = 0.0;
+      pedestal5[k] = 0.0;
+      feedthrough1[k] = 0.0;
+      feedthrough_xxd[k] = 0.0;
+      feedthrough_xdd[k] = 0.0;
+      feedthrough3[k] = 0.0;
+      settling1[k] = 0.0;
+      settling3[k] = 0.0;
+      lag_xxv[k] = 0.0;
+      lag3[k] = 0.0;
     end
     if (!$value$plusargs("model_params=%s", path)) begin
       $display("sampler_model: no +model_params=FILE");
@@ -106,7 +154,8 @@ module sampler_model (
     end
     while ($fgets(line, fd)) begin
       if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-      if ($sscanf(line, "%s %f", name, value) != 2) begin
+      if ($sscanf(line, "%s %f", name, value) != 2 || name.len() < 3 || name.substr(1, 1) != "."
+          || (name.substr(0, 0) != "f" && name.substr(0, 0) != "s")) begin
         $display("sampler_model: unreadable line in %s: %s", path, line);
         $fatal(1);
       end
@@ -117,50 +166,65 @@ module sampler_model (
       else if (name == "wake_ns") begin wake_ns[mi] = value; seen[mi][2] = 1'b1; end
       else if (name == "change_ns") begin change_ns[mi] = value; seen[mi][3] = 1'b1; end
       else if (name == "d_max") begin d_max[mi] = value; seen[mi][4] = 1'b1; end
-      else if (name == "ks1") ks1[mi] = value;
-      else if (name == "kxs") kxs[mi] = value;
-      else if (name == "ks3") ks3[mi] = value;
-      else if (name == "kv1") kv1[mi] = value;
-      else if (name == "kxv") kxv[mi] = value;
-      else if (name == "kxxv") kxxv[mi] = value;
-      else if (name == "kv3") kv3[mi] = value;
-      else if (name == "lag_ns") begin lag_ns[mi] = value; seen[mi][5] = 1'b1; end
-      else if (name.len() == 4 && name.substr(0, 0) == "c") begin
-        digits = name.substr(1, 3);
-        n = digits.atoi();
-        c[mi][n / 100][(n / 10) % 10][n % 10] = value;
-      end else begin
+      else if (name == "v_max") begin v_max[mi] = value; seen[mi][5] = 1'b1; end
+      else if (name == "lag_ns") begin lag_ns[mi] = value; seen[mi][6] = 1'b1; end
+      else if (name == "offset") offset[mi] = value;
+      else if (name == "gain_error") gain_error[mi] = value;
+      else if (name == "pedestal3") pedestal3[mi] = value;
+      else if (name == "pedestal5") pedestal5[mi] = value;
+      else if (name == "feedthrough1") feedthrough1[mi] = value;
+      else if (name == "feedthrough_xxd") feedthrough_xxd[mi] = value;
+      else if (name == "feedthrough_xdd") feedthrough_xdd[mi] = value;
+      else if (name == "feedthrough3") feedthrough3[mi] = value;
+      else if (name == "settling1") settling1[mi] = value;
+      else if (name == "settling3") settling3[mi] = value;
+      else if (name == "lag_xxv") lag_xxv[mi] = value;
+      else if (name == "lag3") lag3[mi] = value;
+      else begin
         $display("sampler_model: unknown parameter %s in %s", name, path);
         $fatal(1);
       end
     end
     $fclose(fd);
-    for (int k = 0; k < 2; k++)
+    for (int k = 0; k < 2; k++) begin
       if (!(&seen[k])) begin
-        $display("sampler_model: %s lacks one of aperture_ns, cm, wake_ns, change_ns, d_max, lag_ns for %s mode",
+        $display("sampler_model: %s lacks one of aperture_ns, cm, wake_ns, change_ns, d_max, v_max, lag_ns for %s mode",
                  path, k ? "fast" : "slow");
         $fatal(1);
       end
+      if (lag_ns[k] + (aperture_ns[k] < 0.0 ? -aperture_ns[k] : 0.0) > HISTORY_NS / 2.0
+          || d_max[k] <= 0.0 || v_max[k] <= 0.0) begin
+        $display("sampler_model: %s: %s mode's lag_ns, aperture_ns, d_max or v_max out of range", path,
+                 k ? "fast" : "slow");
+        $fatal(1);
+      end
+    end
   end
 
   initial begin
-    foreach (hist_t[k]) begin
-      hist_t[k] = -1.0;
-      hist_u[k] = 0.0;
-    end
-    head = 0;
+    history_cut = 1'b0;
     p = 0.0;
+    x = 0.0;
+    s = 0.0;
+    v = 0.0;
+    t_hold = 0.0;
+    taken = 0;
     pending = 1'b0;
     holding = 1'b0;
+    held_mode = 1'b0;
     valid = 1'b0;
     clock_error = 1'b0;
     t_rise = -1.0e9;
     t_ok = 1.0e30;
   end
 
-  // settled only after the wake time from en, and the mode-change time from any edge of fast
+  // Settled only after the wake time from en, and the mode-change time from any edge of fast. valid
+  // falls at the edge itself, so the sample at the end of a hold in which fast changed is not valid.
   always @(posedge en) t_ok = $realtime + wake_ns[fast];
-  always @(fast) if (en && $realtime + change_ns[fast] > t_ok) t_ok = $realtime + change_ns[fast];
+  always @(fast) begin
+    if (en && $realtime + change_ns[fast] > t_ok) t_ok = $realtime + change_ns[fast];
+    valid = 1'b0;
+  end
   always @(t_ok) if (t_ok < 1.0e29) fork #(t_ok - $realtime) ->recheck; join_none
   always @(recheck, holding, clock_error, en) valid = en && holding && !clock_error && $realtime >= t_ok;
 
@@ -175,58 +239,41 @@ module sampler_model (
     t_rise = $realtime;
   end
 
-  // input history; the first update after the hold instant settles x and starts the running mean
+  // input history by time; an update at the time of the last one replaces it
   always @(vip, vin) begin
-    head = (head + 1) % HISTORY;
-    hist_t[head] = $realtime;
-    hist_u[head] = vip - vin;
+    if (hist_t.size() > 0 && hist_t[hist_t.size() - 1] == $realtime) begin
+      void'(hist_u.pop_back());
+      void'(hist_t.pop_back());
+    end
+    hist_t.push_back($realtime);
+    hist_u.push_back(vip - vin);
+    while (hist_t.size() > 2 && hist_t[1] <= $realtime - HISTORY_NS) begin
+      void'(hist_t.pop_front());
+      void'(hist_u.pop_front());
+      history_cut = 1'b1;
+    end
     if (pending) begin
       pending = 1'b0;
       take_x(input_at(t_hold));
     end
-    if (holding && $realtime > t_sum) begin
-      m_sum += ((u_sum + hist_u[head]) / 2.0 - x) * ($realtime - t_sum);
-      t_sum = $realtime;
-      u_sum = hist_u[head];
-    end
+    drive_output();
   end
 
   // hold edge: the input at the aperture instant, which can lie before the clk edge
   always @(negedge clk) begin
     if (en) begin
-      mode = fast;
-      if (aperture_ns[mode] > 0.0) #(aperture_ns[mode]);
-      t_hold = $realtime + (aperture_ns[mode] < 0.0 ? aperture_ns[mode] : 0.0);
-      pending = hist_t[head] < $realtime;
+      held_mode = fast;
+      if (aperture_ns[held_mode] > 0.0) #(aperture_ns[held_mode]);
+      t_hold = $realtime + (aperture_ns[held_mode] < 0.0 ? aperture_ns[held_mode] : 0.0);
+      pending = hist_t.size() == 0 || hist_t[hist_t.size() - 1] < $realtime;
       take_x(input_at(t_hold));
       clock_error = clock_error || $realtime - t_rise < min_period(fast) / 2.0;
       holding = 1'b1;
     end
   end
 
-  // output: follows the input in track, the held cubic in hold
-  always @(vip, vin, en, fast, holding, e[0][0], valid) begin
-    real held, d, m;
-    offset = valid ? 0.0 : INVALID_V;
-    if (!en) begin
-      vop = 0.0;
-      von = 0.0;
-    end else if (holding) begin
-      // the cubic holds only over the changes it was fitted to
-      d = clip(hist_u[head] - x, d_max[mode]);
-      m = clip((t_sum > t_hold) ? m_sum / (t_sum - t_hold) : 0.0, d_max[mode]);
-      held = e[0][0] + e[0][1] * d + e[0][2] * d * d + e[0][3] * d * d * d
-           + m * (e[1][0] + e[1][1] * d + e[1][2] * d * d)
-           + m * m * (e[2][0] + e[2][1] * d) + m * m * m * e[3][0];
-      settled = held;
-      held += offset;
-      vop = cm[mode] + held / 2.0;
-      von = cm[mode] - held / 2.0;
-    end else begin
-      vop = cm[fast] + (vip - vin) / 2.0;
-      von = cm[fast] - (vip - vin) / 2.0;
-    end
-  end
+  // output: follows the input in track, the held value and its feedthrough in hold
+  always @(en, fast, holding, taken, valid) drive_output();
 
   always @(negedge en) begin
     p = 0.0;

@@ -37,6 +37,13 @@ def triangle(duration, step, slope, peak):
     return t, np.where(phase < 2 * quarter, -peak + slope * phase, 3 * peak - slope * phase)
 
 
+def chirp(duration, step, f_start, f_stop, peak, phase):
+    """Differential linear chirp from f_start to f_stop at +-peak; returns times, values. Its slope
+    reaches 2 pi f_stop peak, as a full-scale tone at f_stop would."""
+    t = step * np.arange(int(round(duration / step)) + 1)
+    return t, peak * np.sin(2 * np.pi * (f_start * t + (f_stop - f_start) * t ** 2 / (2 * duration)) + phase)
+
+
 class Record:
     """Piecewise-linear differential input, built segment by segment, for a PWL source pair."""
 

@@ -21,7 +21,7 @@ module tone_tb;
     if (!$value$plusargs("amp=%f", amp)) amp = 0.9;
     if (!$value$plusargs("t_en_ns=%f", t_en_ns)) t_en_ns = 100.05;
     period_ns = fast ? 62.5 : 500.0;
-    step_ns = period_ns / 625.0;
+    if (!$value$plusargs("step_ns=%f", step_ns)) step_ns = period_ns / 625.0;
     if (!$value$plusargs("first_ns=%f", first_ns)) first_ns = 10.0 + 16 * period_ns - 0.5;
   end
 

@@ -1,4 +1,4 @@
-"""Model fit: hold-phase changes and the least-squares fit on records with a known answer."""
+"""Model fit: the hold-phase changes, the named terms and the least-squares fit on known answers."""
 import numpy as np
 import pytest
 
@@ -13,54 +13,118 @@ def ramp_record(slope):
 
 
 def random_record(seed, duration):
-    times, values = stimulus.band_limited(np.random.default_rng(seed), duration, 1e-9, 3e6, 0.8)
+    times, values = stimulus.band_limited(np.random.default_rng(seed), duration, 1e-9, 6e6, 0.8)
     rec = stimulus.Record(0.0)
     rec.append(0.0, times, values)
     return rec
 
 
-def test_hold_change_of_a_ramp():
-    rec = ramp_record(2e6)
-    d, m = extract.hold_change(rec, np.array([100e-9]), np.array([130e-9]))
+def synthetic(rec, terms, coef, ap, n=80):
+    """Held samples of a model with known terms on rec, each step taken from the previous sample."""
+    t_fall = 200e-9 + 62.5e-9 * np.arange(n)
+    t_sample = t_fall + 30.7e-9
+    x, d, m, v = extract.changes(rec, t_fall + ap, t_sample)
+    y = np.zeros(n)
+    prev = 0.0
+    for k in range(n):
+        cols = extract.features(terms, x[k:k + 1], d[k:k + 1], m[k:k + 1], x[k:k + 1] - prev, v[k:k + 1])
+        y[k] = x[k] + cols[0] @ coef
+        prev = y[k]
+    return t_fall, t_sample, y, np.r_[0.0, y[:-1]]
+
+
+def test_changes_of_a_ramp():
+    x, d, m, v = extract.changes(ramp_record(2e6), np.array([100e-9]), np.array([130e-9]))
+    assert x[0] == pytest.approx(0.2, rel=1e-9)
     assert d[0] == pytest.approx(0.06, rel=1e-9)
     assert m[0] == pytest.approx(0.03, rel=1e-6)
+    assert v[0] == pytest.approx(0.02, rel=1e-9)
 
 
-def test_fit_recovers_known_terms_and_aperture():
+def test_clip_together_keeps_the_ratio():
+    d, v = extract.clip_together([np.array([1.0, -0.2, 0.1]), np.array([0.5, -0.1, 0.3])], [0.5, 0.2])
+    assert d == pytest.approx([0.4, -0.2, 1 / 15])
+    assert v == pytest.approx([0.2, -0.1, 0.2])
+
+
+def test_condition_of_known_columns():
+    x = np.linspace(-1, 1, 41)
+    assert extract.condition(np.column_stack([np.ones_like(x), x])) == pytest.approx(1.0)
+    assert extract.condition(np.column_stack([x, x + 1e-6 * x ** 3])) > 1e5
+    with pytest.raises(ValueError):
+        extract.condition(np.column_stack([x, 0 * x]))
+
+
+def test_fit_recovers_every_fast_term_and_the_aperture():
     rec = random_record(3, 6e-6)
-    t_fall = 200e-9 + 62.5e-9 * np.arange(80)
-    t_sample = t_fall + 30.7e-9
-    ap = 0.4e-9
-    x = rec.at(t_fall + ap)
-    d, m = extract.hold_change(rec, t_fall + ap, t_sample)
-    y = 1e-4 + 0.999 * x - 2e-4 * x ** 3 + 0.012 * d
-    y_prev = np.r_[0.0, y[:-1]]
-    terms = [(0, 0, 0), (1, 0, 0), (3, 0, 0), (0, 0, 1)]
-    got_ap, coef, rms, d_max = extract.fit_mode(terms, [], rec, t_fall, t_sample, y, y_prev, (-2e-9, 2e-9))
-    assert got_ap == pytest.approx(ap, abs=2e-12)
-    assert coef == pytest.approx([1e-4, 0.999, -2e-4, 0.012], rel=1e-4, abs=1e-8)
+    terms = extract.TERMS["f"]
+    coef = np.array([1e-4, -8e-4, -2e-4, 3e-5, 0.012, -3e-3, 2e-3, 5e-4, 1e-5, 2e-6, 4e-4, -6e-3])
+    t_fall, t_sample, y, y_prev = synthetic(rec, terms, coef, 0.4e-9)
+    ap, got, rms, reach, cond = extract.fit_mode(terms, rec, t_fall, t_sample, y, y_prev, (-2e-9, 2e-9))
+    assert ap == pytest.approx(0.4e-9, abs=2e-12)
+    assert got == pytest.approx(coef, rel=1e-3, abs=1e-8)
     assert rms < 1e-9
-    assert d_max == pytest.approx(np.abs(d).max())
+    _, d, m, v = extract.changes(rec, t_fall + ap, t_sample)
+    assert reach["d_max"] == pytest.approx(np.abs(d).max())
+    assert reach["m_max"] == pytest.approx(np.abs(m).max())
+    assert reach["v_max"] == pytest.approx(np.abs(v).max())
+    assert 1 < cond < 1e3
 
 
 def test_a_swapped_sign_is_not_hidden():
-    # the same record with the coupling's sign flipped must give the flipped coefficient
     rec = random_record(4, 4e-6)
-    t_fall = 200e-9 + 62.5e-9 * np.arange(50)
-    t_sample = t_fall + 30.7e-9
-    x = rec.at(t_fall)
-    d, _ = extract.hold_change(rec, t_fall, t_sample)
-    terms = [(1, 0, 0), (0, 0, 1)]
+    terms = ["gain_error", "feedthrough1"]
     for sign in (1, -1):
-        y = x + sign * 0.01 * d
-        _, coef, _, _ = extract.fit_mode(terms, [], rec, t_fall, t_sample, y, np.r_[0, y[:-1]], (-1e-9, 1e-9))
+        t_fall, t_sample, y, y_prev = synthetic(rec, terms, np.array([0.0, sign * 0.01]), 0.0, n=50)
+        _, coef, _, _, _ = extract.fit_mode(terms, rec, t_fall, t_sample, y, y_prev, (-1e-9, 1e-9))
         assert coef[1] == pytest.approx(sign * 0.01, rel=1e-3)
 
 
+def fast_changes(seed):
+    rec = extract.fast_record(seed)
+    rises = extract.FAST_END + 1
+    t_sample = stimulus.rise_times(stimulus.CLK_DELAY, stimulus.FAST_PERIOD, rises)[1:] - stimulus.SAMPLE_LEAD
+    t_fall = stimulus.fall_times(stimulus.CLK_DELAY, stimulus.FAST_PERIOD, rises - 1)
+    idx = np.arange(extract.FAST_DC_END, extract.FAST_END)
+    x, d, m, v = extract.changes(rec, t_fall[idx], t_sample[idx])
+    return rec, x, d, m, v, x - rec.at(t_fall[idx - 1])
+
+
+@pytest.mark.parametrize("seeds", extract.SEEDS)
+def test_fast_record_reaches_a_nyquist_tone(seeds):
+    rec, x, d, m, v, s = fast_changes(seeds[0])
+    slope = np.abs(np.diff(rec.v) / np.diff(rec.t)).max()
+    # 1.8 Vpp differential at 7.25 MHz: 41 V/us at the zero crossing, 1.18 V over a 31 ns hold
+    tone_slope = 2 * np.pi * 7.25e6 * 0.9
+    tone_d = 1.8 * np.sin(np.pi * 7.25e6 * 30.7e-9)
+    assert slope >= tone_slope
+    assert np.abs(d).max() >= tone_d
+    assert np.abs(v).max() >= tone_slope * 10e-9 * 0.95
+    a = extract.features(extract.TERMS["f"], x, d, m, s, v)
+    w = 1 / np.sqrt(1 + (s / extract.S_WEIGHT) ** 2)
+    assert extract.condition(a * w[:, None]) < 1e2
+
+
 def test_records_increase_in_time():
-    for rec in (extract.fast_record(extract.SEED_FAST), extract.slow_record(extract.SEED_SLOW)):
-        assert np.all(np.diff(rec.t) > 0)
-        assert np.abs(rec.v).max() <= 0.9 + 1e-12
+    for fast, slow in extract.SEEDS:
+        for rec in (extract.fast_record(fast), extract.slow_record(slow)):
+            assert np.all(np.diff(rec.t) > 0)
+            assert np.abs(rec.v).max() <= 0.9 + 1e-12
+
+
+def test_parameter_file_groups_every_term(tmp_path):
+    params = {f"{p}.{n}": 1.0 for p in "fs" for n in extract.TERMS[p]}
+    params.update({f"{p}.{n}": 2.0 for p in "fs" for n in
+                   ("aperture_ns", "cm", "wake_ns", "change_ns", "d_max", "m_max", "v_max", "lag_ns")})
+    notes = {f"{m}_{k}": 1.0 for m in ("fast", "slow") for k in ("samples", "rms_uv", "condition")}
+    path = tmp_path / "p.txt"
+    extract.write_params(str(path), params, notes, "tt", "a test")
+    lines = path.read_text().splitlines()
+    assert "a test" in lines[0]
+    assert sorted(l.split()[0] for l in lines if not l.startswith("#")) == sorted(params)
+    params["f.stray"] = 0.0
+    with pytest.raises(ValueError):
+        extract.write_params(str(path), params, notes, "tt", "a test")
 
 
 def test_unsettled_record_gives_its_length_and_a_note(capsys):
@@ -76,10 +140,18 @@ def test_unsettled_record_gives_its_length_and_a_note(capsys):
 def test_sfdr_deck_needs_the_tone_on_both_inputs(monkeypatch, tmp_path):
     bad = tmp_path / "benches"
     bad.mkdir()
-    (bad / "sfdr_fast.sp").write_text("title\nVsp sp 0 SIN(1.0 0.45 1.875meg)\n")
+    (bad / "sfdr_fast.sp").write_text("title\nVsp sp 0 SIN(1.0 0.45 1.875meg)\nwrdata out.txt v(vop)\n")
     monkeypatch.setattr(extract, "ROOT", str(tmp_path))
     with pytest.raises(ValueError):
-        extract.tone_deck(1.125e6)
+        extract.tone_deck(1.125e6, "tone_9.txt")
+
+
+def test_tone_deck_writes_its_own_record(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = extract.tone_deck(3.875e6, "tone_31.txt")
+    assert "wrdata tone_31.txt" in text and "out.txt" not in text
+    assert text.count("3.875e+06") == 2 and "1.875meg" not in text
 
 
 DECK = """{title}

@@ -1,0 +1,96 @@
+"""The model in Icarus: input history by time, valid at an edge of fast, parameter file checks."""
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+
+PARAMS = """# test parameters
+f.aperture_ns -0.1
+f.cm 1.7
+f.wake_ns 160
+f.change_ns 409
+f.d_max 1.2
+f.m_max 0.6
+f.v_max 0.45
+f.lag_ns 10
+f.gain_error -8e-4
+f.pedestal3 -2e-4
+f.feedthrough1 6e-3
+f.feedthrough_mean -3e-3
+f.lag1 0.01
+f.lag3 -0.05
+s.aperture_ns -3
+s.cm 1.6
+s.wake_ns 909
+s.change_ns 409
+s.d_max 0.3
+s.m_max 0.2
+s.v_max 0.05
+s.lag_ns 10
+"""
+
+
+def build(tmp_path, bench):
+    vvp = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/sampler.sv"), str(ROOT / bench)],
+                   check=True)
+    return vvp
+
+
+def params(tmp_path, text=PARAMS):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    return path
+
+
+def tone(tmp_path, vvp, path, step_ns, name):
+    out = tmp_path / name
+    subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}", "+freq=1.875e6", "+n=16", "+fast=1",
+                    f"+out={out}", f"+step_ns={step_ns}"], check=True, stdout=subprocess.DEVNULL)
+    data = np.loadtxt(out, ndmin=2)
+    assert data.shape == (16, 3) and np.all(data[:, 2] == 1)
+    return data[:, 1]
+
+
+def test_input_updated_every_10_ps(tmp_path):
+    """10 000 updates fall within 100 ns; a history kept by count ran out and read the input 0.3 mV
+    off at the hold instant."""
+    vvp = build(tmp_path, "model/tone_tb.sv")
+    path = params(tmp_path)
+    coarse = tone(tmp_path, vvp, path, 0.1, "coarse.txt")
+    fine = tone(tmp_path, vvp, path, 0.01, "fine.txt")
+    # the output moves only at input updates, so 0.1 ns steps leave a few uV against 0.01 ns
+    assert np.abs(fine - coarse).max() < 1e-5
+    assert np.abs(fine).max() > 0.5
+
+
+def test_history_too_short_is_refused(tmp_path):
+    vvp = build(tmp_path, "model/tone_tb.sv")
+    path = params(tmp_path, PARAMS.replace("f.lag_ns 10", "f.lag_ns 60"))
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}", "+freq=1e6", "+n=4", "+fast=1",
+                          f"+out={tmp_path / 'x.txt'}"], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "out of range" in run.stdout
+
+
+@pytest.mark.parametrize("text", [PARAMS + "f.c000 1e-5\n", PARAMS + "f.gain_error\n",
+                                  PARAMS.replace("s.m_max 0.2\n", "")])
+def test_garbled_parameter_file_stops(tmp_path, text):
+    vvp = build(tmp_path, "model/tone_tb.sv")
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params(tmp_path, text)}", "+freq=1e6",
+                          "+n=4", "+fast=1", f"+out={tmp_path / 'x.txt'}"], capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_valid_falls_at_an_edge_of_fast_inside_a_hold(tmp_path, edge):
+    vvp = build(tmp_path, "tests/cases/fast_edge_tb.sv")
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params(tmp_path)}", "+edge_ns=10"]
+                         + (["+rise"] if edge == "rise" else []), capture_output=True, text=True, check=True)
+    assert "valid before = 1" in run.stdout
+    assert "valid after = 0" in run.stdout
