@@ -19,25 +19,46 @@ def random_record(seed, duration):
     return rec
 
 
-def synthetic(rec, terms, coef, ap, n=80):
-    """Held samples of a model with known terms on rec, each step taken from the previous sample."""
+def synthetic(rec, coef, ap, n=80, settled=10):
+    """Held samples of a model with known terms on rec, each step taken from the previous sample; the
+    first `settled` samples hold DC levels, as the staircase's second samples do."""
     t_fall = 200e-9 + 62.5e-9 * np.arange(n)
     t_sample = t_fall + 30.7e-9
-    x, d, m, v = extract.changes(rec, t_fall + ap, t_sample)
+    x, d, v = extract.changes(rec, t_fall + ap, t_sample)
+    x[:settled] = np.linspace(-0.9, 0.9, settled)
+    d[:settled] = 0
+    v[:settled] = 0
     y = np.zeros(n)
     prev = 0.0
     for k in range(n):
-        cols = extract.features(terms, x[k:k + 1], d[k:k + 1], m[k:k + 1], x[k:k + 1] - prev, v[k:k + 1])
-        y[k] = x[k] + cols[0] @ coef
+        step = x[k:k + 1] - prev if k >= settled else np.zeros(1)
+        cols = extract.features(list(coef), x[k:k + 1], d[k:k + 1], step, v[k:k + 1])
+        y[k] = x[k] + cols[0] @ np.array(list(coef.values()))
         prev = y[k]
-    return t_fall, t_sample, y, np.r_[0.0, y[:-1]]
+    still = np.arange(n) < settled
+    y_prev = np.r_[0.0, y[:-1]]
+    y_prev[:settled] = x[:settled]
+    return t_fall, t_sample, y, y_prev, still, x
+
+
+class Levels:
+    """rec, but holding the synthetic DC levels around the first hold edges."""
+
+    def __init__(self, rec, t_fall, levels):
+        self.rec, self.t_fall, self.levels = rec, t_fall, levels
+
+    def at(self, t):
+        t = np.asarray(t, dtype=float)
+        out = self.rec.at(t)
+        for tf, level in zip(self.t_fall, self.levels):
+            out = np.where(np.abs(t - tf) < 3e-9, level, out)
+        return out
 
 
 def test_changes_of_a_ramp():
-    x, d, m, v = extract.changes(ramp_record(2e6), np.array([100e-9]), np.array([130e-9]))
+    x, d, v = extract.changes(ramp_record(2e6), np.array([100e-9]), np.array([130e-9]))
     assert x[0] == pytest.approx(0.2, rel=1e-9)
     assert d[0] == pytest.approx(0.06, rel=1e-9)
-    assert m[0] == pytest.approx(0.03, rel=1e-6)
     assert v[0] == pytest.approx(0.02, rel=1e-9)
 
 
@@ -55,29 +76,35 @@ def test_condition_of_known_columns():
         extract.condition(np.column_stack([x, 0 * x]))
 
 
+def known_fit(rec, coef, static, ap, n=80):
+    t_fall, t_sample, y, y_prev, still, x = synthetic(rec, coef, ap, n)
+    levels = Levels(rec, t_fall[still] + ap, x[still])
+    dynamic = [t for t in coef if t not in static]
+    return extract.fit_mode(static, dynamic, levels, t_fall, t_sample, y, y_prev, still, (-2e-9, 2e-9)), levels, t_fall, t_sample
+
+
 def test_fit_recovers_every_fast_term_and_the_aperture():
     rec = random_record(3, 6e-6)
-    terms = extract.TERMS["f"]
-    coef = np.array([1e-4, -8e-4, -2e-4, 3e-5, 0.012, -3e-3, 2e-3, 5e-4, 1e-5, 2e-6, 4e-4, -6e-3])
-    t_fall, t_sample, y, y_prev = synthetic(rec, terms, coef, 0.4e-9)
-    ap, got, rms, reach, cond = extract.fit_mode(terms, rec, t_fall, t_sample, y, y_prev, (-2e-9, 2e-9))
+    values = [1e-4, -8e-4, -2e-4, 3e-5, 0.012, -3e-3, 2e-3, 5e-4, 1e-5, 2e-6, 4e-4, -6e-3]
+    coef = dict(zip(extract.STATIC["f"] + extract.DYNAMIC["f"], values))
+    (ap, got, rms, reach, cond), levels, t_fall, t_sample = known_fit(rec, coef, extract.STATIC["f"], 0.4e-9)
     assert ap == pytest.approx(0.4e-9, abs=2e-12)
-    assert got == pytest.approx(coef, rel=1e-3, abs=1e-8)
+    for name, value in coef.items():
+        assert got[name] == pytest.approx(value, rel=1e-3, abs=1e-8), name
     assert rms < 1e-9
-    _, d, m, v = extract.changes(rec, t_fall + ap, t_sample)
+    _, d, v = extract.changes(levels, t_fall[10:] + ap, t_sample[10:])
     assert reach["d_max"] == pytest.approx(np.abs(d).max())
-    assert reach["m_max"] == pytest.approx(np.abs(m).max())
     assert reach["v_max"] == pytest.approx(np.abs(v).max())
     assert 1 < cond < 1e3
 
 
 def test_a_swapped_sign_is_not_hidden():
     rec = random_record(4, 4e-6)
-    terms = ["gain_error", "feedthrough1"]
     for sign in (1, -1):
-        t_fall, t_sample, y, y_prev = synthetic(rec, terms, np.array([0.0, sign * 0.01]), 0.0, n=50)
-        _, coef, _, _, _ = extract.fit_mode(terms, rec, t_fall, t_sample, y, y_prev, (-1e-9, 1e-9))
-        assert coef[1] == pytest.approx(sign * 0.01, rel=1e-3)
+        coef = {"offset": 0.0, "gain_error": 1e-3, "feedthrough1": sign * 0.01}
+        (_, got, _, _, _), *_ = known_fit(rec, coef, ["offset", "gain_error"], 0.0, n=50)
+        assert got["feedthrough1"] == pytest.approx(sign * 0.01, rel=1e-3)
+        assert got["gain_error"] == pytest.approx(1e-3, rel=1e-3)
 
 
 def fast_changes(seed):
@@ -86,13 +113,13 @@ def fast_changes(seed):
     t_sample = stimulus.rise_times(stimulus.CLK_DELAY, stimulus.FAST_PERIOD, rises)[1:] - stimulus.SAMPLE_LEAD
     t_fall = stimulus.fall_times(stimulus.CLK_DELAY, stimulus.FAST_PERIOD, rises - 1)
     idx = np.arange(extract.FAST_DC_END, extract.FAST_END)
-    x, d, m, v = extract.changes(rec, t_fall[idx], t_sample[idx])
-    return rec, x, d, m, v, x - rec.at(t_fall[idx - 1])
+    x, d, v = extract.changes(rec, t_fall[idx], t_sample[idx])
+    return rec, x, d, v, x - rec.at(t_fall[idx - 1])
 
 
 @pytest.mark.parametrize("seeds", extract.SEEDS)
 def test_fast_record_reaches_a_nyquist_tone(seeds):
-    rec, x, d, m, v, s = fast_changes(seeds[0])
+    rec, x, d, v, s = fast_changes(seeds[0])
     slope = np.abs(np.diff(rec.v) / np.diff(rec.t)).max()
     # 1.8 Vpp differential at 7.25 MHz: 41 V/us at the zero crossing, 1.18 V over a 31 ns hold
     tone_slope = 2 * np.pi * 7.25e6 * 0.9
@@ -100,9 +127,8 @@ def test_fast_record_reaches_a_nyquist_tone(seeds):
     assert slope >= tone_slope
     assert np.abs(d).max() >= tone_d
     assert np.abs(v).max() >= tone_slope * 10e-9 * 0.95
-    a = extract.features(extract.TERMS["f"], x, d, m, s, v)
-    w = 1 / np.sqrt(1 + (s / extract.S_WEIGHT) ** 2)
-    assert extract.condition(a * w[:, None]) < 1e2
+    a = extract.features(extract.DYNAMIC["f"], x, d, s, v)
+    assert extract.condition(a * extract.weights(d)[:, None]) < 1e2
 
 
 def test_records_increase_in_time():
@@ -113,9 +139,9 @@ def test_records_increase_in_time():
 
 
 def test_parameter_file_groups_every_term(tmp_path):
-    params = {f"{p}.{n}": 1.0 for p in "fs" for n in extract.TERMS[p]}
+    params = {f"{p}.{n}": 1.0 for p in "fs" for n in extract.STATIC[p] + extract.DYNAMIC[p]}
     params.update({f"{p}.{n}": 2.0 for p in "fs" for n in
-                   ("aperture_ns", "cm", "wake_ns", "change_ns", "d_max", "m_max", "v_max", "lag_ns")})
+                   ("aperture_ns", "cm", "wake_ns", "change_ns", "d_max", "v_max", "lag_ns")})
     notes = {f"{m}_{k}": 1.0 for m in ("fast", "slow") for k in ("samples", "rms_uv", "condition")}
     path = tmp_path / "p.txt"
     extract.write_params(str(path), params, notes, "tt", "a test")

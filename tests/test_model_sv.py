@@ -15,21 +15,18 @@ f.cm 1.7
 f.wake_ns 160
 f.change_ns 409
 f.d_max 1.2
-f.m_max 0.6
 f.v_max 0.45
 f.lag_ns 10
 f.gain_error -8e-4
 f.pedestal3 -2e-4
 f.feedthrough1 6e-3
-f.feedthrough_mean -3e-3
-f.lag1 0.01
+f.lag_xxv 0.01
 f.lag3 -0.05
 s.aperture_ns -3
 s.cm 1.6
 s.wake_ns 909
 s.change_ns 409
 s.d_max 0.3
-s.m_max 0.2
 s.v_max 0.05
 s.lag_ns 10
 """
@@ -79,7 +76,7 @@ def test_history_too_short_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("text", [PARAMS + "f.c000 1e-5\n", PARAMS + "f.gain_error\n",
-                                  PARAMS.replace("s.m_max 0.2\n", "")])
+                                  PARAMS.replace("s.v_max 0.05\n", "")])
 def test_garbled_parameter_file_stops(tmp_path, text):
     vvp = build(tmp_path, "model/tone_tb.sv")
     run = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params(tmp_path, text)}", "+freq=1e6",
