@@ -54,16 +54,16 @@ STATIC = {
     "f": ["offset", "gain_error", "pedestal3", "pedestal5"],
     "s": ["offset", "gain_error", "pedestal3"],
 }
+# feedthrough_xdd (x d^2) fitted noise: with it the model read 3.6 dB too little SFDR at 1.125 MHz.
 DYNAMIC = {
-    "f": ["feedthrough1", "feedthrough_xxd", "feedthrough_xdd", "feedthrough3", "settling1", "settling3",
-          "lag_xxv", "lag3"],
+    "f": ["feedthrough1", "feedthrough_xxd", "feedthrough3", "settling1", "settling3", "lag_xxv", "lag3"],
     "s": ["feedthrough1", "settling1"],
 }
 
 # The dynamic stage weighs each sample by 1 / sqrt(1 + (d / D_WEIGHT)^2), so that the residual near
 # Nyquist does not swamp the few uV that set a low tone's HD3. At tt, against the transistors at 1.125,
-# 1.875, 3.875 and 7.125 MHz, 0.3 V gave -3.6, -0.7, -0.2 and +1.5 dB; no weight gave -5.0 to +2.8 dB,
-# 0.1 V -5.4 to -0.5 dB, and weights on s moved the low tones by a further 2 to 4 dB.
+# 1.875, 3.875 and 7.125 MHz, 0.3 V gave -0.1, +1.4, +0.3 and +1.1 dB (model less transistors), 0.2 V
+# -1.5 to +0.4 dB, 0.5 V +1.0 to +2.3 dB and no weight +1.7 to +3.3 dB.
 D_WEIGHT = 0.3
 
 # fast record, in clk periods from the first rise at 10 ns

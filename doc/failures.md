@@ -367,6 +367,48 @@ the wake measurement, which signoff counts as a crash rather than a catch. Fix: 
 time that does not settle within its record takes the record's length, a lower bound, with a printed
 note.
 
+**The fit's terms traded against each other (review R11).** The fast fit took 20 terms, the full odd
+cubic in x, d and m plus step and lag terms, on 68 samples. On a tone, d and m (the mean change over the
+hold) move together (m is d/2 on a ramp, 0.988 correlated on the fit record), so the cubic terms in
+them came out large and of opposite sign, and the column-normalised condition number was about 1e4.
+The noise of one run then moved the model's SFDR by several dB, and since d and m were clipped each on
+its own, a tone beyond the records' reach broke the cancellation (58.9 against 86.5 dBc at 3.875 MHz).
+Fix: one named term per effect, d alone for the hold change (a term in m beside d raised the
+condition number tenfold and spread the low tones by 5 dB between fits), d and v clipped by one
+factor, and the pedestal polynomial fitted on its own samples. The condition number is now 31 (fast)
+and 6 (slow) at tt and is a project row (model_condition).
+
+**Triangles in the fit record left kinks that no tone has (exploring the new records at tt).** The
+old record's triangles reverse their slope inside a hold or the lag window; at their corners the fit
+missed by up to 76 uV (refit of the fit_fast run of `signoff sim ... model --corner tt` on 99bf9ab),
+and steeper triangles, needed to reach a 7.25 MHz tone's slope, would only have made it worse. Fix: a
+chirp from 6.5 to 8 MHz at 0.9 V, whose start phase is chosen from 16 so that a hold spans the largest
+change (1.24 V against the tone's 1.16 V).
+
+**One least-squares stage let the near-Nyquist samples set the pedestal polynomial (tt, make
+model-check's records on cddaff8).** With the chirp in the record, the fast fit's residual rose to 25 to
+35 uV rms, mostly on samples with large hold changes, and the single fit bent the static and low-order
+terms to serve them: the model read 4.8 to 13 dB too little SFDR at 1.125 MHz and up to 8 dB too
+little at 1.875 MHz, depending on the weights. Fix: the static terms (offset, gain error, x^3, x^5)
+from the staircase's settled samples alone (0.09 uV rms at tt), then the dynamic terms on the moving
+samples, weighted by 1 / sqrt(1 + (d / 0.3 V)^2). The residual near Nyquist stays (33 uV rms at tt);
+its cause, a memory of the track phase beyond what x, d, s and v carry, was not found (more lag
+windows, an exponential lag, terms in |s| s, |d| d and the step at the start of track each took at
+most a third of it).
+
+**The input history ran out at fine input steps (review R12).** The model kept the last 256 input
+updates; with an update every 10 ps they reach back 2.56 ns, so the input 10 ns before the hold instant
+came from the oldest entry without a message. At 1.875 MHz the held samples moved by 0.29 mV between
+updates every 0.1 ns and every 0.01 ns (old model, the parameters of 99bf9ab). Fix: the history is kept
+for 100 ns of simulated time, a parameter file whose lag and aperture reach further back is refused,
+and a request older than the history stops the run; the same check now moves by 4 uV, which is the
+model's output moving only at input updates (tests/test_model_sv.py).
+
+**valid stayed high after a change of fast inside a hold (review R13).** A fast edge moved only t_ok,
+and valid was recomputed at the next hold edge, so the sample at the end of the hold in which fast
+changed read valid = 1 (tests/cases/fast_edge_tb.sv, both edges, old model). Fix: valid falls at the
+edge itself.
+
 ## Planted faults
 
 **Two first choices for fault-circuit-1 did not move the model's SFDR below 60 dBc.** The output
