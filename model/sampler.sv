@@ -63,7 +63,8 @@ module sampler_model (
   endfunction
 
   // The change terms hold only as far as the fit records reached; d and v are scaled down by one
-  // factor, so that their ratio, and the balance of the terms fitted on them, stays as it was.
+  // factor, so that their ratio, and the balance of the terms fitted on them, stays as it was. A mode
+  // without lag terms (slow) leaves v out, since its slow record reaches little slope.
   function real change_scale(input real change, input real reach, input real scale);
     real size;
     size = change < 0.0 ? -change : change;
@@ -72,7 +73,8 @@ module sampler_model (
 
   function real held_value(input int m, input real d);
     real k;
-    k = change_scale(v, v_max[m], change_scale(d, d_max[m], 1.0));
+    k = change_scale(d, d_max[m], 1.0);
+    if (lag_xxv[m] != 0.0 || lag3[m] != 0.0) k = change_scale(v, v_max[m], k);
     return x + gain_term(m, x) + pedestal_term(m, x) + settling_term(m, s) + lag_term(m, x, k * v)
          + feedthrough_term(m, x, k * d);
   endfunction
