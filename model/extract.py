@@ -37,7 +37,6 @@ COLUMNS = {
     "pedestal5": lambda x, d, s, v: x ** 5,
     "feedthrough1": lambda x, d, s, v: d,
     "feedthrough_xxd": lambda x, d, s, v: x * x * d,
-    "feedthrough_xdd": lambda x, d, s, v: x * d * d,
     "feedthrough3": lambda x, d, s, v: d ** 3,
     "settling1": lambda x, d, s, v: s,
     "settling3": lambda x, d, s, v: s ** 3,
@@ -54,7 +53,7 @@ STATIC = {
     "f": ["offset", "gain_error", "pedestal3", "pedestal5"],
     "s": ["offset", "gain_error", "pedestal3"],
 }
-# feedthrough_xdd (x d^2) fitted noise: with it the model read 3.6 dB too little SFDR at 1.125 MHz.
+# A term in x d^2 fitted noise: with it the model read 3.6 dB too little SFDR at 1.125 MHz.
 DYNAMIC = {
     "f": ["feedthrough1", "feedthrough_xxd", "feedthrough3", "settling1", "settling3", "lag_xxv", "lag3"],
     "s": ["feedthrough1", "settling1"],
@@ -352,7 +351,7 @@ def fit(dir_, seeds=SEEDS[0], suffix=""):
 
 
 GROUPS = [("gain error", ["gain_error"]), ("pedestal polynomial", ["offset", "pedestal3", "pedestal5"]),
-          ("hold feedthrough", ["feedthrough1", "feedthrough_xxd", "feedthrough_xdd", "feedthrough3", "d_max"]),
+          ("hold feedthrough", ["feedthrough1", "feedthrough_xxd", "feedthrough3", "d_max"]),
           ("settling", ["settling1", "settling3"]),
           ("tracking lag", ["lag_xxv", "lag3", "lag_ns", "v_max"]),
           ("aperture delay", ["aperture_ns"]), ("output common mode", ["cm"]),

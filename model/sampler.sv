@@ -27,7 +27,7 @@ module sampler_model (
 
   // terms per mode, index 1 fast and 0 slow
   real offset[2], gain_error[2], pedestal3[2], pedestal5[2];
-  real feedthrough1[2], feedthrough_xxd[2], feedthrough_xdd[2], feedthrough3[2];
+  real feedthrough1[2], feedthrough_xxd[2], feedthrough3[2];
   real settling1[2], settling3[2], lag_xxv[2], lag3[2];
   real aperture_ns[2], lag_ns[2], d_max[2], v_max[2], cm[2], wake_ns[2], change_ns[2];
 
@@ -50,8 +50,7 @@ module sampler_model (
   endfunction
 
   function real feedthrough_term(input int m, input real x, input real d);
-    return feedthrough1[m] * d + feedthrough_xxd[m] * x * x * d + feedthrough_xdd[m] * x * d * d
-         + feedthrough3[m] * d ** 3;
+    return feedthrough1[m] * d + feedthrough_xxd[m] * x * x * d + feedthrough3[m] * d ** 3;
   endfunction
 
   function real settling_term(input int m, input real s);
@@ -138,7 +137,6 @@ module sampler_model (
       pedestal5[k] = 0.0;
       feedthrough1[k] = 0.0;
       feedthrough_xxd[k] = 0.0;
-      feedthrough_xdd[k] = 0.0;
       feedthrough3[k] = 0.0;
       settling1[k] = 0.0;
       settling3[k] = 0.0;
@@ -176,7 +174,6 @@ module sampler_model (
       else if (name == "pedestal5") pedestal5[mi] = value;
       else if (name == "feedthrough1") feedthrough1[mi] = value;
       else if (name == "feedthrough_xxd") feedthrough_xxd[mi] = value;
-      else if (name == "feedthrough_xdd") feedthrough_xdd[mi] = value;
       else if (name == "feedthrough3") feedthrough3[mi] = value;
       else if (name == "settling1") settling1[mi] = value;
       else if (name == "settling3") settling3[mi] = value;
