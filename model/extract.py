@@ -184,15 +184,15 @@ def input_sources(rec):
 
 
 
-def fast_deck(rec):
+def fast_deck(rec, out="fit_fast.txt"):
     src = input_sources(rec) + SOURCES.format(
         clock="Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)", fast="{vddd}")
-    run = RUN.format(stop=f"{rec.end():.4e}", max_step="1n", out="fit_fast.txt")
+    run = RUN.format(stop=f"{rec.end():.4e}", max_step="1n", out=out)
     return frame("model fit: fast-mode record", src + run)
 
 
 
-def slow_deck(rec):
+def slow_deck(rec, out="fit_slow.txt"):
     ns = lambda t: f"{t * 1e9:.1f}n"
     clocks = (f"Vcs1 cks1 0 PULSE(0 {{vddd}} 10n 100p 100p 249.9n 500n)\n"
               f"Vcf ckf 0 PULSE(0 {{vddd}} {ns(T_CLK_FAST)} 100p 100p 31.15n 62.5n)\n"
@@ -203,7 +203,7 @@ def slow_deck(rec):
             f"{ns(T_FAST_DOWN + 0.1e-9)} 0)")
     # the clock multiplexer switches only while both clocks are low, so the pin sees no glitch
     src = input_sources(rec) + SOURCES.format(clock=clocks, fast=fast)
-    run = RUN.format(stop=f"{SLOW_STOP:.4e}", max_step="2n", out="fit_slow.txt")
+    run = RUN.format(stop=f"{SLOW_STOP:.4e}", max_step="2n", out=out)
     return frame("model fit: slow-mode record and mode changes", src + run)
 
 
@@ -472,7 +472,8 @@ def main(argv=None):
     if not a.no_sim:
         # at most three ngspice runs at once: each pair of records one after the other, or with three
         # tones the two records in two chains, each followed by a tone, and the third tone alone
-        records = [{f"fit_fast{sfx}": fast_deck(fast_record(fs)), f"fit_slow{sfx}": slow_deck(slow_record(ss))}
+        records = [{f"fit_fast{sfx}": fast_deck(fast_record(fs), f"fit_fast{sfx}.txt"),
+                    f"fit_slow{sfx}": slow_deck(slow_record(ss), f"fit_slow{sfx}.txt")}
                    for (fs, ss), sfx in zip(pairs, suffixes)]
         decks = {f"sfdr_fast{tone_name(c)}": tone_deck(c / TONE["n"] * 16e6, f"tone{tone_name(c)}.txt")
                  for c in tones}

@@ -172,6 +172,15 @@ def test_sfdr_deck_needs_the_tone_on_both_inputs(monkeypatch, tmp_path):
         extract.tone_deck(1.125e6, "tone_9.txt")
 
 
+def test_each_seed_writes_its_own_records(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    fast = extract.fast_deck(extract.fast_record(extract.SEEDS[1][0]), "fit_fast_seed1.txt")
+    slow = extract.slow_deck(extract.slow_record(extract.SEEDS[1][1]), "fit_slow_seed1.txt")
+    assert "wrdata fit_fast_seed1.txt" in fast and "fit_fast.txt" not in fast
+    assert "wrdata fit_slow_seed1.txt" in slow and "fit_slow.txt" not in slow
+
+
 def test_tone_deck_writes_its_own_record(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
