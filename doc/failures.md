@@ -409,6 +409,11 @@ and valid was recomputed at the next hold edge, so the sample at the end of the 
 changed read valid = 1 (tests/cases/fast_edge_tb.sv, both edges, old model). Fix: valid falls at the
 edge itself.
 
+**Three seeds wrote one pair of files (make model-seeds on 2a4da4a).** The fit decks named their
+output fit_fast.txt and fit_slow.txt whatever their seed, so the three pairs, run side by side in one
+folder, overwrote each other, and the second fit stopped on a missing file. Fix: each deck writes the
+file named after itself (fit_fast_seed1.txt and so on), with a test.
+
 ## Planted faults
 
 **Two first choices for fault-circuit-1 did not move the model's SFDR below 60 dBc.** The output

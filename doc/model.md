@@ -29,7 +29,7 @@ with one named term for each effect, per mode (f. and s. in the parameter file):
 |---|---|---|
 | gain | gain_error x | the loop's finite gain and the follower's gain |
 | pedestal | offset + pedestal3 x^3 + pedestal5 x^5 | the charge left on the hold capacitor at the hold edge, as a function of the held input |
-| feedthrough | feedthrough1 d + feedthrough_xxd x^2 d + feedthrough_xdd x d^2 + feedthrough3 d^3 | the input reaching the hold node during hold (after the neutralisation) and the follower still settling towards it |
+| feedthrough | feedthrough1 d + feedthrough_xxd x^2 d + feedthrough3 d^3 | the input reaching the hold node during hold (after the neutralisation) and the follower still settling towards it |
 | settling | settling1 s + settling3 s^3, s = x - p | what the track phase leaves of the step from the previous held value |
 | lag | lag_xxv x^2 v + lag3 v^3 | the loop's tracking error beyond a pure delay, which grows with the input's slope |
 | aperture | aperture_ns | the delay from the clk pin's fall to the instant the input is held; it carries the linear part of the lag |
