@@ -53,16 +53,19 @@ STATIC = {
     "f": ["offset", "gain_error", "pedestal3", "pedestal5"],
     "s": ["offset", "gain_error", "pedestal3"],
 }
-# A term in x d^2 fitted noise: with it the model read 3.6 dB too little SFDR at 1.125 MHz.
+# The fast fit keeps the dynamic terms whose share of a low tone's HD3 the records determine. Terms in
+# x^2 d, x^2 v, x d^2 and s^3 fitted the records' residual near Nyquist (33 to 59 uV rms at tt): with
+# them the model's SFDR at 1.875 MHz spread over 13.2 dB between three seeds at tt and read 7.6 dB too
+# low at ss_hot; without them the spread was 1.9 dB and ss_hot 0.6 dB, at the cost of 5.3 dB too much
+# SFDR at tt (refits of make model-seeds at tt and of the model bench at ss_hot on 2a4da4a).
 DYNAMIC = {
-    "f": ["feedthrough1", "feedthrough_xxd", "feedthrough3", "settling1", "settling3", "lag_xxv", "lag3"],
+    "f": ["feedthrough1", "feedthrough3", "settling1", "lag3"],
     "s": ["feedthrough1", "settling1"],
 }
 
 # The dynamic stage weighs each sample by 1 / sqrt(1 + (d / D_WEIGHT)^2), so that the residual near
-# Nyquist does not swamp the few uV that set a low tone's HD3. At tt, against the transistors at 1.125,
-# 1.875, 3.875 and 7.125 MHz, 0.3 V gave -0.1, +1.4, +0.3 and +1.1 dB (model less transistors), 0.2 V
-# -1.5 to +0.4 dB, 0.5 V +1.0 to +2.3 dB and no weight +1.7 to +3.3 dB.
+# Nyquist does not swamp the few uV that set a low tone's HD3. 0.1 V in place of 0.3 V moved the four
+# tones at tt by 0.2 to 0.6 dB.
 D_WEIGHT = 0.3
 
 # fast record, in clk periods from the first rise at 10 ns

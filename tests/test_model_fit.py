@@ -85,7 +85,7 @@ def known_fit(rec, coef, static, ap, n=80):
 
 def test_fit_recovers_every_fast_term_and_the_aperture():
     rec = random_record(3, 6e-6)
-    values = [1e-4, -8e-4, -2e-4, 3e-5, 0.012, -3e-3, 5e-4, 1e-5, 2e-6, 4e-4, -6e-3]
+    values = [1e-4, -8e-4, -2e-4, 3e-5, 0.012, 5e-4, 1e-5, -6e-3]
     coef = dict(zip(extract.STATIC["f"] + extract.DYNAMIC["f"], values))
     (ap, got, rms, reach, cond), levels, t_fall, t_sample = known_fit(rec, coef, extract.STATIC["f"], 0.4e-9)
     assert ap == pytest.approx(0.4e-9, abs=2e-12)
