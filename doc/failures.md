@@ -396,6 +396,16 @@ its cause, a memory of the track phase beyond what x, d, s and v carry, was not 
 windows, an exponential lag, terms in |s| s, |d| d and the step at the start of track each took at
 most a third of it).
 
+**Well conditioned, still spread by the residual (make model-seeds at tt, model bench at ss_hot, on
+2a4da4a).** With the two-stage fit the condition number was 31, yet three pairs of fit records put the
+model's SFDR at 1.875 MHz at 97.43, 94.81 and 107.97 dBc, and at ss_hot the model read 95.53 against the
+transistors' 103.12 dBc. The terms in x^2 d, x^2 v and s^3 had followed the residual near Nyquist (38
+to 64 uV rms), several times a low tone's spurs. Fix, in part: those terms left out of the fast fit, so a
+low tone's HD3 comes from the static terms and from d^3 and v^3. The spread fell to 1.94 dB and ss_hot
+to 0.58 dB, but tt now reads 5.28 dB optimistic (model_agreement missed) and 1.125 MHz 3.46 dB. The
+residual itself is the open item: fit records with more low-slope samples for the terms in x^2, or a
+track-phase term that carries the memory seen near Nyquist.
+
 **The input history ran out at fine input steps (review R12).** The model kept the last 256 input
 updates; with an update every 10 ps they reach back 2.56 ns, so the input 10 ns before the hold instant
 came from the oldest entry without a message. At 1.875 MHz the held samples moved by 0.29 mV between

@@ -32,6 +32,10 @@ with one named term for each effect, per mode (f. and s. in the parameter file):
 | feedthrough | feedthrough1 d + feedthrough_xxd x^2 d + feedthrough3 d^3 | the input reaching the hold node during hold (after the neutralisation) and the follower still settling towards it |
 | settling | settling1 s + settling3 s^3, s = x - p | what the track phase leaves of the step from the previous held value |
 | lag | lag_xxv x^2 v + lag3 v^3 | the loop's tracking error beyond a pure delay, which grows with the input's slope |
+
+The model reads every coefficient in the table; a coefficient missing from the parameter file is zero.
+The fast fit leaves feedthrough_xxd, settling3 and lag_xxv out, and the slow fit fits only offset,
+gain_error, pedestal3, feedthrough1 and settling1 (see "Fitting").
 | aperture | aperture_ns | the delay from the clk pin's fall to the instant the input is held; it carries the linear part of the lag |
 
 The two halves are alike, so every term but the offset is odd in x, d, s and v together. vop and von
@@ -62,7 +66,7 @@ source linear between its points (a PWL source would make every point a breakpoi
 
 | run | what it drives | fits |
 |---|---|---|
-| fit_fast | fast mode. en rises at 100 ns with 0.81 V DC for 10 periods, then nine DC levels in a seeded order, two periods each; 20 periods of seeded band-limited random input (5 MHz), 12 more at 9 MHz; 20 periods of a chirp from 6.5 to 8 MHz at 0.9 V (up to 45 V/us differential) | f.wake_ns from the DC samples; the static terms (offset, gain_error, pedestal3, pedestal5) from the second sample at each level; feedthrough, settling, lag and aperture_ns from the 61 moving samples; cm |
+| fit_fast | fast mode. en rises at 100 ns with 0.81 V DC for 10 periods, then nine DC levels in a seeded order, two periods each; 20 periods of seeded band-limited random input (5 MHz), 12 more at 9 MHz; 20 periods of a chirp from 6.5 to 8 MHz at 0.9 V (up to 45 V/us differential) | f.wake_ns from the DC samples; the static terms (offset, gain_error, pedestal3, pedestal5) from the second sample at each level; feedthrough1, feedthrough3, settling1, lag3 and aperture_ns from the 61 moving samples; cm |
 | fit_slow | slow mode. en rises with 0.81 V DC; five levels; six periods of random input; fast raised 410 ns before the clock moves to 16 MHz, then lowered 590 ns after the clock returns to 2 MHz | s.wake_ns; s.offset, s.gain_error, s.pedestal3 from the five levels; s.feedthrough1, s.settling1, s.aperture_ns from the six random samples; f.change_ns, s.change_ns from the mode changes |
 | sfdr_fast | benches/sfdr_fast.sp as the sign-off runs it | nothing: the transistors' SFDR |
 
@@ -70,7 +74,18 @@ Each mode is fitted in two stages by linear least squares (scipy). The static te
 settled samples alone, where d, s and v are zero. The dynamic terms then fit what is left on the moving
 samples, each weighted by 1 / sqrt(1 + (d / 0.3 V)^2), at the aperture delay that minimises their
 unweighted residual. Without the first stage, the residual near Nyquist bent the pedestal polynomial,
-and without the weight it swamped the few uV that set a low tone's HD3 (doc/failures.md, "Model"). The
+and without the weight it swamped the few uV that set a low tone's HD3 (doc/failures.md, "Model").
+
+The fast fit's residual is the model's main limit. On the moving samples it is 38 uV rms at tt and 64
+uV at ss_hot, several times the spurs of a low tone (6 to 14 uV at 1.875 MHz), and it grows with the
+hold change: the records near Nyquist carry a memory of the track phase that x, d, s and v do not
+describe. With the terms in x^2 d, x^2 v and s^3 the fit followed that residual, and the model's SFDR
+at 1.875 MHz spread over 13.2 dB between three seeds at tt. They are left out, so a low tone's HD3 comes
+from the static terms, which the staircase sets to 0.09 uV rms, and from d^3 and v^3, which the moving
+samples set. The price is the transistors' share of HD3 that grows with the slope times x^2: at tt the
+model reads 5.3 dB more SFDR at 1.875 MHz than the transistors (see "Results").
+
+The
 bench prints the column-normalised condition number of each mode's fit as the figure condition, which
 row model_condition holds at 1e3 or less at every corner (signoff judges the worse mode), and the
 residual of each mode (fit_rms_fast_uv, fit_rms_slow_uv). The fit never sees the comparison tone.
@@ -82,28 +97,69 @@ targets read it.
 
 ## Results
 
+All figures below were made on this 8-core machine with the core simulated from its merged extraction
+and the other blocks as schematics. The transistor runs were made on cddaff8 (tt), 2a4da4a (ss_hot) and
+REV_COLD, whose fit records and decks are those of 02d9e1e; every fit was then made with the fit of
+02d9e1e (`python3 -m model.extract --no-sim` on the runs' folders).
+
 Agreement with the transistors, fast mode, 1.8 Vpp differential at 1.875 MHz, 128 samples (row
-model_agreement, at most 3 dB), and the fits' condition numbers and residuals. Each row is
-`signoff sim signoff/sampler.toml model --corner C` on COMMIT_RUNS on this 8-core machine (extracted
-core, other blocks schematic):
+model_agreement, at most 3 dB), with the fits' condition numbers and residuals and the bench's
+simulator time (`signoff sim signoff/sampler.toml model --corner C`, ngspice wall time of its three
+runs, which share the machine with other work):
 
-RESULTS_TABLE
+| corner | transistors, dBc | model, dBc | difference, dB | condition, fast / slow | residual, fast / slow, uV rms | simulator time, s |
+|---|---|---|---|---|---|---|
+| tt | 96.06 | 101.34 | 5.28 | 30.6 / 5.8 | 37.6 / 1.15 | 746 |
+| ss_hot | 103.12 | 102.54 | 0.58 | 30.6 / 5.8 | 63.9 / 1.42 | 707 |
+ROWS_COLD
 
-Checks on tones the fit never saw, at tt: one fit, three tones side by side (make model-check, 128
-samples, extracted core):
+Row model_agreement is missed at tt: the model leaves out the slope-dependent share of HD3 that the
+records cannot pin down (see "Fitting"). The condition number, the largest of the static and dynamic
+stages, comes from the static stage, whose columns (1, x, x^3, x^5 on nine levels) do not depend on the
+corner. Before this rewrite the bench took 837 s at tt on the same machine (99bf9ab, in a quieter
+hour); its three runs take 124,968 time points against 124,730 then, since the fast record has the same
+length and only its last 52 periods differ.
 
-CHECK_TABLE
+Checks on tones the fit never saw, at tt: one fit, three tones side by side (make model-check on
+cddaff8, 1,603 s of simulator time, refitted at 02d9e1e; 128 samples):
 
-Three pairs of fit records with other seeds (make model-seeds, at tt):
+| tone | cycles in 128 | transistors, dBc | model, dBc | difference, dB |
+|---|---|---|---|---|
+| 1.125 MHz | 9 | 105.46 | 108.92 | 3.46 |
+| 3.875 MHz | 31 | 86.49 | 85.77 | 0.71 |
+| 7.125 MHz | 57 | 82.17 | 81.95 | 0.22 |
 
-SEEDS_TABLE
+The fit now reaches the first Nyquist zone: the model follows the transistors within 0.8 dB at 3.875
+and 7.125 MHz, where the earlier model was 28 and 33 dB pessimistic. At 1.125 MHz it is 3.5 dB
+optimistic, for the reason given above (signoff/pending, model-range).
 
-Model alone, parameters fitted at tt (make model-spectrum, 4096 coherent samples, 479 cycles):
+Three pairs of fit records, seeds 20261 to 20266 (make model-seeds on 2a4da4a, 1,465 s of simulator
+time, refitted at 02d9e1e; the model's SFDR at 1.875 MHz, 128 samples):
 
-SPECTRUM_TABLE
+| seeds | fast residual, uV rms | model, dBc |
+|---|---|---|
+| 20261, 20262 | 37.6 | 101.34 |
+| 20263, 20264 | 59.2 | 103.28 |
+| 20265, 20266 | 38.7 | 101.45 |
+
+The spread is 1.94 dB, against an aim of 0.5 dB. With the terms in x^2 d, x^2 v and s^3 it was
+13.2 dB (97.43 to 107.97 dBc).
+
+Model alone, parameters fitted at tt (model/params/tt.txt; make model-spectrum at 02d9e1e, 4096
+coherent samples, 479 cycles):
+
+| mode | tone | SFDR |
+|---|---|---|
+| fast, 16 MS/s | 1.87109 MHz | 101.38 dBc |
+| slow, 2 MS/s | 233.89 kHz | 96.39 dBc |
+
+SFDR against input frequency (512 samples, fast mode) falls smoothly from 110.2 dBc at 0.84 MHz to
+80.1 dBc at 5.9 MHz and 81.6 dBc at 7.03 MHz; no tone below 8 MHz is clipped.
 
 The planted fault fault-circuit-1 (the bias range switch of the sop's lines on fastb_h, so the OTAs run
-on slow-range currents at 16 MS/s) is caught by row model_sfdr (at least 60 dBc at tt): FAULT_LINE
+on slow-range currents at 16 MS/s) is still caught by row model_sfdr (at least 60 dBc at tt). The model
+bench at tt on a copy of 2a4da4a with the patch applied read transistors 25.08 dBc and model 18.30 dBc
+(655 s), and the fit of 02d9e1e on the same runs gives the model 16.88 dBc.
 
 ## Bursts
 
