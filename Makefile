@@ -10,7 +10,7 @@
 #   make layout the drawn core, build/gds/sh_core.gds, from layout/sh_core.tcl (Magic)
 #   make layout-plot  doc/plots/sh_core_layout.png from the built GDS
 #   make pex    its extraction with each MOS's fingers merged, build/pex/sh_core.spice
-#   make model-check  the model fitted at tt against the transistors on tones the fit never saw
+#   make model-check  one fit at tt against the transistors on three tones the fit never saw
 #   make model-seeds  the model refitted at tt from three pairs of fit records, the spread of its SFDR
 #   make model-spectrum  the model alone: 4096-sample spectra in both modes, SFDR against frequency
 #   make logic  the logic's testbench around the model and its reset test (tb/run.sh, as signoff runs it)

@@ -386,19 +386,22 @@ chirp from 6.5 to 8 MHz at 0.9 V, whose start phase is chosen from 16 so that a 
 change (1.24 V against the tone's 1.16 V).
 
 **One least-squares stage let the near-Nyquist samples set the pedestal polynomial (tt, make
-model-check's records on cddaff8).** With the chirp in the record, the fast fit's residual rose to 25 to
-35 uV rms, mostly on samples with large hold changes, and the single fit bent the static and low-order
+model-check's records, decks as on cddaff8).** With the chirp in the record, the fast fit's residual
+rose to 25 to 35 uV rms, mostly on samples with large hold changes, and the single fit bent the static
+and low-order
 terms to serve them: the model read 4.8 to 13 dB too little SFDR at 1.125 MHz and up to 8 dB too
 little at 1.875 MHz, depending on the weights. Fix: the static terms (offset, gain error, x^3, x^5)
 from the staircase's settled samples alone (0.09 uV rms at tt), then the dynamic terms on the moving
-samples, weighted by 1 / sqrt(1 + (d / 0.3 V)^2). The residual near Nyquist stays (33 uV rms at tt);
+samples, weighted by 1 / sqrt(1 + (d / 0.3 V)^2). The residual near Nyquist stays (33 to 38 uV rms
+at tt);
 its cause, a memory of the track phase beyond what x, d, s and v carry, was not found (more lag
 windows, an exponential lag, terms in |s| s, |d| d and the step at the start of track each took at
 most a third of it).
 
-**Well conditioned, still spread by the residual (make model-seeds at tt, model bench at ss_hot, on
-2a4da4a).** With the two-stage fit the condition number was 31, yet three pairs of fit records put the
-model's SFDR at 1.875 MHz at 97.43, 94.81 and 107.97 dBc, and at ss_hot the model read 95.53 against the
+**Well conditioned, still spread by the residual (make model-seeds at tt on bc7de1e, model bench at
+ss_hot on 2a4da4a).** With the two-stage fit the condition number was 31, yet three pairs of fit
+records put the model's SFDR at 1.875 MHz at 97.43, 94.81 and 107.97 dBc, and at ss_hot the model read
+95.53 against the
 transistors' 103.12 dBc. The terms in x^2 d, x^2 v and s^3 had followed the residual near Nyquist (38
 to 64 uV rms), several times a low tone's spurs. Fix, in part: those terms left out of the fast fit, so a
 low tone's HD3 comes from the static terms and from d^3 and v^3. The spread fell to 1.94 dB and ss_hot
@@ -419,7 +422,7 @@ and valid was recomputed at the next hold edge, so the sample at the end of the 
 changed read valid = 1 (tests/cases/fast_edge_tb.sv, both edges, old model). Fix: valid falls at the
 edge itself.
 
-**Three seeds wrote one pair of files (make model-seeds on 2a4da4a).** The fit decks named their
+**Three seeds wrote one pair of files (make model-seeds on 0605f34).** The fit decks named their
 output fit_fast.txt and fit_slow.txt whatever their seed, so the three pairs, run side by side in one
 folder, overwrote each other, and the second fit stopped on a missing file. Fix: each deck writes the
 file named after itself (fit_fast_seed1.txt and so on), with a test.

@@ -32,11 +32,11 @@ with one named term for each effect, per mode (f. and s. in the parameter file):
 | feedthrough | feedthrough1 d + feedthrough_xxd x^2 d + feedthrough3 d^3 | the input reaching the hold node during hold (after the neutralisation) and the follower still settling towards it |
 | settling | settling1 s + settling3 s^3, s = x - p | what the track phase leaves of the step from the previous held value |
 | lag | lag_xxv x^2 v + lag3 v^3 | the loop's tracking error beyond a pure delay, which grows with the input's slope |
+| aperture | aperture_ns | the delay from the clk pin's fall to the instant the input is held; it carries the linear part of the lag |
 
 The model reads every coefficient in the table; a coefficient missing from the parameter file is zero.
 The fast fit leaves feedthrough_xxd, settling3 and lag_xxv out, and the slow fit fits only offset,
 gain_error, pedestal3, feedthrough1 and settling1 (see "Fitting").
-| aperture | aperture_ns | the delay from the clk pin's fall to the instant the input is held; it carries the linear part of the lag |
 
 The two halves are alike, so every term but the offset is odd in x, d, s and v together. vop and von
 sit at the fitted output common mode cm plus and minus y/2; in track they follow the input.
@@ -76,8 +76,7 @@ samples, each weighted by 1 / sqrt(1 + (d / 0.3 V)^2), at the aperture delay tha
 unweighted residual. Without the first stage, the residual near Nyquist bent the pedestal polynomial,
 and without the weight it swamped the few uV that set a low tone's HD3 (doc/failures.md, "Model").
 
-The fast fit's residual is the model's main limit. On the moving samples it is 38 uV rms at tt and 64
-uV at ss_hot, several times the spurs of a low tone (6 to 14 uV at 1.875 MHz), and it grows with the
+The fast fit's residual is the model's main limit. It is 38 uV rms at tt and 64 uV at ss_hot, several times the spurs of a low tone (6 to 14 uV at 1.875 MHz), and it grows with the
 hold change: the records near Nyquist carry a memory of the track phase that x, d, s and v do not
 describe. With the terms in x^2 d, x^2 v and s^3 the fit followed that residual, and the model's SFDR
 at 1.875 MHz spread over 13.2 dB between three seeds at tt. They are left out, so a low tone's HD3 comes
@@ -85,10 +84,10 @@ from the static terms, which the staircase sets to 0.09 uV rms, and from d^3 and
 samples set. The price is the transistors' share of HD3 that grows with the slope times x^2: at tt the
 model reads 5.3 dB more SFDR at 1.875 MHz than the transistors (see "Results").
 
-The
-bench prints the column-normalised condition number of each mode's fit as the figure condition, which
-row model_condition holds at 1e3 or less at every corner (signoff judges the worse mode), and the
-residual of each mode (fit_rms_fast_uv, fit_rms_slow_uv). The fit never sees the comparison tone.
+The bench prints the column-normalised condition number of each mode's fit (the worse of its two
+stages) as the figure condition, which row model_condition holds at 1e3 or less at every corner
+(signoff judges the worse mode), and the residual of each mode (fit_rms_fast_uv, fit_rms_slow_uv). The
+fit never sees the comparison tone.
 
 The parameter file groups the terms as the table above does. Its first line names the runs it was
 fitted from, and each mode's header names its record, its number of samples, its residual and its
@@ -98,9 +97,10 @@ targets read it.
 ## Results
 
 All figures below were made on this 8-core machine with the core simulated from its merged extraction
-and the other blocks as schematics. The transistor runs were made on cddaff8 (tt), 2a4da4a (ss_hot) and
-REV_COLD, whose fit records and decks are those of 02d9e1e; every fit was then made with the fit of
-02d9e1e (`python3 -m model.extract --no-sim` on the runs' folders).
+and the other blocks as schematics. The transistor runs were made on cddaff8 (tt), 2a4da4a (ss_hot) and 55dc69b
+(ss_cold, ff_cold), whose fit records and decks are those of 02d9e1e byte for byte; the fits at tt and
+ss_hot were then made again with the fit of 02d9e1e (`python3 -m model.extract --no-sim` on the runs'
+folders), and the bench of 55dc69b fits as 02d9e1e does.
 
 Agreement with the transistors, fast mode, 1.8 Vpp differential at 1.875 MHz, 128 samples (row
 model_agreement, at most 3 dB), with the fits' condition numbers and residuals and the bench's
@@ -111,17 +111,19 @@ runs, which share the machine with other work):
 |---|---|---|---|---|---|---|
 | tt | 96.06 | 101.34 | 5.28 | 30.6 / 5.8 | 37.6 / 1.15 | 746 |
 | ss_hot | 103.12 | 102.54 | 0.58 | 30.6 / 5.8 | 63.9 / 1.42 | 707 |
-ROWS_COLD
+| ss_cold | 89.57 | 92.52 | 2.95 | 30.6 / 5.8 | 51.6 / 1.52 | 967 |
+ROW_FF
 
 Row model_agreement is missed at tt: the model leaves out the slope-dependent share of HD3 that the
 records cannot pin down (see "Fitting"). The condition number, the largest of the static and dynamic
 stages, comes from the static stage, whose columns (1, x, x^3, x^5 on nine levels) do not depend on the
-corner. Before this rewrite the bench took 837 s at tt on the same machine (99bf9ab, in a quieter
-hour); its three runs take 124,968 time points against 124,730 then, since the fast record has the same
-length and only its last 52 periods differ.
+corner. Before this rewrite the bench took 837 s at tt on the same machine (99bf9ab). Wall times spread
+with the load beside them, so the time points are the firmer measure: the three runs at tt take
+124,968 time points against 124,730 then (+0.2 %), since the fast record has the same length and only
+its last 52 periods differ.
 
-Checks on tones the fit never saw, at tt: one fit, three tones side by side (make model-check on
-cddaff8, 1,603 s of simulator time, refitted at 02d9e1e; 128 samples):
+Checks on tones the fit never saw, at tt: one fit, three tones side by side (make model-check, its
+decks those of 02d9e1e byte for byte, 1,603 s of simulator time, refitted at 02d9e1e; 128 samples):
 
 | tone | cycles in 128 | transistors, dBc | model, dBc | difference, dB |
 |---|---|---|---|---|
@@ -133,7 +135,7 @@ The fit now reaches the first Nyquist zone: the model follows the transistors wi
 and 7.125 MHz, where the earlier model was 28 and 33 dB pessimistic. At 1.125 MHz it is 3.5 dB
 optimistic, for the reason given above (signoff/pending, model-range).
 
-Three pairs of fit records, seeds 20261 to 20266 (make model-seeds on 2a4da4a, 1,465 s of simulator
+Three pairs of fit records, seeds 20261 to 20266 (make model-seeds on bc7de1e, 1,465 s of simulator
 time, refitted at 02d9e1e; the model's SFDR at 1.875 MHz, 128 samples):
 
 | seeds | fast residual, uV rms | model, dBc |
