@@ -29,14 +29,6 @@ def band_limited(rng, duration, step, cutoff, peak):
     return step * np.arange(n), peak * smooth / np.abs(smooth).max()
 
 
-def triangle(duration, step, slope, peak):
-    """Differential triangle wave between +-peak with |slope| V/s, starting at 0 and rising."""
-    t = step * np.arange(int(round(duration / step)) + 1)
-    quarter = peak / slope
-    phase = np.mod(t + quarter, 4 * quarter)
-    return t, np.where(phase < 2 * quarter, -peak + slope * phase, 3 * peak - slope * phase)
-
-
 def chirp(duration, step, f_start, f_stop, peak, phase):
     """Differential linear chirp from f_start to f_stop at +-peak; returns times, values. Its slope
     reaches 2 pi f_stop peak, as a full-scale tone at f_stop would."""
