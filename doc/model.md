@@ -112,10 +112,13 @@ runs, which share the machine with other work):
 | tt | 96.06 | 101.34 | 5.28 | 30.6 / 5.8 | 37.6 / 1.15 | 746 |
 | ss_hot | 103.12 | 102.54 | 0.58 | 30.6 / 5.8 | 63.9 / 1.42 | 707 |
 | ss_cold | 89.57 | 92.52 | 2.95 | 30.6 / 5.8 | 51.6 / 1.52 | 967 |
-ROW_FF
+| ff_cold | 91.26 | 95.73 | 4.48 | 30.6 / 5.8 | 44.1 / 0.60 | 822 |
 
-Row model_agreement is missed at tt: the model leaves out the slope-dependent share of HD3 that the
-records cannot pin down (see "Fitting"). The condition number, the largest of the static and dynamic
+Row model_agreement is missed at tt and ff_cold: the model leaves out the slope-dependent share of HD3
+that the records cannot pin down (see "Fitting"). With the terms in x^2 d, x^2 v and s^3 the same runs
+give 1.37, 7.59, 7.72 and 2.61 dB at tt, ss_hot, ss_cold and ff_cold, so neither set holds 3 dB at every
+corner; the earlier model, whose records did not reach the first Nyquist zone, held 1.90 dB (CI's run
+of 89d943b). The condition number, the largest of the static and dynamic
 stages, comes from the static stage, whose columns (1, x, x^3, x^5 on nine levels) do not depend on the
 corner. Before this rewrite the bench took 837 s at tt on the same machine (99bf9ab). Wall times spread
 with the load beside them, so the time points are the firmer measure: the three runs at tt take
