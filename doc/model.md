@@ -125,8 +125,8 @@ with the load beside them, so the time points are the firmer measure: the three 
 124,968 time points against 124,730 then (+0.2 %), since the fast record has the same length and only
 its last 52 periods differ.
 
-Checks on tones the fit never saw, at tt: one fit, three tones side by side (make model-check, its
-decks those of 02d9e1e byte for byte, 1,603 s of simulator time, refitted at 02d9e1e; 128 samples):
+Checks on tones the fit never saw, at tt: one fit, three tones side by side (make model-check on
+4d5c75e, 1,552 s of simulator time; 128 samples):
 
 | tone | cycles in 128 | transistors, dBc | model, dBc | difference, dB |
 |---|---|---|---|---|
