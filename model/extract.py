@@ -33,6 +33,8 @@ TONE = {"cycles": 15, "n": 128, "t0": 0.5095e-6}   # t0: the sfdr_fast post's fi
 COLUMNS = {
     "offset": lambda x, d, s, v: np.ones_like(x),
     "gain_error": lambda x, d, s, v: x,
+    "gain_vv": lambda x, d, s, v: x * v * v,
+    "gain_dd": lambda x, d, s, v: x * d * d,
     "pedestal3": lambda x, d, s, v: x ** 3,
     "pedestal5": lambda x, d, s, v: x ** 5,
     "feedthrough1": lambda x, d, s, v: d,
@@ -53,13 +55,12 @@ STATIC = {
     "f": ["offset", "gain_error", "pedestal3", "pedestal5"],
     "s": ["offset", "gain_error", "pedestal3"],
 }
-# The fast fit keeps the dynamic terms whose share of a low tone's HD3 the records determine. Terms in
-# x^2 d, x^2 v, x d^2 and s^3 fitted the records' residual near Nyquist (33 to 59 uV rms at tt): with
-# them the model's SFDR at 1.875 MHz spread over 13.2 dB between three seeds at tt and read 7.6 dB too
-# low at ss_hot; without them the spread was 1.9 dB and ss_hot 0.6 dB, at the cost of 5.3 dB too much
-# SFDR at tt (refits of make model-seeds at tt and of the model bench at ss_hot on 2a4da4a).
+# The fast fit's gain terms in x v^2 and x d^2 carry the part of a low tone's HD3 that is in phase with
+# the static x^3, which the transistors show and the staircase cannot. Terms in x^2 d, x^2 v and s^3
+# fitted the records' residual near Nyquist instead: with them the model's SFDR at 1.875 MHz spread
+# over 13.2 dB between three seeds at tt (refits of make model-seeds at tt).
 DYNAMIC = {
-    "f": ["feedthrough1", "feedthrough3", "settling1", "lag3"],
+    "f": ["gain_vv", "gain_dd", "feedthrough1", "feedthrough3", "settling1", "lag3"],
     "s": ["feedthrough1", "settling1"],
 }
 
@@ -353,7 +354,7 @@ def fit(dir_, seeds=SEEDS[0], suffix=""):
     return params, notes
 
 
-GROUPS = [("gain error", ["gain_error"]), ("pedestal polynomial", ["offset", "pedestal3", "pedestal5"]),
+GROUPS = [("gain error", ["gain_error", "gain_vv", "gain_dd"]), ("pedestal polynomial", ["offset", "pedestal3", "pedestal5"]),
           ("hold feedthrough", ["feedthrough1", "feedthrough_xxd", "feedthrough3", "d_max"]),
           ("settling", ["settling1", "settling3"]),
           ("tracking lag", ["lag_xxv", "lag3", "lag_ns", "v_max"]),

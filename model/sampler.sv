@@ -1,7 +1,8 @@
 // Real-number model of the sampler. At each hold edge the model takes the differential input x at the
-// aperture instant and adds named terms to it: gain error, the pedestal polynomial in x, settling from
-// the previous held value and tracking lag in the input's slope. While it holds, the hold feedthrough of
-// the input's change since the hold instant is added as well. model/extract.py fits every term per mode
+// aperture instant and adds named terms to it: gain error, which moves with the input's slope and its
+// change in hold, the pedestal polynomial in x, settling from the previous held value and tracking lag
+// in the input's slope. While it holds, the hold feedthrough of the input's change since the hold
+// instant is added as well. model/extract.py fits every term per mode
 // at one corner and writes them, with the wake and mode-change times, to the parameter file.
 `timescale 1ns / 1ps
 
@@ -26,7 +27,7 @@ module sampler_model (
   localparam real HISTORY_NS = 100.0;
 
   // terms per mode, index 1 fast and 0 slow
-  real offset[2], gain_error[2], pedestal3[2], pedestal5[2];
+  real offset[2], gain_error[2], gain_vv[2], gain_dd[2], pedestal3[2], pedestal5[2];
   real feedthrough1[2], feedthrough_xxd[2], feedthrough3[2];
   real settling1[2], settling3[2], lag_xxv[2], lag3[2];
   real aperture_ns[2], lag_ns[2], d_max[2], v_max[2], cm[2], wake_ns[2], change_ns[2];
@@ -41,8 +42,8 @@ module sampler_model (
   event recheck;
 
   // named terms
-  function real gain_term(input int m, input real x);
-    return gain_error[m] * x;
+  function real gain_term(input int m, input real x, input real d, input real v);
+    return gain_error[m] * x + gain_vv[m] * x * v * v + gain_dd[m] * x * d * d;
   endfunction
 
   function real pedestal_term(input int m, input real x);
@@ -63,7 +64,7 @@ module sampler_model (
 
   // The change terms hold only as far as the fit records reached; d and v are scaled down by one
   // factor, so that their ratio, and the balance of the terms fitted on them, stays as it was. A mode
-  // without lag terms (slow) leaves v out, since its slow record reaches little slope.
+  // without terms in v (slow) leaves v out, since its slow record reaches little slope.
   function real change_scale(input real change, input real reach, input real scale);
     real size;
     size = change < 0.0 ? -change : change;
@@ -73,9 +74,9 @@ module sampler_model (
   function real held_value(input int m, input real d);
     real k;
     k = change_scale(d, d_max[m], 1.0);
-    if (lag_xxv[m] != 0.0 || lag3[m] != 0.0) k = change_scale(v, v_max[m], k);
-    return x + gain_term(m, x) + pedestal_term(m, x) + settling_term(m, s) + lag_term(m, x, k * v)
-         + feedthrough_term(m, x, k * d);
+    if (lag_xxv[m] != 0.0 || lag3[m] != 0.0 || gain_vv[m] != 0.0) k = change_scale(v, v_max[m], k);
+    return x + gain_term(m, x, k * d, k * v) + pedestal_term(m, x) + settling_term(m, s)
+         + lag_term(m, x, k * v) + feedthrough_term(m, x, k * d);
   endfunction
 
   // input at time t, linear between updates
@@ -133,6 +134,8 @@ module sampler_model (
     for (int k = 0; k < 2; k++) begin
       offset[k] = 0.0;
       gain_error[k] = 0.0;
+      gain_vv[k] = 0.0;
+      gain_dd[k] = 0.0;
       pedestal3[k] = 0.0;
       pedestal5[k] = 0.0;
       feedthrough1[k] = 0.0;
@@ -170,6 +173,8 @@ module sampler_model (
       else if (name == "lag_ns") begin lag_ns[mi] = value; seen[mi][6] = 1'b1; end
       else if (name == "offset") offset[mi] = value;
       else if (name == "gain_error") gain_error[mi] = value;
+      else if (name == "gain_vv") gain_vv[mi] = value;
+      else if (name == "gain_dd") gain_dd[mi] = value;
       else if (name == "pedestal3") pedestal3[mi] = value;
       else if (name == "pedestal5") pedestal5[mi] = value;
       else if (name == "feedthrough1") feedthrough1[mi] = value;

@@ -85,8 +85,9 @@ def known_fit(rec, coef, static, ap, n=80):
 
 def test_fit_recovers_every_fast_term_and_the_aperture():
     rec = random_record(3, 6e-6)
-    values = [1e-4, -8e-4, -2e-4, 3e-5, 0.012, 5e-4, 1e-5, -6e-3]
-    coef = dict(zip(extract.STATIC["f"] + extract.DYNAMIC["f"], values))
+    coef = {"offset": 1e-4, "gain_error": -8e-4, "pedestal3": -2e-4, "pedestal5": 3e-5, "gain_vv": 2e-3,
+            "gain_dd": 4e-4, "feedthrough1": 0.012, "feedthrough3": 5e-4, "settling1": 1e-5, "lag3": -6e-3}
+    assert list(coef) == extract.STATIC["f"] + extract.DYNAMIC["f"]
     (ap, got, rms, reach, cond), levels, t_fall, t_sample = known_fit(rec, coef, extract.STATIC["f"], 0.4e-9)
     assert ap == pytest.approx(0.4e-9, abs=2e-12)
     for name, value in coef.items():
