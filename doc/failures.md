@@ -405,9 +405,22 @@ records put the model's SFDR at 1.875 MHz at 97.43, 94.81 and 107.97 dBc, and at
 transistors' 103.12 dBc. The terms in x^2 d, x^2 v and s^3 had followed the residual near Nyquist (38
 to 64 uV rms), several times a low tone's spurs. Fix, in part: those terms left out of the fast fit, so a
 low tone's HD3 comes from the static terms and from d^3 and v^3. The spread fell to 1.94 dB and ss_hot
-to 0.58 dB, but tt now reads 5.28 dB optimistic (model_agreement missed) and 1.125 MHz 3.46 dB. The
-residual itself is the open item: fit records with more low-slope samples for the terms in x^2, or a
-track-phase term that carries the memory seen near Nyquist.
+to 0.58 dB, but tt now read 5.28 dB optimistic (model_agreement missed) and 1.125 MHz 3.46 dB (see the
+next note).
+
+**The static terms missed a third harmonic in phase with x^3 (model bench at every corner, refits of
+the runs on cddaff8, 2a4da4a and 55dc69b on this 8-core machine).** Without the terms in x^2 d, x^2 v
+and s^3, the model read 5.28, 0.58, 2.95 and 4.48 dB more SFDR at 1.875 MHz than the transistors at tt,
+ss_hot, ss_cold and ff_cold. The third harmonic it missed was 7 to 10 uV at tt, ss_cold and ff_cold and
+lay 13 to 42 degrees from the phase of a static x^3, while the terms odd in the motion give one in
+quadrature. Of 109 combinations of term set and weighting refitted on the four corners' records, none
+without a gain term even in the motion held 3 dB at every corner (3.92 dB at best). Fix: gain terms in
+x v^2 and x d^2 in the fast fit, chosen by looking at the agreement, which then read 0.45, 1.79, 0.83
+and 1.34 dB; make model-check's tones read 2.49, 1.38 and 2.61 dB. The gain terms are set by the
+residual as well, so the three seeds' spread at 1.875 MHz rose from 1.94 to 5.55 dB (aim 0.5 dB), and
+one seed's x v^2 term has the other sign. We did not check on the transistors which mechanism carries
+the in-phase harmonic. The residual itself is still the open item: fit records with more low-slope
+samples, or a track-phase term that carries the memory seen in the records.
 
 **The input history ran out at fine input steps (review R12).** The model kept the last 256 input
 updates; with an update every 10 ps they reach back 2.56 ns, so the input 10 ns before the hold instant
