@@ -91,3 +91,30 @@ def test_valid_falls_at_an_edge_of_fast_inside_a_hold(tmp_path, edge):
                          + (["+rise"] if edge == "rise" else []), capture_output=True, text=True, check=True)
     assert "valid before = 1" in run.stdout
     assert "valid after = 0" in run.stdout
+
+
+def third_harmonic(tmp_path, vvp, text, name):
+    out = tmp_path / name
+    subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params(tmp_path, text)}", "+freq=1.875e6",
+                    "+n=128", "+fast=1", f"+out={out}"], check=True, stdout=subprocess.DEVNULL)
+    spectrum = np.fft.rfft(np.loadtxt(out, ndmin=2)[:, 1])
+    return spectrum[45], spectrum[15]
+
+
+@pytest.mark.parametrize("term, in_phase", [("gain_vv 0.05", True), ("gain_dd 0.01", True),
+                                            ("feedthrough_xxd 0.01", False)])
+def test_gain_terms_add_hd3_in_phase_with_x3(tmp_path, term, in_phase):
+    """The gain terms are even in the input's motion, so on a tone their third harmonic lies near a static
+    x^3's (x d^2 about 20 degrees off, since d is taken later than x); terms odd in the motion give it
+    in quadrature."""
+    vvp = build(tmp_path, "model/tone_tb.sv")
+    base, fundamental = third_harmonic(tmp_path, vvp, PARAMS, "base.txt")
+    cubic, _ = third_harmonic(tmp_path, vvp, PARAMS.replace("f.pedestal3 -2e-4", "f.pedestal3 -1.2e-3"),
+                              "cubic.txt")
+    added, _ = third_harmonic(tmp_path, vvp, PARAMS + f"f.{term}\n", "added.txt")
+    reference = (cubic - base) / (fundamental / abs(fundamental)) ** 3
+    change = (added - base) / (fundamental / abs(fundamental)) ** 3
+    angle = abs(np.degrees(np.angle(change / reference)))
+    angle = min(angle, 180 - angle)
+    assert abs(change) > 1e-6
+    assert angle < 30 if in_phase else angle > 60
