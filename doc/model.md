@@ -37,8 +37,8 @@ with one named term for each effect, per mode (f. and s. in the parameter file):
 The model reads every coefficient in the table; a coefficient missing from the parameter file is zero.
 The fast fit leaves feedthrough_xxd, settling3 and lag_xxv out, and the slow fit fits only offset,
 gain_error, pedestal3, feedthrough1 and settling1 (see "Fitting"). The two gain terms in v^2 and d^2
-are even in the input's motion, so on a tone they give a third harmonic in phase with the one from
-x^3, the part the staircase cannot show.
+are even in the input's motion, so on a tone they give a third harmonic close to the phase of the one
+from x^3, a part the staircase cannot show.
 
 The two halves are alike, so every term but the offset is odd in x, d, s and v together. vop and von
 sit at the fitted output common mode cm plus and minus y/2; in track they follow the input.
@@ -89,8 +89,8 @@ Without gain_vv and gain_dd the model read 5.28, 2.95 and 4.48 dB more SFDR at 1
 transistors at tt, ss_cold and ff_cold. The third harmonic that it missed there (7 to 10 uV) lay 13
 to 42 degrees from the phase that x^3 gives, so it is mostly in phase with a static term, yet the
 staircase's settled samples (0.09 uV rms) do not carry it. Terms odd in the motion (x^2 d, x^2 v) give
-a harmonic in quadrature instead. The two gain terms, even in the motion, give it in phase, and are
-the ones we added.
+a harmonic in quadrature instead. The two gain terms, even in the motion, give it near that phase
+(7 degrees off for x v^2, 21 for x d^2, since d is taken later than x), and are the ones we added.
 
 We chose the term set and the weighting by looking at the agreement itself. We tried 44 term sets and
 8 weightings in 109 combinations, refitted on the four corners' records: every subset of x^2 d, d^3,
