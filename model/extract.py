@@ -55,8 +55,8 @@ STATIC = {
     "f": ["offset", "gain_error", "pedestal3", "pedestal5"],
     "s": ["offset", "gain_error", "pedestal3"],
 }
-# The fast fit's gain terms in x v^2 and x d^2 carry the part of a low tone's HD3 that is in phase with
-# the static x^3, which the transistors show and the staircase cannot. Terms in x^2 d, x^2 v and s^3
+# The fast fit's gain terms in x v^2 and x d^2 carry the part of a low tone's HD3 near the phase of the
+# static x^3's, which the transistors show and the staircase cannot. Terms in x^2 d, x^2 v and s^3
 # fitted the records' residual near Nyquist instead: with them the model's SFDR at 1.875 MHz spread
 # over 13.2 dB between three seeds at tt (refits of make model-seeds at tt).
 DYNAMIC = {
@@ -354,7 +354,8 @@ def fit(dir_, seeds=SEEDS[0], suffix=""):
     return params, notes
 
 
-GROUPS = [("gain error", ["gain_error", "gain_vv", "gain_dd"]), ("pedestal polynomial", ["offset", "pedestal3", "pedestal5"]),
+GROUPS = [("gain error", ["gain_error", "gain_vv", "gain_dd"]),
+          ("pedestal polynomial", ["offset", "pedestal3", "pedestal5"]),
           ("hold feedthrough", ["feedthrough1", "feedthrough_xxd", "feedthrough3", "d_max"]),
           ("settling", ["settling1", "settling3"]),
           ("tracking lag", ["lag_xxv", "lag3", "lag_ns", "v_max"]),

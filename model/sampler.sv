@@ -2,8 +2,8 @@
 // aperture instant and adds named terms to it: gain error, which moves with the input's slope and its
 // change in hold, the pedestal polynomial in x, settling from the previous held value and tracking lag
 // in the input's slope. While it holds, the hold feedthrough of the input's change since the hold
-// instant is added as well. model/extract.py fits every term per mode
-// at one corner and writes them, with the wake and mode-change times, to the parameter file.
+// instant is added as well. model/extract.py fits every term per mode at one corner and writes them,
+// with the wake and mode-change times, to the parameter file.
 `timescale 1ns / 1ps
 
 module sampler_model (
