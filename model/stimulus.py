@@ -29,12 +29,11 @@ def band_limited(rng, duration, step, cutoff, peak):
     return step * np.arange(n), peak * smooth / np.abs(smooth).max()
 
 
-def triangle(duration, step, slope, peak):
-    """Differential triangle wave between +-peak with |slope| V/s, starting at 0 and rising."""
+def chirp(duration, step, f_start, f_stop, peak, phase):
+    """Differential linear chirp from f_start to f_stop at +-peak; returns times, values. Its slope
+    reaches 2 pi f_stop peak, as a full-scale tone at f_stop would."""
     t = step * np.arange(int(round(duration / step)) + 1)
-    quarter = peak / slope
-    phase = np.mod(t + quarter, 4 * quarter)
-    return t, np.where(phase < 2 * quarter, -peak + slope * phase, 3 * peak - slope * phase)
+    return t, peak * np.sin(2 * np.pi * (f_start * t + (f_stop - f_start) * t ** 2 / (2 * duration)) + phase)
 
 
 class Record:
