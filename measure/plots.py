@@ -188,11 +188,11 @@ def main(argv=None):
     wake_plot(a.run, a.out, src)
     spectrum_plot(os.path.join(a.model, "long_fast.txt"), a.out, "model_spectrum.png",
                   "Model, fast mode, 4096 samples, 1.8711 MHz full scale", "model fitted at tt (make model-spectrum)")
-    check = lambda bench: os.path.join(a.check, "spec", bench, "tt", "held.txt")
-    sweep_plot(a.model, [("1.125 MHz", check("model_check"), 9),
+    check = lambda cycles: os.path.join(a.check, "spec", "model_check", "tt", f"held_{cycles}.txt")
+    sweep_plot(a.model, [("1.125 MHz", check(9), 9),
                          ("1.875 MHz", os.path.join(a.run, "spec", "model", "tt", "held.txt"), 15),
-                         ("3.875 MHz", check("model_check_mid"), 31),
-                         ("7.125 MHz", check("model_check_high"), 57)],
+                         ("3.875 MHz", check(31), 31),
+                         ("7.125 MHz", check(57), 57)],
                a.out, f"squares: transistors at tt "
                f"(1.875 MHz: {a.label}; others: make model-check)", a.sweep, a.sweep_label)
     return 0

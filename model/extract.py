@@ -84,11 +84,14 @@ FAST_END = FAST_RANDOM_END + FAST_CHIRP[0]
 SLOW_DC_END = 6
 SLOW_STAIR_END = SLOW_DC_END + len(LEVELS_SLOW)
 SLOW_RANDOM_END = SLOW_STAIR_END + 6
-T_FAST_UP = 8600e-9
+# The macro's mode pin moves as seq moves it: at a clk rise, after the clock has changed rate (seq takes
+# the fast pin's edge through its synchroniser to the third rise). Each record switches it just after
+# the second rise at the new rate, and the change times count from that edge.
 T_CLK_FAST = 10e-9 + (SLOW_RANDOM_END + 1) * st.SLOW_PERIOD        # 9010 ns
+T_FAST_UP = T_CLK_FAST + st.FAST_PERIOD + 1e-9                      # 9073.5 ns
 FAST_RUN_PERIODS = 16
 T_CLK_SLOW = T_CLK_FAST + FAST_RUN_PERIODS * st.FAST_PERIOD         # 10010 ns
-T_FAST_DOWN = T_CLK_SLOW + 590e-9
+T_FAST_DOWN = T_CLK_SLOW + st.SLOW_PERIOD + 1e-9                    # 10511 ns
 SLOW_TAIL_PERIODS = 7
 SLOW_STOP = T_CLK_SLOW + SLOW_TAIL_PERIODS * st.SLOW_PERIOD + 2e-9
 
@@ -97,9 +100,9 @@ SEEDS = [(20261, 20262), (20263, 20264), (20265, 20266)]
 
 SOURCES = """{clock}
 Ven en_s 0 PWL(0 0 100n 0 100.1n {{vddd}})
-Vfast fast_s 0 {fast}
+Vmode mode_s 0 {fast}
 Iref 0 iref PWL(0 0 100n 0 100.2n 10u)
-Xdut vip vin vop von clk en fast iref vdda vddd 0 sampler
+Xdut vip vin vop von clk en mode iref ok vdda vddd 0 sampler
 """
 
 RUN = """.option method=gear reltol=1e-4

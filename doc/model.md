@@ -3,12 +3,15 @@
 model/sampler.sv is a real-number SystemVerilog model of the whole sampler (module sampler_model),
 for system simulations of the ADC and for records too long for transistors, such as 4096-sample
 spectra and burst sequences. model/extract.py fits it at one corner to transistor runs of the whole
-circuit (extracted core, other blocks schematic).
+circuit (extracted core, other blocks schematic). It stands for the analog macro: beside seq, its fast
+input takes seq's mode, and vdda is taken as present, so seq's ok input is tied to en (tb/logic_tb.sv
+also drops the model's en while vdda is absent).
 
 | port | direction | type | meaning |
 |---|---|---|---|
 | vip, vin | in | real | differential input, updated by the testbench |
-| clk, en, fast | in | logic | as the sampler's pins |
+| clk, en | in | logic | as the sampler's pins |
+| fast | in | logic | the bias range: the analog macro's mode pin, which seq's mode register drives |
 | vop, von | out | real | held output in hold, the input in track, 0 V in power-down |
 | valid | out | logic | model only: the held value is settled (awake, mode settled, clock rule kept) |
 | settled | out | real | model only: the held value without the invalid offset |
@@ -69,7 +72,7 @@ source linear between its points (a PWL source would make every point a breakpoi
 | run | what it drives | fits |
 |---|---|---|
 | fit_fast | fast mode. en rises at 100 ns with 0.81 V DC for 10 periods, then nine DC levels in a seeded order, two periods each; 20 periods of seeded band-limited random input (5 MHz), 12 more at 9 MHz; 20 periods of a chirp from 6.5 to 8 MHz at 0.9 V (up to 45 V/us differential) | f.wake_ns from the DC samples; the static terms (offset, gain_error, pedestal3, pedestal5) from the second sample at each level; gain_vv, gain_dd, feedthrough1, feedthrough3, settling1, lag3 and aperture_ns from the 61 moving samples; cm |
-| fit_slow | slow mode. en rises with 0.81 V DC; five levels; six periods of random input; fast raised 410 ns before the clock moves to 16 MHz, then lowered 590 ns after the clock returns to 2 MHz | s.wake_ns; s.offset, s.gain_error, s.pedestal3 from the five levels; s.feedthrough1, s.settling1, s.aperture_ns from the six random samples; f.change_ns, s.change_ns from the mode changes |
+| fit_slow | slow mode. en rises with 0.81 V DC; five levels; six periods of random input; the macro's mode pin raised just after the second rise of a 16 MHz clock and lowered just after the second rise once the clock is back at 2 MHz, as seq moves it | s.wake_ns; s.offset, s.gain_error, s.pedestal3 from the five levels; s.feedthrough1, s.settling1, s.aperture_ns from the six random samples; f.change_ns, s.change_ns from the mode changes |
 | sfdr_fast | benches/sfdr_fast.sp as the sign-off runs it | nothing: the transistors' SFDR |
 
 Each mode is fitted in two stages by linear least squares (scipy). The static terms come from the
