@@ -77,8 +77,9 @@ range and CI's time on this machine.
 
 Two commands do the set-up and the work:
 
-- `make` runs the main job: the whole circuit samples the full-scale 1.875 MHz tone in fast mode at
-  typical (`signoff sim signoff/sampler.toml sfdr_fast --corner tt`), prints SFDR and power and writes
+- `make` runs the main job: it draws and extracts the core if it is not built yet (`make pex`), then
+  the whole circuit samples the full-scale 1.875 MHz tone in fast mode at typical on the extracted core
+  (`signoff sim signoff/sampler.toml sfdr_fast --corner tt`), prints SFDR and power and writes
   doc/plots/spectrum_fast.png.
 - `make test` runs what CI runs: the Python tests, the drawn core and its merged extraction, the logic
   for the benches' d_cosim, then `signoff run` on every configuration in signoff/, then prints
@@ -91,7 +92,8 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 signoff/pending, which CI prints.
 
 Other targets: `make logic` (the logic's testbench around the model and its reset test), `make
-model-burst`, `make model-spectrum` and `make model-check` (doc/model.md), `make flow` (doc/flow.md),
+model-burst`, `make model-spectrum`, `make model-check` and `make model-seeds` (doc/model.md), `make
+flow` (doc/flow.md),
 `make cosim`, `make layout`, `make pex`, `make layout-plot`, `make plots` (the datasheet's curves),
 `make blocks` (block benches at typical), `make crossings` (doc/crossings.md), `make window` (the
 input common mode's window at both ends, every corner) and `make sweep` (SFDR against input frequency

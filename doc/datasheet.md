@@ -158,25 +158,44 @@ cycles on the merged extraction of the circuits of db5523f).
 
 ## Timing and ready
 
-| event | ready rises (clk rises after the edge) | first sample read with ready high, at least | settled on transistors, worst corner |
-|---|---|---|---|
-| en rises, fast | 3 + N_FAST | 499.5 ns | 197 ns (wake) |
-| en rises, slow | 2 + N_SLOW | 1999.5 ns | 1009 ns (wake_slow) |
-| fast rises | 3 + N_FAST | 499.5 ns at 16 MHz | first sample held after the edge (mode_to_fast) |
-| fast falls | 3 + N_SLOW | 2499.5 ns | first sample held after the edge (mode_to_slow) |
+seq counts clk periods from the moment the range is settled in its registers (doc/logic.md). With en and
+ok rising just before a clk rise, the first sample read with ready high comes at least:
 
-In the wake and mode benches the logic runs in Icarus beside the transistors, and ready rose 448 ns
-after en (fast), 1510 ns (slow), 885 ns after fast rose and 2010 ns after it fell (`signoff sim`, tt).
+| event | bias range changes | ready rises (clk rises after the edge) | first sample read with ready high, at least | settled on transistors, worst corner |
+|---|---|---|---|---|
+| en rises, fast | with en | 3 + N_FAST | 499.5 ns | WAKE_NS (wake) |
+| en rises, slow | with en | 3 + N_SLOW | 2499.5 ns | WAKE_SLOW_NS (wake_slow) |
+| fast rises | third clk rise | 3 + N_FAST | N_FAST + 1 fast periods after the range changes | MODE_UP_NS from the pin (mode_to_fast) |
+| fast falls | third clk rise | 3 + N_SLOW | N_SLOW + 1 slow periods after the range changes | MODE_DOWN_NS from the pin (mode_to_slow) |
+| vdda returns (en high) | with ok | 3 + N_FAST after ok | as after en | vdda_late, vdda_dip |
+
+ok rises 14 to 61 ns after en over the four corners (vok_tr, schematic), and seq's count starts with it.
+
+## Power-good
+
+vok (circuits/vok.spice) divides vdda with rhigh and compares the tap with an NMOS's threshold against a
+load mirrored from the divider's current; its output is shifted down to vddd. It draws 4.4 to 10.9 uA
+from vdda and vddd together when on and 0.012 to 0.53 nA in power-down at 85 C. Trip points on a slow
+ramp of vdda, schematic (vok_tr on the cell of 916d628):
+
+| corner | ok rises at | ok falls at | ok's fall after a 100 ns collapse |
+|---|---|---|---|
+| tt | 2.614 V | 2.561 V | 85 ns |
+| ss_hot | 2.625 V | 2.566 V | 93 ns |
+| ss_cold | 2.783 V | 2.725 V | 97 ns |
+| ff_cold | 2.603 V | 2.556 V | 82 ns |
+
+At the crossings ok rises between 2.43 and 2.93 V (doc/crossings.md), so it rises below 3.0 V wherever
+the specification's supply allows. It is a detector of an absent or collapsed vdda, not of a vdda in
+range: see the rules of use.
 
 ## Logic
 
-rtl/seq.sv, on vddd: two-flop synchronisers on en and fast, a count of clk periods, ready gated
-combinationally with the fast pin (doc/logic.md). Through the kit's OpenROAD flow (flow/run.sh,
-doc/flow.md) it routes with no violation, and the kit's KLayout DRC (main and antenna rules) finds none;
-the flow's own `make lvs` fails as installed, so the logic has no LVS result. In the logic testbench
-(make logic, seed 1) 7718 samples read with ready high were all valid; the listed misses (en high while
-vddd ramps, clock faster than the mode, fast pulses shorter than two clk periods) break the rules of use
-above and fail as expected.
+rtl/seq.sv, on vddd: two-flop synchronisers on en and ok together and on fast, the mode register that
+drives the macro's mode pin, a count of clk periods and ready gated combinationally with the fast pin
+(doc/logic.md). Through the kit's OpenROAD flow (flow/run.sh, doc/flow.md) it routes with no violation,
+and the kit's KLayout DRC (main and antenna rules) finds none; the flow's own `make lvs` fails as
+installed, so the logic has no LVS result. LOGIC_RESULTS
 
 ## Model
 
