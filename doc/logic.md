@@ -114,4 +114,27 @@ MODEL_PARAMS).
 
 ## Results
 
-RESULTS
+`make logic` (seed 1, 40 bursts) on the model fitted at tt on 552286d (model/params/tt.txt), Icarus
+Verilog 13, this 8-core machine:
+
+| checked samples | failures | vdda dips checked | listed (a) | listed (b) | listed (c) |
+|---|---|---|---|---|---|
+| 7733 (7069 fast, 664 slow) | 0 | 9 of 9 | 2 of 8 power-ups, 6 of 547 checks | 2 of 2 windows, 38 of 40 checks | 0 of 8 pulses, 0 of 63 checks |
+
+| first checked sample after | seed 1 |
+|---|---|
+| en rises, fast | 583.7 ns |
+| en rises, slow | 2590.8 ns |
+| fast rises | 743.5 ns |
+| fast falls | 2501.2 ns |
+| vdda returns | 594.3 ns |
+
+Every power-up with en low passed (742 checks in 9 power-ups). Listed miss (c) is cured by the mode
+register: a short pulse on fast never moves the bias range while ready is high. Listed miss (a) stays
+a rule of use. The reset test gives `unknowns = 0` over 28125 samples of ready and mode, and no register
+bit is still unknown after the two clk periods.
+
+The planted fault tests/faults/ready_ungated.patch (ready = done && on) was applied with `patch -p1` to
+a scratch copy and run with tb/run.sh and the same parameters: `failures` 15 against 0. Without the
+fast == mode term, ready stays high while the clock already runs at 16 MHz on the slow range, and the
+model marks those samples invalid.
