@@ -338,7 +338,7 @@ Review of the envelope work
        doc/failures.md.
    * - R17
      - The README, failure notes, review table and pending list named the machine by the work that ran
-       on it and a bound as an issue's.
+       on it, and a budget as set by that work rather than the project.
      - low
      - Runs named by commit and machine, budgets as the project's.
      - Read in this change.

@@ -135,26 +135,16 @@ and 61.0 deg or more in slow mode, the worst at ff_cold (row phase_margin_window
 gain at 0.45 V out is 51.42 dB at ss_hot in fast mode (pm_window in CI's run of 89d943b, extracted),
 against 35.5 dB before the sinks were widened (`signoff sim` on 76e92e4, extracted).
 
-Near Nyquist, the hold nodes would drift during hold as the floating common source (cs) and folding
-node (f2) of each op-amp couple into them. Each hold node also carries a matched cap from the other
-half's cs and f2, so the drift cancels between the halves. SFDR against input frequency (full scale,
-common mode 1.0 V, 64 samples, cycles x 0.25 MHz; plotted beside the model's curve under "Plots"):
+Near Nyquist two errors set the held value at the hold edge: the input pair's compression while it
+tracks (the loop's lag) and the moving input, which steered the pair until its tail was cut. The tail is
+now cut by phcb with the output cascodes, the sinks stay on in hold and pin the folding nodes, the pair
+is narrower on a larger tail, and a reversed dummy PMOS on each hold node, gated by the other half's
+floating common source and matched to the input device's overlap, cancels the coupling that remains
+(doc/failures.md). The row sfdr_nyquist holds the full-scale 7.25 MHz tone to 60 dBc at every corner:
+NYQ_FIGURES. SFDR against input frequency (full scale, common mode 1.0 V, 64 samples, cycles x 0.25 MHz;
+plotted beside the model's curve under "Plots"):
 
-| tone | cycles in 64 samples | tt | ss_hot |
-|---|---|---|---|
-| 0.75 MHz | 3 | 107.6 dBc | 102.8 dBc |
-| 1.75 MHz | 7 | 97.4 dBc | 103.6 dBc |
-| 3.25 MHz | 13 | 87.8 dBc | 93.6 dBc |
-| 4.75 MHz | 19 | 85.4 dBc | 88.6 dBc |
-| 6.25 MHz | 25 | 85.8 dBc | 91.2 dBc |
-| 7.25 MHz | 29 | 85.2 dBc | 88.8 dBc |
-
-These are `make sweep` on the merged extraction (89d943b, whose circuits and sfdr_tone deck are those
-of db5523f; an earlier run on db5523f gave the same figures to 0.1 dB). The row sfdr_nyquist holds 7.25 MHz at
-ss_hot to 60 dBc in CI (88.8 dBc in CI's run of 89d943b). The cancellation depends on the caps matching the couplings they cancel: in the
-size sweep behind them a cap 7 % too large or too small cost about 12 dB at 7.25 MHz (doc/failures.md).
-At ff_cold the 7.25 MHz tone reads 78.4 dBc and at ss_cold 92.6 dBc (`signoff sim` sfdr_tone at 29
-cycles on the merged extraction of the circuits of db5523f).
+SWEEP_TABLE
 
 ## Timing and ready
 
@@ -242,24 +232,22 @@ the sop's switching within the track phase (review R2). Values at tt are from bi
 | vbcp | follower XM1p at 1.5 Iu, from an Iu chain (unit diode under 0.3 V across R1p) | 1.818 V |
 | vbsf | XMsf, half a PMOS unit as a diode at Iu/2 | 2.334 V |
 
-A unit device on vbp carries Iu, and the sop's tail is 17 PMOS units. Each sink is 24 fingers of 4u/1u on vbn, 4/3 of vbn's diode (16 Iu), three times the width of the 2u units it had before the common-mode window was widened, so that it saturates at 0.2 V.
+A unit device on vbp carries Iu, and the sop's tail is 25 PMOS units. Each sink is 30 fingers of 4u/1u on vbn (18 Iu), so that it saturates at about 0.2 V, and stays on in hold. These line values are from the bias block's own bench on db5523f; the sop's larger tail and sinks since then load the lines more, and bias_dc and bias_ripple were not run again on them.
 
 ## Drawn core
 
 ![layout](plots/sh_core_layout.png)
 
-sh_core measures 170.2 x 97.0 um (16,506 um2, `signoff run signoff/core.toml` in CI's run of 89d943b). The two
-halves are mirror images about the vertical axis, each input pair is drawn as two rows of two-finger
-groups in common-centroid order, and the ten cap_cmim units below them run D A B B A B A A B D (A on
-hp, B on hn, D dummies on vss). Phase and bias lines run straight across both halves, so each half sees
-the same wiring. The four cross caps (3.5 um squares) sit at the foot of each half's outer channel,
-their bottom plates on that half's cs and f2, their top plates joined in TopMetal1 and taken down to the
-other half's outermost hold unit, so each pair mirrors its partner. The extraction has 79.4 fF of
-wiring on hp and 78.6 fF on hn; the hold buses, drawn before the cross caps, are not mirror images
-(hp's at 18.2 um, hn's at 19.6 um), and half n's couplings to its own cs and f2 come out 7 to 15 aF
-higher than half p's. signoff/core.toml holds DRC, LVS, the core's own track-error row and two of the
-kit's rules measured on the GDS by layout/rules.py (LU.b tie distance 5.9 um against 20 um; no wide-line
-space below its rule).
+sh_core measures 184.3 x 97.0 um (17,879 um2, `signoff run signoff/core.toml` on 230c435, this 8-core
+machine). The two halves are mirror images about the vertical axis, each input pair is drawn as two
+rows of two-finger groups in common-centroid order, and the ten cap_cmim units below them run D A B B A
+B A A B D (A on hp, B on hn, D dummies on vss). Phase and bias lines run straight across both halves, so
+each half sees the same wiring. Each hold node carries a reversed dummy PMOS (8 fingers of 4u/0.6u)
+whose gate is the other half's common source and whose drain and source are the hold node, so it never
+conducts and gives each hold node the other half's coupling through the same kind of overlap as the
+input device's; a vdda trunk between the fb and cs trunks keeps their own coupling small. signoff/core.toml
+holds DRC, LVS, the core's own track-error row and two of the kit's rules measured on the GDS by
+layout/rules.py (LU.b and the wide-line space).
 
 Magic extracts one MOS per gate finger (338 against the schematic's 40), which simulated 2.2 times
 slower than the schematic. `make pex` merges each device's fingers back into one instance

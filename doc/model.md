@@ -117,7 +117,25 @@ targets read it.
 
 ## Results
 
-All figures below were made on this 8-core machine with the core simulated from its merged extraction
+On the core with the Nyquist repair and the macro's mode pin (the model bench, `signoff sim
+signoff/sampler.toml model --corner C` on 552286d, this 8-core machine, the four corners side by side,
+extracted core with the other blocks' schematics; model/params/tt.txt is the tt fit):
+
+| corner | transistors, dBc | model, dBc | difference, dB | condition, fast / slow | fast residual, uV rms | simulator time, s |
+|---|---|---|---|---|---|---|
+| tt | 98.27 | 97.37 | 0.90 | 30.6 / 5.8 | 17.8 | 965 |
+| ss_hot | 87.81 | 89.54 | 1.74 | 30.6 / 5.8 | 15.6 | 842 |
+| ss_cold | 86.30 | 85.92 | 0.38 | 30.6 / 5.8 | 50.2 | 1158 |
+| ff_cold | 93.74 | 94.16 | 0.42 | 30.6 / 5.8 | 32.8 | 1230 |
+
+The mode changes of the slow record now switch the macro's mode pin as seq does, just after the second
+clk rise at the new rate, so the change times count from the range's own edge (f.change_ns 61 ns and
+s.change_ns 498 ns at tt). The bench's times above were taken with four benches, eight ngspice runs, on
+eight cores. CI's run gives the figures at every corner (README).
+
+The rest of this section comes from the core before the Nyquist repair, and make model-check, make
+model-seeds and make model-spectrum were not run again on the repaired core. All figures below were
+made on this 8-core machine with the core simulated from its merged extraction
 and the other blocks as schematics. The transistor runs were made on cddaff8 (tt), 2a4da4a (ss_hot) and
 55dc69b (ss_cold, ff_cold), whose fit records and decks are those of ef37b53 byte for byte. Every fit
 below was made again with the fit of ef37b53 on copies of the runs' folders (`python3 -m model.extract
