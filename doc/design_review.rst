@@ -263,8 +263,9 @@ Review of the third landing and of the plan beyond the specification
        ready for vdda within 3.0 to 3.6 V.
      - Rows ready_vdda_late (vdda ramping up 1 us late with en high) and ready_vdda_dip (vdda falling to
        0 V at 1 V/us and back), seq in d_cosim, every corner; vok's rows vok_trip_high and
-       vok_trip_low on its block bench. ready_vdda_dip is listed (doc/failures.md, three attempts).
-       Figures: CIRUN.
+       vok_trip_low on its block bench. CI's run of 9a486c2: ready_vdda_late 0.00007 mV at worst
+       (ff_cold); ready_vdda_dip 7.875 mV at ss_hot, listed (doc/failures.md, three attempts);
+       vok_trip_high 2.783 V (ss_cold), vok_trip_low 2.556 V (ff_cold).
    * - R10
      - The bias took fast straight from the pin, so a fast edge just before the sample instant could
        leave ready high on a sample whose bias had started to change.
@@ -279,8 +280,10 @@ Review of the third landing and of the plan beyond the specification
      - medium
      - The model written as named terms with a two-stage fit (doc/model.md); change terms clipped
        together; fit records up to a 7.25 MHz slope.
-     - Row model_condition (at most 1e3, every corner); make model-check and make model-seeds.
-       Figures: CIRUN.
+     - Row model_condition (at most 1e3, every corner): 30.6 in CI's run of 9a486c2, with
+       model_agreement 1.74 dB at worst. make model-check within 2.61 dB at 1.125, 3.875 and
+       7.125 MHz and make model-seeds 5.55 dB apart, both on the core before the Nyquist repair;
+       the spread is listed (model-range).
    * - R12
      - The model's input history was kept by count and ran out silently at fine input steps.
      - low
@@ -303,7 +306,8 @@ Review of the third landing and of the plan beyond the specification
      - While the synchronisers fill after en (and ok) rise, mode follows the fast pin, so each wake
        starts on the range it runs in; mode_reg takes over at the third clk rise with the same value.
      - wake, wake_slow, mode_up and mode_down with seq driving mode; N_FAST = 5 and N_SLOW = 2 kept
-       (doc/logic.md). Figures: CIRUN.
+       (doc/logic.md). CI's run of 9a486c2: wake 197 ns, wake_slow 1009 ns, mode_to_fast 697 ns
+       and mode_to_slow 509 ns from the pin; every ready row within 0.792 mV.
    * - P5
      - With no on-chip reference a vdda trip spreads far more than the 150 mV between the signal
        path's need and 3.0 V, so ok cannot prove that vdda is in range.
@@ -334,7 +338,8 @@ Review of the envelope work
        the input's feedthrough in the 4 ns before the tail was cut; the tail is now cut by phcb with
        the cascodes, the sinks stay on in hold, the pair is narrower on a larger tail, and the MIM cross
        caps are replaced by reversed dummy PMOS matched to XM2's overlap (doc/failures.md).
-     - sfdr_nyquist at every corner (CIRUN); hold_probe at ff_cold, tt and ss_hot, before and after, in
+     - sfdr_nyquist at every corner, CI's run of 9a486c2: 82.5 dBc at ss_hot, 82.6 at ss_cold,
+       85.8 at ff_cold and 86.6 at tt; hold_probe at ff_cold, tt and ss_hot, before and after, in
        doc/failures.md.
    * - R17
      - The README, failure notes, review table and pending list named the machine by the work that ran
@@ -347,10 +352,14 @@ Review of the envelope work
      - medium
      - The README states CI's figures as measured and at the reference speed (the machine's factor from
        the reference deck).
-     - CIRUN.
+     - CI's run of 9a486c2: 55.9 min and 24,646 s on this machine, 45.1 min and 19,876 s at its
+       factor of 1.24 measured before the run (49.9 min and 22,005 s at the 1.12 measured after);
+       listed (ci-time).
    * - R19
      - `make`, the README's main job, stopped on a fresh clone: it ran the tone on the extracted core
        without building it, and its plot called the run schematic.
      - low
      - The main job builds the merged extraction first and names the extracted core.
-     - `make` on a fresh clone: CIRUN.
+     - `make` on a fresh clone of 916d628: it built the extraction and ran the tone (98.27 dBc,
+       3.23 mW at tt). Its plot step stopped at first because matplotlib was not yet installed on
+       this machine (.ci/run installs it) and ran once it was.

@@ -10,7 +10,7 @@ Dai and Harjani, "CMOS Switched-Op-Amp-Based Sample-and-Hold Circuit"). A revers
 half's floating common source to the other half's hold node, matched to the input device's overlap,
 cancels the drift of the held value near Nyquist. A PMOS source follower drives each output into the ADC's 1 pF. The input common mode may lie
 anywhere from 0.9 to 1.1 V. The headline figure is 60 dBc SFDR in fast mode on the extracted core at
-the worst corner; it reaches 89.6 dBc at ss_cold (CI's run of 89d943b, extracted).
+the worst corner; it reaches 86.3 dBc at ss_cold (CI's run of 9a486c2, extracted).
 
 ```
  pins on vddd (1.2 V)          blocks on vdda (3.3 V)
@@ -38,40 +38,42 @@ doc/datasheet.md.
 
 ## Results
 
-From CI's run of 89d943b (`bash .ci/run` in a clean clone with an empty HOME), every corner of the
-locked set. The core is simulated from its extraction with the fingers merged and the other blocks as
-schematics (**extracted**); doc/datasheet.md has every figure with its corners and source.
-`signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the core's track-error row, the kit's
-LU.b and wide-metal rules measured by layout/rules.py). `signoff run signoff/sampler.toml` ended
-SIGNOFF OPEN: the only failed item is gate_over_rail, which stands in signoff/pending.
+From CI's run of 9a486c2 (`bash .ci/run` in a clean clone with an empty HOME, this 8-core machine),
+every corner of the locked set. The core is simulated from its extraction with the fingers merged and
+the other blocks as schematics (**extracted**); doc/datasheet.md has every figure with its corners and
+source. `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the core's track-error row, the
+kit's LU.b and wide-metal rules measured by layout/rules.py). `signoff run signoff/sampler.toml` ended
+SIGNOFF OPEN: the two failed items, ready_vdda_dip and gate_over_rail, stand in signoff/pending.
 
 | row | limit | worst figure | source | state |
 |---|---|---|---|---|
-| sfdr_fast | >= 60 dBc | 89.6 dBc at ss_cold (tt 96.1) | extracted | met |
-| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 95.6 dBc | extracted | met |
-| sfdr_slow | >= 62 dBc | 95.8 dBc at ss_cold | extracted | met |
-| pedestal | <= 0.5 mV | 0.041 mV at ss_cold | extracted | met |
-| phase_margin | >= 55 deg | 57.14 deg at ff_cold, fast | extracted | met |
+| sfdr_fast | >= 60 dBc | 86.3 dBc at ss_cold (tt 98.3) | extracted | met |
+| sfdr_fast_mismatch | >= 60 dBc, 10 samples | 96.8 dBc | extracted | met |
+| sfdr_slow | >= 62 dBc | 95.4 dBc at ff_cold | extracted | met |
+| pedestal | <= 0.5 mV | 0.088 mV at ss_cold | extracted | met |
+| phase_margin | >= 55 deg | 62.43 deg at ff_cold, slow | extracted | met |
 | wake | <= 1000 ns | 197 ns | extracted | met |
-| pd_current | <= 0.5 uA | 0.0093 uA at ff_cold | extracted | met |
-| power_fast, power_slow | <= 4, 0.8 mW | 2.92, 0.488 mW at tt | extracted | met |
-| function_tt, function | <= 1.76 mV | 0.016 mV at tt, 0.035 mV at ss_cold | extracted | met |
-| model_agreement | <= 3 dB | 1.90 dB at ss_hot (0.49 to 1.04 elsewhere) | model against extracted | met |
+| pd_current | <= 0.5 uA | 0.0116 uA at ff_cold | extracted | met |
+| power_fast, power_slow | <= 4, 0.8 mW | 3.23, 0.552 mW at tt | extracted | met |
+| function_tt, function | <= 1.76 mV | 0.015 mV at tt, 0.045 mV at ss_cold | extracted | met |
+| model_agreement | <= 3 dB | 1.74 dB at ss_hot (0.38 to 0.90 elsewhere) | model against extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | logic in Icarus | met |
-| logic_setup_slack, logic_hold_slack, logic_route | >= 0, >= 0 ns, 0 | 4.001 ns, 0.106 ns, 0 | routed logic | met |
-| offset_sigma, noise (stretch) | <= 4 mV, <= 250 uVrms | 3.43 mV, 208.5 uVrms (estimate) | extracted | met |
-| model_sfdr (project, review M2) | >= 60 dBc | 97.1 dBc at tt | model | met |
-| ready rows (project) | <= 1.76 mV | 0.394 mV (ready_mode_down, tt) | extracted with seq in d_cosim | met |
-| sfdr_window_low, sfdr_window_high (project, review R7) | >= 60 dBc | 84.6 dBc at 0.9 V, ss_hot; 88.0 dBc at 1.1 V, ss_cold | extracted | met |
-| sfdr_nyquist (project, review R8) | >= 60 dBc | 88.8 dBc at 7.25 MHz, ss_hot | extracted | met |
-| phase_margin_window (project, review R7) | >= 55 deg | 57.19 deg at ff_cold, fast, 0.45 V out | extracted | met |
+| logic_setup_slack, logic_hold_slack, logic_route | >= 0, >= 0 ns, 0 | 3.917 ns, 0.107 ns, 0 | routed logic | met |
+| offset_sigma, noise (stretch) | <= 4 mV, <= 250 uVrms | 5.49 mV, 237.8 uVrms (estimate) | extracted | **offset missed**, listed; noise met |
+| model_sfdr, model_condition (project) | >= 60 dBc, <= 1000 | 97.4 dBc at tt, 30.6 | model | met |
+| ready rows (project): wake, wake_slow, mode_up, mode_down, vdda_late | <= 1.76 mV | 0.792 mV (ready_mode_down, ss_cold) | extracted with seq in d_cosim | met |
+| ready_vdda_dip (project, review R9) | <= 1.76 mV | 7.875 mV at ss_hot (1.585 mV at best) | extracted with seq in d_cosim | **missed**, listed |
+| vok_trip_high, vok_trip_low (project) | <= 2.8 V, >= 2.5 V | 2.783 V at ss_cold, 2.556 V at ff_cold | schematic | met |
+| sfdr_window_low, sfdr_window_high (project, review R7) | >= 60 dBc | 82.1 dBc at 0.9 V, ss_hot; 82.3 dBc at 1.1 V, ss_cold | extracted | met |
+| sfdr_nyquist (project, reviews R8 and R16), every corner | >= 60 dBc | 82.5 dBc at 7.25 MHz, ss_hot (86.6 at tt) | extracted | met |
+| phase_margin_window (project, review R7) | >= 55 deg | 62.2 deg at ff_cold, slow, 0.45 V out | extracted | met |
 | gate_over_rail (project, review R1) | <= 0.1 V | 0.173 V at tt, clock generator | extracted | **missed**, listed |
 
 The three planted faults of signoff/sampler.toml were caught in the same run: fault-circuit-1
-(model_sfdr, 29.4 dBc), fault-circuit-2 (pd_current) and fault-logic (logic_bench); fault-layout is
-signoff/core.toml's. signoff/pending also lists the block budgets not met (sop DC gain, follower
-settling, clock-path current, hold-edge delay), the logic testbench's listed misses, the model's fitted
-range and CI's time on this machine.
+(model_sfdr, 26.3 dBc), fault-circuit-2 (pd_current, 13.4 uA) and fault-logic (logic_bench, 15
+failures); fault-layout is signoff/core.toml's. signoff/pending also lists the block budgets not met
+(sop DC gain, follower settling, clock-path current, hold-edge delay), the logic testbench's listed miss
+(a), the model's seed spread, vok's misses at the crossings, the offset stretch row and CI's time.
 
 ## Use
 
@@ -105,38 +107,33 @@ numpy, scipy, matplotlib, pytest and klayout.
 
 ## CI time
 
-CI's run of 89d943b took 79 min on this session's machine's 8 cores (make test 4756 s: the sampler's
-benches 4137 s and its three planted faults 518 s), and the benches' simulator wall time was 36,433 s
-(`python3 -m measure.ci_time build/signoff/sampler`; a command's runs add up). Both are over the
-issue's 45 min and 20,000 s, which were measured on an earlier session's machine, and stand in
-signoff/pending (ci-time). This machine is slower: the ten benches whose decks and circuits are the
-same as in CI's run of db5523f (func, offset, wake, mode_up, mode_down, pedestal, wake_slow, sfdr_tone,
-pm_window, pm) took 1.85 times as long as there (1.56 to 2.21 bench by bench). Divided by 1.85, an
-estimate and not a run, this run comes to 19,687 s and 43 min, against 21,174 s and about 42 min for
-db5523f on the earlier machine. A second clean-clone CI run, of abd4b0d (decks byte-identical), gave every
-figure the same, in 78 min (make test 4693 s) and 35,883 s. Shares of the 36,433 s:
+CI's budget is the project's, stated at the reference speed: at most 45 min on 8 cores in a clean clone
+and at most 20,000 s of simulator time (`python3 -m measure.ci_time build/signoff/sampler`, the
+benches' ngspice wall time, a command's runs added up). A machine's speed factor is the median time of
+one copy of a fixed reference deck per core, run side by side, against 23.0 s on the reference machine;
+figures are divided by it.
+
+CI's run of 9a486c2 took 55.9 min on this machine's 8 cores (make test 3352 s: the sampler's spec
+stage 2868 s and its three planted faults 401 s) and 24,646 s of simulator time. The machine's factor
+read 1.24 on the idle machine just before the run and 1.12 just after, so at the reference speed the
+run comes to 45.1 min and 19,876 s, or 49.9 min and 22,005 s. The wall time is over the 45 min by the
+first factor and both are over by the second, so ci-time stays in signoff/pending. Shares of the
+24,646 s:
 
 | bench | runs | share |
 |---|---|---|
-| sfdr_fast (with the 10 mismatch samples) | 14 | 31.7 % |
-| model (fit records and the sfdr_fast deck) | 4 | 24.3 % |
-| sfdr_slow | 4 | 11.3 % |
-| func, offset | 4, 20 | 3.6 %, 4.8 % |
-| wake, pedestal, mode_up, mode_down, wake_slow | 20 | 17.2 % |
-| sfdr_tone (the window's ends and the Nyquist tone) | 4 | 4.0 % |
-| pm_window | 16 | 0.9 % |
-| pd, pm, noise, flow, logic | 18 | 2.1 % |
+| sfdr_fast (with the 10 mismatch samples) | 14 | 29.9 % |
+| model (fit records and the sfdr_fast deck) | 4 | 23.2 % |
+| sfdr_slow | 4 | 9.4 % |
+| sfdr_tone (the window's ends and the Nyquist tone at every corner) | 7 | 6.9 % |
+| func, offset | 4, 20 | 3.0 %, 4.6 % |
+| wake, wake_slow, mode_up, mode_down, pedestal | 20 | 15.1 % |
+| vdda_dip, vdda_late, vok_tr | 12 | 5.5 % |
+| pd, pm, pm_window, noise, flow, logic | 34 | 2.3 % |
 
-The envelope's new rows cost 1,774 s here (sfdr_tone 1,451 s, pm_window 323 s), 997 s in db5523f's
-run. They are paid by savings measured deck against deck (doc/failures.md): shorter records and 1 ns
-steps in wake, mode, pedestal, offset and func; the model's fit records as behavioural sources, which
-set no breakpoint at each of their points (21 % fewer time points in the fast record, 8 % in the slow);
-2 ns maximum steps in sfdr_slow (25 % fewer time points at ss_cold, SFDR within 0.01 dB) and sfdr_fast
-(4 % fewer, SFDR within 0.5 dB). Against the unchanged benches' 1.85, the model bench came to 24 %
-below db5523f's and sfdr_slow to 20 % below; sfdr_fast came to 11 % above, against its 4 % fewer time
-points, which shows how far one run's wall times spread with the load beside them. The model's fit
-records now run one after the other beside the tone, so the bench holds two cores rather than three.
-No row, corner or sample was dropped.
+The rows added since the clean-clone run of 99bf9ab (16,720 s on the reference machine) cost about
+2,080 s here: vdda_dip 928 s, vdda_late 380 s, vok_tr 38 s and the Nyquist tone at three more corners
+about 730 s. No saving was measured against them in this work.
 
 ## Documents
 

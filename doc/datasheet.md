@@ -16,8 +16,9 @@ schematic), **schematic**, **model** or **logic** (the routed standard cells or 
 | temperature | -40 to 85 C |
 | sample rate | 16 MS/s (fast = 1, clk 16 MHz) or 2 MS/s (fast = 0, clk 2 MHz); clk 50 % duty, high = track |
 | input | vip, vin: +-0.45 V each (1.8 Vpp differential) from 200 ohm, common mode 1.0 V nominal, 0.9 to 1.1 V (the window) |
-| output | vop, von: the held value shifted up by the follower (common mode 1.73 V fast, 1.61 V slow at tt, model fit), into 1 pF each |
+| output | vop, von: the held value shifted up by the follower (common mode 1.69 V fast, 1.59 V slow at tt, model fit on 552286d), into 1 pF each |
 | reference | iref: 10 uA into the pin, which sits at 0.70 V (bias_dc, tt) |
+| power-good | ok rises with vdda between 2.60 and 2.78 V and falls between 2.56 and 2.73 V over the four corners (vok_tr, schematic) |
 
 ## Pins
 
@@ -58,55 +59,59 @@ vddd beside it and joins it by mode and ok.
 
 ## Specification
 
-Every row of the specification, from CI's run of 89d943b (`bash .ci/run` in a clean clone, `signoff run
-signoff/sampler.toml`, every corner: tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -40 C; ff_cold:
-ff, 3.6 V, -40 C). Worst figure first, the others in parentheses.
+Every row of the specification, from CI's run of 9a486c2 (`bash .ci/run` in a clean clone, `signoff run
+signoff/sampler.toml`, this 8-core machine, every corner: tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss,
+3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C). Worst figure first, the others in parentheses.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| sfdr_fast, 1.875 MHz full scale, 128 samples | >= 60 dBc | 89.6 dBc (tt 96.1, ss_hot 103.1, ff_cold 91.3) | ss_cold | extracted |
-| sfdr_fast_mismatch, 10 fixed-seed samples | >= 60 dBc | 95.6 dBc (samples 95.6 to 98.7) | tt | extracted |
-| sfdr_slow, 234.375 kHz full scale | >= 62 dBc | 95.8 dBc (tt 97.6, ss_hot 97.9, ff_cold 95.9) | ss_cold | extracted |
-| pedestal, nine levels after a line | <= 0.5 mV | 0.041 mV (tt 0.006, ss_hot 0.011, ff_cold 0.024) | ss_cold | extracted |
-| phase_margin, each OTA, both modes | >= 55 deg | 57.14 deg fast (slow 61.36; tt 60.54 / 65.61) | ff_cold | extracted |
+| sfdr_fast, 1.875 MHz full scale, 128 samples | >= 60 dBc | 86.3 dBc (tt 98.3, ss_hot 87.8, ff_cold 93.7) | ss_cold | extracted |
+| sfdr_fast_mismatch, 10 fixed-seed samples | >= 60 dBc | 96.8 dBc (samples 96.8 to 100.2) | tt | extracted |
+| sfdr_slow, 234.375 kHz full scale | >= 62 dBc | 95.4 dBc (tt 96.7, ss_hot 95.6, ss_cold 95.6) | ff_cold | extracted |
+| pedestal, nine levels after a line | <= 0.5 mV | 0.088 mV (tt 0.015, ss_hot 0.057, ff_cold 0.035) | ss_cold | extracted |
+| phase_margin, each OTA, both modes | >= 55 deg | 62.43 deg slow (fast 62.82; tt 66.43 / 65.99) | ff_cold | extracted |
 | wake, fast, to within 1.76 mV | <= 1000 ns | 197 ns (ff_cold 134) | tt, ss_hot, ss_cold | extracted |
-| pd_current, 85 C, clock running | <= 0.5 uA | 0.0093 uA (tt 0.0053) | ff_cold | extracted |
-| power_fast | <= 4 mW | 2.92 mW | tt | extracted |
-| power_slow | <= 0.8 mW | 0.488 mW | tt | extracted |
-| function_tt, whole circuit | <= 1.76 mV | 0.016 mV | tt | extracted |
-| function, whole circuit | <= 1.76 mV | 0.035 mV (tt 0.016, ss_hot 0.017, ff_cold 0.028) | ss_cold | extracted |
-| model_agreement, fast SFDR, model against transistors | <= 3 dB | 1.90 dB (tt 1.04, ss_cold 0.56, ff_cold 0.49) | ss_hot | model and extracted |
+| pd_current, 85 C, clock running | <= 0.5 uA | 0.0116 uA (tt 0.0073, ss_hot and ss_cold 0.0064) | ff_cold | extracted |
+| power_fast | <= 4 mW | 3.23 mW | tt | extracted |
+| power_slow | <= 0.8 mW | 0.552 mW | tt | extracted |
+| function_tt, whole circuit | <= 1.76 mV | 0.015 mV | tt | extracted |
+| function, whole circuit | <= 1.76 mV | 0.045 mV (tt 0.015, ss_hot 0.044, ff_cold 0.021) | ss_cold | extracted |
+| model_agreement, fast SFDR, model against transistors | <= 3 dB | 1.74 dB (tt 0.90, ss_cold 0.38, ff_cold 0.42) | ss_hot | model and extracted |
 | logic_bench, failed checks | 0 | 0 | | logic (Icarus, model fitted at tt) |
 | logic_reset, unknown outputs | 0 | 0 | | logic (Icarus) |
-| logic_setup_slack, slow and fast corners, 5 % derate | >= 0 ns | 4.001 ns | | logic (routed) |
-| logic_hold_slack | >= 0 ns | 0.106 ns | | logic (routed) |
+| logic_setup_slack, slow and fast corners, 5 % derate | >= 0 ns | 3.917 ns | | logic (routed) |
+| logic_hold_slack | >= 0 ns | 0.107 ns | | logic (routed) |
 | logic_route, routing, antenna and DRC violations | 0 | 0 | | logic (routed) |
-| offset_sigma (stretch), 20 samples | <= 4 mV | 3.43 mV | tt | extracted |
-| noise (stretch), an estimate from .noise in track | <= 250 uVrms | 208.5 uVrms (tt 198.6) | ss_hot | extracted |
+| offset_sigma (stretch), 20 samples | <= 4 mV | 5.49 mV, **not met** (listed) | tt | extracted |
+| noise (stretch), an estimate from .noise in track | <= 250 uVrms | 237.8 uVrms (tt 226.1, ss_cold 192.1, ff_cold 209.7) | ss_hot | extracted |
 
 Project rows of the same run:
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| model_sfdr, the model's own SFDR (review M2) | >= 60 dBc | 97.1 dBc | tt | model |
-| gate_over_rail, largest gate voltage beyond vdda (review R1) | <= 0.1 V | 0.173 V (ss_hot 0.156, ss_cold 0.142, ff_cold 0.160), clock generator | tt | extracted; **not met**, listed in signoff/pending |
-| ready_wake, worst error of a sample read with ready high | <= 1.76 mV | 0.0003 mV | ss_hot | extracted, seq in d_cosim |
-| ready_wake_slow, eight samples with ready high | <= 1.76 mV | 0.000006 mV | ss_hot | extracted, seq in d_cosim |
-| ready_mode_up | <= 1.76 mV | 0.000007 mV | ss_cold | extracted, seq in d_cosim |
-| ready_mode_down | <= 1.76 mV | 0.394 mV (ss_hot 0.379, the offset between the modes) | tt | extracted, seq in d_cosim |
+| model_sfdr, the model's own SFDR (review M2) | >= 60 dBc | 97.4 dBc | tt | model |
+| model_condition, the fit's column-normalised condition number (review R11) | <= 1000 | 30.6 (slow 5.8) | every corner | model |
+| gate_over_rail, largest gate voltage beyond vdda (review R1) | <= 0.1 V | 0.173 V (ss_hot 0.157, ss_cold 0.143, ff_cold 0.160), clock generator | tt | extracted; **not met**, listed in signoff/pending |
+| ready_wake, worst error of a sample read with ready high | <= 1.76 mV | 0.00008 mV | ss_hot | extracted, seq in d_cosim |
+| ready_wake_slow | <= 1.76 mV | 0.00001 mV | ss_hot | extracted, seq in d_cosim |
+| ready_mode_up | <= 1.76 mV | 0.0033 mV | ss_hot | extracted, seq in d_cosim |
+| ready_mode_down | <= 1.76 mV | 0.792 mV (tt 0.158, ss_hot 0.473, ff_cold 0.208; the offset between the ranges) | ss_cold | extracted, seq in d_cosim |
+| ready_vdda_late, vdda ramping up 1 us after en (review R9) | <= 1.76 mV | 0.00007 mV | ff_cold | extracted, seq in d_cosim |
+| ready_vdda_dip, vdda to 0 V at 1 V/us and back (review R9) | <= 1.76 mV | 7.875 mV (1.585 mV at best; three corners above the limit) | ss_hot | extracted, seq in d_cosim; **not met**, listed |
+| vok_trip_high, ok's rise on a slow ramp | <= 2.8 V | 2.783 V (2.603 to 2.783) | ss_cold | schematic |
+| vok_trip_low, ok's fall on a slow ramp | >= 2.5 V | 2.556 V (2.556 to 2.725) | ff_cold | schematic |
 | wake_slow (stretch) | <= 2500 ns | 1009 ns | every corner | extracted |
-| mode_to_fast (stretch), from the first sample held after the edge | <= 1000 ns | 509 ns | every corner | extracted |
-| mode_to_slow (stretch), same | <= 2500 ns | 509 ns | every corner | extracted |
-| sfdr_window_low, common mode 0.9 V, 1.75 MHz, 64 samples (review R7) | >= 60 dBc | 84.6 dBc (ss_cold 92.9) | ss_hot | extracted |
-| sfdr_window_high, common mode 1.1 V, same tone (review R7) | >= 60 dBc | 88.0 dBc | ss_cold | extracted |
-| sfdr_nyquist, 7.25 MHz full scale, 64 samples (review R8) | >= 60 dBc | 88.8 dBc | ss_hot | extracted |
-| phase_margin_window, outputs at 0.45 and 1.55 V, both modes | >= 55 deg | 57.19 deg fast at 0.45 V (slow 61.01) | ff_cold | extracted |
+| mode_to_fast (stretch), from the fast pin's rise | <= 1000 ns | 697 ns (509 ns at tt, ss_hot, ss_cold) | ff_cold | extracted, seq in d_cosim |
+| mode_to_slow (stretch), from the fast pin's fall | <= 2500 ns | 509 ns | every corner | extracted, seq in d_cosim |
+| sfdr_window_low, common mode 0.9 V, 1.75 MHz, 64 samples (review R7) | >= 60 dBc | 82.1 dBc (ss_cold 90.4) | ss_hot | extracted |
+| sfdr_window_high, common mode 1.1 V, same tone (review R7) | >= 60 dBc | 82.3 dBc | ss_cold | extracted |
+| sfdr_nyquist, 7.25 MHz full scale, 64 samples, every corner (reviews R8, R16) | >= 60 dBc | 82.5 dBc (tt 86.6, ss_cold 82.6, ff_cold 85.8) | ss_hot | extracted |
+| phase_margin_window, outputs at 0.45 and 1.55 V, both modes | >= 55 deg | 62.2 deg slow at 0.45 V (fast 62.7) | ff_cold | extracted |
 
 Noise: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
 figure is the track-mode output noise from .noise, integrated from 1 kHz to 1 GHz, standing for the
-held noise. The mode-change rows read one slow period (509 ns) because the first sample held after
-the fast edge is already within 1.76 mV at every corner; the rule of use holds fast one slow period
-before the clock speeds up.
+held noise. The mode-change rows count from the fast pin, and seq switches the range at the third clk
+rise after it: mode_to_fast's 697 ns at ff_cold is that wait plus the range's settling at 16 MHz.
 
 ## Input envelope
 
@@ -141,7 +146,7 @@ now cut by phcb with the output cascodes, the sinks stay on in hold and pin the 
 is narrower on a larger tail, and a reversed dummy PMOS on each hold node, gated by the other half's
 floating common source and matched to the input device's overlap, cancels the coupling that remains
 (doc/failures.md). The row sfdr_nyquist holds the full-scale 7.25 MHz tone to 60 dBc at every corner:
-NYQ_FIGURES. SFDR against input frequency (full scale, common mode 1.0 V, 64 samples, cycles x 0.25 MHz;
+82.5 dBc at ss_hot, 82.6 at ss_cold, 85.8 at ff_cold and 86.6 at tt (CI's run of 9a486c2), against 78.4 dBc at ff_cold before the repair. SFDR against input frequency (full scale, common mode 1.0 V, 64 samples, cycles x 0.25 MHz;
 plotted beside the model's curve under "Plots"):
 
 SWEEP_TABLE
@@ -153,10 +158,10 @@ ok rising just before a clk rise, the first sample read with ready high comes at
 
 | event | bias range changes | ready rises (clk rises after the edge) | first sample read with ready high, at least | settled on transistors, worst corner |
 |---|---|---|---|---|
-| en rises, fast | with en | 3 + N_FAST | 499.5 ns | WAKE_NS (wake) |
-| en rises, slow | with en | 3 + N_SLOW | 2499.5 ns | WAKE_SLOW_NS (wake_slow) |
-| fast rises | third clk rise | 3 + N_FAST | N_FAST + 1 fast periods after the range changes | MODE_UP_NS from the pin (mode_to_fast) |
-| fast falls | third clk rise | 3 + N_SLOW | N_SLOW + 1 slow periods after the range changes | MODE_DOWN_NS from the pin (mode_to_slow) |
+| en rises, fast | with en | 3 + N_FAST | 499.5 ns | 197 ns (wake) |
+| en rises, slow | with en | 3 + N_SLOW | 2499.5 ns | 1009 ns (wake_slow) |
+| fast rises | third clk rise | 3 + N_FAST | N_FAST + 1 fast periods after the range changes | 697 ns from the pin, ff_cold (mode_to_fast) |
+| fast falls | third clk rise | 3 + N_SLOW | N_SLOW + 1 slow periods after the range changes | 509 ns from the pin (mode_to_slow) |
 | vdda returns (en high) | with ok | 3 + N_FAST after ok | as after en | vdda_late, vdda_dip |
 
 ok rises 14 to 61 ns after en over the four corners (vok_tr, schematic), and seq's count starts with it.
@@ -185,38 +190,38 @@ rtl/seq.sv, on vddd: two-flop synchronisers on en and ok together and on fast, t
 drives the macro's mode pin, a count of clk periods and ready gated combinationally with the fast pin
 (doc/logic.md). Through the kit's OpenROAD flow (flow/run.sh, doc/flow.md) it routes with no violation,
 and the kit's KLayout DRC (main and antenna rules) finds none; the flow's own `make lvs` fails as
-installed, so the logic has no LVS result. LOGIC_RESULTS
+installed, so the logic has no LVS result. In the logic testbench (make logic, seed 1, on the model
+fitted at tt) 7733 samples read with ready high were all valid, the first after each of 9 vdda dips
+among them; the listed misses (en high while vddd ramps, a clock faster than its range) break the
+rules of use above and fail as expected, and short pulses on fast now pass (doc/logic.md).
 
 ## Model
 
-model/sampler.sv, fitted at each corner by model/extract.py from the corner's own transistor runs
-(doc/model.md). It agrees with the transistors' fast-mode SFDR within 1.90 dB at every corner (CI's
-run of 89d943b) and within 0.03 dB on a 1.125 MHz tone the fit never saw (tt, make model-check on
-89d943b). Model alone, fitted at tt, 4096 samples: 97.14 dBc at 1.871 MHz (fast) and 95.55 dBc at
-233.9 kHz (slow) (make model-spectrum on 89d943b). Above about 0.16 times the fast sample rate a
-full-scale tone moves further during hold than the fit records, and the model is pessimistic there: at
-tt the transistors read 86.5 dBc at 3.875 MHz and 82.2 dBc at 7.125 MHz, the model 58.9 and 48.8 dBc
-(make model-check, extracted core). Above 2.5 MHz in fast mode, use the model for function, not for
-distortion.
+model/sampler.sv is written as its equations (gain error, pedestal polynomial, hold feedthrough,
+settling, tracking lag and gain terms, aperture delay) and fitted at each corner by model/extract.py
+from the corner's own transistor runs (doc/model.md). It agrees with the transistors' fast-mode SFDR
+within 1.74 dB at every corner, with a column-normalised condition number of 30.6 (CI's run of
+9a486c2). On the core before the Nyquist repair it agreed within 2.49, 1.38 and 2.61 dB on tones at
+1.125, 3.875 and 7.125 MHz that the fit never saw, but three pairs of fit records put its SFDR at
+1.875 MHz 5.55 dB apart (make model-check and make model-seeds, doc/model.md, not run again on the
+repaired core), so use the model's distortion figures to within a few dB.
 
 ## Device stress
 
 The kit rates hv MOS gates at 3.3 V (SG13G2 process specification, sections 2.4 and 2.5); the
 specification's supply range reaches 3.6 V and stands. The func bench prints the largest |VGS| or |VGD|
-of any hv MOS over its run, and the post names the device (CI's run of 89d943b, 191 hv MOS):
+of any hv MOS over its run, and the post names the device (CI's run of 9a486c2, 205 hv MOS):
 
 | corner | vdda | largest \|VGS\| or \|VGD\| | excess over vdda | device |
 |---|---|---|---|---|
 | tt | 3.3 V | 3.473 V | 0.173 V | clkgen, starved stage s3 (XMP3) |
-| ss_hot | 3.0 V | 3.156 V | 0.156 V | clkgen, en_hb inverter (XMPE) |
-| ss_cold | 3.0 V | 3.142 V | 0.142 V | clkgen (XMP2) |
+| ss_hot | 3.0 V | 3.157 V | 0.157 V | clkgen, en_hb inverter (XMPE) |
+| ss_cold | 3.0 V | 3.143 V | 0.143 V | clkgen (XMP2) |
 | ff_cold | 3.6 V | 3.760 V | 0.160 V | clkgen, en_hb inverter (XMPE) |
 
-Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). In the run of 9ac56ca the level
-shifters stayed within 0.072 V of their rails, the bias devices within 0.041 V and the core's gcp
-clamp within 0.127 V (ss_hot, from phcb's overshoot at the first edge after wake). The project row
-gate_over_rail (at most 0.1 V) is not met after three recorded attempts on the clock generator and
-stands in signoff/pending.
+Rail-to-rail gates use L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS). The project row gate_over_rail (at
+most 0.1 V) is not met after three recorded attempts on the clock generator and stands in
+signoff/pending. vok's own worst device is 0.078 V over vdda (vok_tr, ss_hot, schematic).
 
 ## Bias lines
 

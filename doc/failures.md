@@ -189,6 +189,12 @@ vbp and vbn: with both halves on the lines vbn dipped 215 mV and vbp moved 155 m
 buffered lines). Open: listed in signoff/pending (sop-settling); the track phase is 31 ns, so the
 function still settles, with less margin than budgeted.
 
+**Offset sigma past the stretch row after the Nyquist repair (offset, 20 samples, tt).** The input
+pair went from 160u to 64u to halve the tracking lag's third harmonic near Nyquist, and the
+differential offset's sigma rose from 3.43 mV (CI's run of 89d943b) to 5.49 mV (CI's run of 9a486c2,
+extracted core) against the stretch row's 4 mV, as a pair of 2.5 times less area predicts. Not mended:
+the row gates nothing and a wider pair brings the lag back; listed in signoff/pending.
+
 ## bias
 
 **Mirror currents off by VDS.** hv NMOS at l = 1u gain about 10% of current per volt of VDS, so mirrors
