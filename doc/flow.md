@@ -1,6 +1,6 @@
 # Logic flow
 
-The ready logic (rtl/seq.sv, module seq) is small: 9 registers and about 20 gates on vddd. We take it
+The ready logic (rtl/seq.sv, module seq) is small: 10 registers and a few tens of gates on vddd. We take it
 through the stock OpenROAD-flow-scripts flow of ihp-sg13g2 with `flow/run.sh` (or `make flow`), and
 the sign-off bench `flow` in signoff/sampler.toml runs the same script for the rows logic_setup_slack,
 logic_hold_slack and logic_route.
@@ -55,16 +55,17 @@ flow/seq.sdc holds the timing.
 | item | value |
 |---|---|
 | clk | 62.5 ns (16 MHz), 0.25 ns uncertainty |
-| ready | output delay 12.5 ns (max) and 0 (min), 20 fF load |
-| en, fast | asynchronous: no input delay, paths into the registers are false |
-| en, fast to ready | 5 ns, pin to pin |
+| mode, ready | output delay 12.5 ns (max) and 0 (min), 20 fF load |
+| en, fast, ok | asynchronous: no input delay, paths into the registers are false |
+| en, fast, ok to ready | 5 ns, pin to pin |
 | inputs | driven by sg13g2_buf_1 |
 | derate | 0.95 early, 1.05 late, on every delay |
 
-The false paths need a word. fast reaches only the first stage of its synchroniser. en reaches only the
-asynchronous clears. At en's release every register except the first stages of the two synchronisers
-loads the value it was cleared to, so a recovery miss there changes nothing, and the first stages are
-the synchronisers' own business.
+The false paths need a word. fast reaches only the first stage of its synchroniser and, while the
+sampler wakes, the mode output through a multiplexer (timed as an ordinary path from an input with no
+delay). en and ok reach only the asynchronous clears, through their AND. At the clears' release every
+register except the first stages of the two synchronisers loads the value it was cleared to, so a
+recovery miss there changes nothing, and the first stages are the synchronisers' own business.
 
 The 5 ns bound on ready covers the combinational path that drops ready while the fast pin differs from
 the counted mode. OpenSTA subtracts ready's output delay from a max delay, so the SDC writes the bound as
@@ -72,6 +73,11 @@ the counted mode. OpenSTA subtracts ready's output delay from a max delay, so th
 buffer, an XNOR with mode, the AND3 and the output buffer) takes 0.75 ns at the slow corner.
 
 ## Results
+
+The flow bench in CI's run of 9a486c2 (this 8-core machine), on seq with its ok input and mode output,
+read setup slack 3.917 ns, hold slack 0.107 ns and 0 violations (rows logic_setup_slack,
+logic_hold_slack and logic_route, all met). The tables below are from the earlier seq, without ok and
+mode, and were not made again.
 
 One run of `signoff sim signoff/sampler.toml flow --corner tt` on the branch from main at 5c72457.
 The figures come from the routed logic (the flow's final step, with RCX parasitics).

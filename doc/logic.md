@@ -43,9 +43,12 @@ Counting the clk rises from the first one after the pin edge, and taking the edg
 | fast rises | rise 3 | rise 3 + N_FAST | N_FAST + 1 fast periods after rise 3 |
 | fast falls | rise 3 | rise 3 + N_SLOW | 5 x 500 ns - 0.5 ns = 2499.5 ns |
 
-N_FAST = 5 and N_SLOW = 2 counted from the range's change, against the figures measured on the
-transistors with seq in d_cosim (section Results): the wake, the slow wake and both changes of range
-settle within a fraction of the count.
+N_FAST = 5 and N_SLOW = 2 stay. On the transistors with seq in d_cosim (CI's run of 9a486c2, every
+corner) the fast wake settles in 197 ns against the 499.5 ns of the first sample with ready high, the
+slow wake in 1009 ns against 2499.5 ns, and the changes of range read 697 ns (to fast, ff_cold) and
+509 ns (to slow) from the pin, including seq's wait for the third clk rise; every sample read with ready
+high in those benches lay within 0.79 mV of its settled value. One period less in either count would
+still cover each figure.
 
 ## Power-good
 
