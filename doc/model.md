@@ -133,9 +133,10 @@ clk rise at the new rate, so the change times count from the range's own edge (f
 s.change_ns 498 ns at tt). The bench's times above were taken with four benches, eight ngspice runs, on
 eight cores. CI's run gives the figures at every corner (README).
 
-The rest of this section comes from the core before the Nyquist repair, and make model-check, make
-model-seeds and make model-spectrum were not run again on the repaired core. All figures below were
-made on this 8-core machine with the core simulated from its merged extraction
+make model-spectrum on the tt fit of 552286d reads 97.39 dBc at 1.87109 MHz (fast) and 94.09 dBc at
+233.89 kHz (slow), 4096 samples. The rest of this section comes from the core before the Nyquist
+repair, and make model-check and make model-seeds were not run again on the repaired core. All figures
+below were made on this 8-core machine with the core simulated from its merged extraction
 and the other blocks as schematics. The transistor runs were made on cddaff8 (tt), 2a4da4a (ss_hot) and
 55dc69b (ss_cold, ff_cold), whose fit records and decks are those of ef37b53 byte for byte. Every fit
 below was made again with the fit of ef37b53 on copies of the runs' folders (`python3 -m model.extract
