@@ -124,21 +124,20 @@ points of the schematic at 0.45 and 1.55 V out, from the window's work on the ci
 neutralisation caps added since carry no DC, and these points were not run again).
 
 SFDR at both ends of the window on the merged extraction, full scale at 1.75 MHz in 64 samples, every
-corner (`make window` on db5523f, whose circuits and sfdr_tone deck are those of 89d943b; the rows
-sfdr_window_low and sfdr_window_high judge ss_hot and ss_cold in CI, and CI's run of 89d943b read the
-same 84.6, 92.9 and 88.0 dBc):
+corner (`make window` on 59e9660, the circuits of CI's run of 9a486c2, this 8-core machine; the rows
+sfdr_window_low and sfdr_window_high judge ss_hot and ss_cold in CI, which read the same 82.1, 90.4 and
+82.3 dBc):
 
 | corner | common mode 0.9 V | common mode 1.1 V |
 |---|---|---|
-| tt | 96.4 dBc | 94.3 dBc |
-| ss_hot | 84.6 dBc | 91.5 dBc |
-| ss_cold | 92.9 dBc | 88.0 dBc |
-| ff_cold | 94.8 dBc | 91.4 dBc |
+| tt | 90.6 dBc | 93.1 dBc |
+| ss_hot | 82.1 dBc | 79.6 dBc |
+| ss_cold | 90.4 dBc | 82.3 dBc |
+| ff_cold | 98.9 dBc | 93.1 dBc |
 
-Each op-amp's phase margin with its output at 0.45 V and at 1.55 V is 57.2 deg or more in fast mode
-and 61.0 deg or more in slow mode, the worst at ff_cold (row phase_margin_window, CI's run of 89d943b). The loop
-gain at 0.45 V out is 51.42 dB at ss_hot in fast mode (pm_window in CI's run of 89d943b, extracted),
-against 35.5 dB before the sinks were widened (`signoff sim` on 76e92e4, extracted).
+Each op-amp's phase margin with its output at 0.45 V and at 1.55 V is 62.2 deg or more in both modes,
+the worst at ff_cold in slow mode (row phase_margin_window, CI's run of 9a486c2). The loop gain at 0.45 V
+out is 47.0 dB at ss_hot in fast mode (pm_window in the same run, extracted).
 
 Near Nyquist two errors set the held value at the hold edge: the input pair's compression while it
 tracks (the loop's lag) and the moving input, which steered the pair until its tail was cut. The tail is
