@@ -4,8 +4,8 @@
 * phase-margin bench can break each loop; sampler below closes them.
 .subckt sampler_ol vip vin fbp fbn hp hn vop von clk en mode iref ok vdda vddd vss
 * en and mode shifters: their gating input tied to vddd; the clk shifter takes en, so clk_h is static in
-* power-down (design review DR1). mode comes from seq's mode register, so the bias range (fast_h) moves
-* only at a clk rise.
+* power-down (design review DR1). mode comes from seq, so once the sampler is awake the bias range
+* (fast_h) moves only at a clk rise.
 Xls_en   en   vddd en_h   enb_h   vddd vdda vss lvlsh
 Xls_mode mode vddd fast_h fastb_h vddd vdda vss lvlsh
 Xls_clk  clk  en   clk_h  clkb_h  vddd vdda vss lvlsh

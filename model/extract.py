@@ -131,7 +131,6 @@ def inline(path):
     return "".join(lines)
 
 
-
 def frame(title, body):
     """Deck around the whole sampler: signoff's header and cells, the top level, the bench harness."""
     header = os.environ["SIGNOFF_HEADER"]
@@ -141,7 +140,6 @@ def frame(title, body):
              inline(os.path.join(ROOT, "benches/harness.inc")),
              inline(os.path.join(ROOT, "benches/supplies_ramp.inc")), body]
     return "\n".join(parts)
-
 
 
 def fast_record(seed):
@@ -190,13 +188,11 @@ def input_sources(rec):
     return rec.source("sp", 1.0, 1) + "\n" + rec.source("sn", 1.0, -1) + "\n"
 
 
-
 def fast_deck(rec, out="fit_fast.txt"):
     src = input_sources(rec) + SOURCES.format(
         clock="Vclk clk_s 0 PULSE(0 {vddd} 10n 100p 100p 31.15n 62.5n)", fast="{vddd}")
     run = RUN.format(stop=f"{rec.end():.4e}", max_step="1n", out=out)
     return frame("model fit: fast-mode record", src + run)
-
 
 
 def slow_deck(rec, out="fit_slow.txt"):
@@ -212,7 +208,6 @@ def slow_deck(rec, out="fit_slow.txt"):
     src = input_sources(rec) + SOURCES.format(clock=clocks, fast=fast)
     run = RUN.format(stop=f"{SLOW_STOP:.4e}", max_step="2n", out=out)
     return frame("model fit: slow-mode record and mode changes", src + run)
-
 
 
 def tone_deck(freq, out):
@@ -231,7 +226,6 @@ def samples(path, times):
     d = wrdata.load(path)
     return (wrdata.held(d["time"], d["v(vop)"] - d["v(von)"], times),
             wrdata.held(d["time"], (d["v(vop)"] + d["v(von)"]) / 2, times))
-
 
 
 def changes(rec, t_hold, t_sample, lag=None):
@@ -312,7 +306,6 @@ def settle_time(ts, ys, t_edge, what, notes):
         return (ts[-1] - t_edge) * 1e9
 
 
-
 def fit_record(prefix, label, rec, path, period, rises, wake_idx, fit_idx, settled_idx, ap_range, params,
                notes):
     """Wake time, terms, aperture, reach and output common mode of one mode from its record."""
@@ -345,7 +338,7 @@ def fit(dir_, seeds=SEEDS[0], suffix=""):
                slice(0, SLOW_DC_END), np.arange(SLOW_DC_END, SLOW_RANDOM_END),
                np.arange(SLOW_DC_END, SLOW_STAIR_END), (-40e-9, 20e-9), params, notes)
 
-    # mode changes, timed from the fast pin's edges
+    # mode changes, timed from the mode pin's edges
     t_up = np.concatenate([[T_CLK_FAST - st.SAMPLE_LEAD + st.EDGE / 2],
                            st.rise_times(T_CLK_FAST, st.FAST_PERIOD, FAST_RUN_PERIODS + 1)[1:]
                            - st.SAMPLE_LEAD])
@@ -393,7 +386,6 @@ def build_model(dir_):
     return vvp
 
 
-
 def run_model(vvp, params_file, freq, n, fast, out, t0=None, step=None):
     """The model in Icarus on a coherent full-scale tone, first sample at t0 (s) or else the
     testbench's 16 clk periods, the input updated every step (s) or T/625; returns the held samples."""
@@ -435,7 +427,6 @@ def simulate(dir_, chains):
             failed.append(name)
     if failed:
         raise RuntimeError(f"ngspice failed: {', '.join(sorted(set(failed)))}")
-
 
 
 def fit_and_report(dir_, corner, seeds, suffix, source):

@@ -16,8 +16,9 @@ module logic_tb;
   localparam int FAST_PULSE = 3;
   localparam int CASES = 4;
 
-  // ok's rise after en (vok_tr's en_on_ns, 80 ns at worst); ok falls with vdda, so the analog side is
-  // taken to fail when ok falls (the transistors' vdda_dip bench covers the time between)
+  // ok's rise after en, above vok_tr's en_on_ns over the four corners (61 ns at worst); ok falls with
+  // vdda, so the analog side is taken to fail when ok falls (the transistors' vdda_dip bench covers the
+  // time between)
   localparam real OK_RISE_NS = 80.0;
 
   real vip = CM, vin = CM;

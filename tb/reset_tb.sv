@@ -6,7 +6,7 @@ module reset_tb;
   logic clk = 1'b0, en = 1'b0, fast = 1'b0;
   logic ok, mode, ready;
 
-  // ok rises 80 ns after en (vok's worst delay) and falls with it
+  // ok rises 80 ns after en (above vok's 61 ns over the four corners) and falls with it
   assign #(80.0, 0) ok = en;
   real half = 31.25;
   bit watching = 0;

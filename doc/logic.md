@@ -84,7 +84,7 @@ the pin; the mode register cures it (section Results).
 
 tb/logic_tb.sv runs seq beside the real-number model (model/sampler.sv), which stands for the analog
 macro: it takes seq's mode as its range, and en and the presence of vdda together as its enable. ok
-rises 80 ns after both (vok's slowest rise after en, at ss_hot) and falls
+rises 80 ns after both (vok_tr reads 14 to 61 ns over the four corners and 105 ns at the crossing ss_cap_bcs) and falls
 with vdda; the transistors' vdda_dip bench covers the analog side of a collapse. The testbench drives en
 bursts of random length (a quarter of them shorter than 3 us) with random gaps, up to three mode changes
 or vdda dips within a burst and some mode changes in the gaps, each under the clock rule with a
